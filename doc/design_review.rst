@@ -1,0 +1,247 @@
+======================
+Design review findings
+======================
+
+1. Scope
+========
+
+This document lists the findings of two reviews of the mouse-ladder
+architecture and states how the project answers each one. For every finding
+it gives the failing case, its severity, the fix that the plan now carries
+and the test or run that must cover it. A finding stays open as a pending row
+until the part that carries its test is built and that test has run.
+
+2. First review
+===============
+
+Release 1 has so far built the guard ring, the clocked tail and the
+common-centroid input pair, and the latch pair, ladder segment and threshold
+gates come next. Every finding of the design review of the architecture except
+L5 concerns a part that is not built yet, so its last column names the bench
+that will cover it and the pending row that stays open for that part. Severity
+is as the review gave it, and section numbers refer to the architecture.
+
+The findings on ordinary operation, limits and mode changes, and budgets are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A 1.4 V replica anchor needs about 75 ns to leave standby, so 1.3875 V
+       reads code 26, not 30, three cycles after PD falls.
+     - critical
+     - Replica anchors are dropped and the seam is left to a study
+       (section 4.4).
+     - ``wake`` bench at mid-code 30 with PD held 1 us, every corner, with the
+       converter. Pending row ``brief:adc5:top``.
+   * - O2
+     - One corner of the CI ramp takes about 34 minutes, past the 30-minute
+       run limit.
+     - critical
+     - The extracted converter is timed over 200 ns first, the ramp is split
+       into code segments run side by side, and the budget assumes 2 cores
+       (section 6.5).
+     - Wall time of each adc5 bench recorded in CI, with the converter.
+       Pending row ``brief:adc5:top``.
+   * - O3
+     - SR latches captured on the deciding edge hold the previous decision, so
+       the upper ten bits lag the lower 21 by one sample.
+     - major
+     - Gate bits are captured at the rising edge, SR latches at the falling
+       edge and D at the next rising edge, one cycle of latency
+       (section 4.5).
+     - ``alternate`` bench with D alternating between codes 19 and 25 only,
+       with the converter. Pending row ``brief:adc5:top``.
+   * - O4
+     - The Yosys netlist lacks the buffers, clock tree, taps and decaps that
+       the flow inserts, so adc5 LVS would fail.
+     - major
+     - The encoder schematic is written from the routed database, and the
+       Yosys netlist serves equivalence only (section 4.5).
+     - LVS of the encoder macro alone, before adc5 is assembled. Pending row
+       ``brief:adc5:encoder``.
+   * - O5
+     - At 8 samples per LSB a code of DNL +1.04 reads 1.00 and passes, and a
+       2.9 mV code can read as missing.
+     - minor
+     - The resolution is quoted with the figure, the design aims at
+       0.875 LSB, and the 64-sample ramp confirms before a release
+       (section 6.5).
+     - Unit tests of the DNL code with transitions 1/16 LSB either side of the
+       limit, with the ``ramp`` bench. Pending row ``brief:adc5:top``.
+   * - L1
+     - A ladder anchored to gates puts T29 near 1.448 V at ss 85 C, so codes
+       29 to 31 never appear on a ramp that ends at 1.425 V.
+     - critical
+     - Replica anchors are dropped, the ramp spans 6 LSB past each end of the
+       range, and the ss and ff claim is corrected (sections 3.1, 4.4 and
+       6.1).
+     - ``ramp`` at every corner in CI, and at ss 27 C, ff 27 C and both
+       crossings outside CI. Pending rows ``brief:adc5:top`` and
+       ``brief:adc5:crossings``.
+   * - L2
+     - A NOR-type gate with its standby pfet beside the output leaks 43 to
+       67 nA at ff 85 C, up to 0.67 uA for ten.
+     - major
+     - Standby pfets sit on the supply side of the stack, blocking pfets are
+       long, and each block has a leakage budget (sections 4.3 and 4.7).
+     - ``pd`` bench at ff 85 C printing current per supply, with the
+       converter. Pending rows ``brief:prims:threshold_gates``,
+       ``brief:adc5:tgcomp``, ``brief:adc5:ctlgate`` and ``brief:adc5:top``.
+   * - L3
+     - With PD falling 0.2 ns before an edge, D is correct only at the fourth
+       edge, and a frozen output passes when VIN did not move during PD.
+     - major
+     - One cycle of latency, a glitch-free clock enable, and PD clears the
+       capture and output registers (sections 4.5 and 4.7).
+     - ``wake`` bench with PD falling 0.2, 5.0 and 9.8 ns before an edge and
+       VIN moved by at least 4 LSB during PD. Pending row ``brief:adc5:top``.
+   * - L4
+     - A half-width input device gives 0.2 to 0.47 V of offset, the search
+       finds no trip point, and the run crashes instead of failing.
+     - major
+     - The search brackets over 0.6 V first and prints the bound as the
+       figure when no crossing exists (section 6.1).
+     - The fault on a copy under ``signoff sim`` on ``dt_offset`` showing
+       offset_mv above 18, and a unit test of the search at 0.5 V offset.
+       Pending rows ``brief:adc5:dtcomp`` and ``brief:adc5:fault_half_width``.
+   * - L5
+     - The generators accept nfet_01v8 at W = 0.42 um and L = 20 um, which
+       aborts at ss, and W = 0.36 or 0.39 um, which has no model.
+     - minor
+     - A size is accepted only if it simulates in all five model sections,
+       and long weak devices are drawn as stacks (section 4.4).
+     - Release 1 size check. The covering test is ``tests/test_sizes.py``,
+       which must reject W = 0.42/L = 20 and W = 0.36/L = 8 and accept
+       W = 0.45/L = 19.
+   * - B1
+     - Holding a replica within 2 mV under the ladder current takes 1.75 mA
+       each, 6.3 mW for two, against 4 mW for the converter.
+     - critical
+     - Replicas are dropped, and the ladder budget for droop, kick, current
+       and wake is a table (section 4.3).
+     - ``power`` bench printing current per block and ``kickback`` bench at
+       every corner. Pending rows ``brief:adc5:ladder``,
+       ``brief:adc5:bench_kickback`` and ``brief:adc5:top``.
+   * - B2
+     - A replica near 1.32 V needs 27 to 30 ns to wake, so the first correct
+       code comes at cycle 5.
+     - critical
+     - As B1, and the tap capacitors keep their charge through PD
+       (section 4.3).
+     - ``wake`` bench starting the taps from their PD state. Pending rows
+       ``brief:adc5:ladder`` and ``brief:adc5:top``.
+   * - B3
+     - The probe puts adc5 at about 170 CPU minutes, over 85 minutes on
+       2 cores against a 60-minute CI run.
+     - critical
+     - As O2, and a fault reruns only the row it targets (section 6.5).
+     - One ``signoff run`` of adc5 on two cores with the wall time of each
+       bench recorded. Pending rows ``brief:adc5:top`` and
+       ``brief:adc5:fault_tap_short``.
+   * - B4
+     - With PD falling 0.5 ns before an edge, D is correct only after
+       4 cycles, and PD falling while CLK is high passes a runt pulse.
+     - major
+     - One cycle of latency and a clock gate that passes no runt
+       (section 4.5).
+     - ``wake`` bench at ss with PD falling 0.5 ns before an edge, 0.5 ns
+       after and mid-high. Pending row ``brief:adc5:top``.
+   * - B5
+     - At ff 85 C ten second-stage tail pfets leak 0.68 uA and the clock
+       driver 0.24 uA, close to the 1 uA limit.
+     - major
+     - A leakage list of every device that blocks a supply, blocking pfets at
+       L >= 0.35 um, and the clock stopped in its least-leaking state
+       (sections 4.3 and 4.7).
+     - ``pd`` bench at ff 85 C in CI and a crossing run at ff 85 C and 1.89 V,
+       with the PD-open fault showing that the row can fail. Pending rows
+       ``brief:adc5:dtcomp``, ``brief:adc5:top``, ``brief:adc5:crossings``
+       and ``brief:adc5:fault_pd_open``.
+
+3. Second review
+================
+
+The second review of the architecture found five cases by reading the plan,
+and it gave them no severity. All five concern parts that are not built yet,
+namely the ladder, the converter benches and the track-and-hold. None of them
+was run or simulated here, so the figures in the table are the review's
+estimates. Each fix is written as a rule that the part's design will meet,
+and no limit of the specification changes.
+
+The five cases, the rules that answer them and the pending rows that carry
+them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, as a rule for the part
+     - Covered by
+   * - Case 1
+     - After a PD of 20 ms, 10 pA of leakage moves a tap by 100 mV, and with a
+       42 ns time constant the taps need about nine cycles to settle
+       (sections 4.3 and 6.1).
+     - not graded
+     - The taps settle within one cycle of PD falling after a PD of any
+       length, held near their working level by a bleed path of about
+       0.1 uA around the PD switches. The ``wake`` bench starts from the DC
+       solution with PD high.
+     - Not run. Pending row ``brief:adc5:ladder``.
+   * - Case 2
+     - A seam that moves the ladder after the gates lifts T31 to about
+       1.49 V at ss 85 C, so codes 29 to 31 are out of range, yet the
+       extended ramp finds all 32 (sections 2, 4.4 and 6.1).
+     - not graded
+     - Missing codes are counted only for VIN from 0.625 to 1.425 V, and the
+       seam design trims the gates to the ladder, never the ladder to the
+       gates.
+     - Not run. Pending rows ``brief:adc5:top`` and
+       ``brief:adc5:bench_seam``.
+   * - Case 3
+     - No bench steps VIN across the standby boundary between two samples,
+       where CTL and eleven gates must settle within 10 ns (sections 4.2 and
+       6.1).
+     - not graded
+     - The gate bank resolves a step across the standby boundary within one
+       cycle. The ``alternate`` bench also steps between codes 3 and 20 and
+       between codes 3 and 28 at every corner, and a wrong code fails a
+       binding project row.
+     - Not run. Pending row ``brief:adc5:top``.
+   * - Case 4
+     - Neither clock phase of the track-and-hold holds VIN from before rising
+       edge n until 1.5 ns after it, and a 2 ns gate delay costs 2 LSB on a
+       10 MHz full-scale sine (sections 4.5 and 5).
+     - not graded
+     - ``th`` holds from the falling edge until at least 2 ns after the next
+       rising edge, and a bench runs ``th`` driving adc5 at 100 MS/s.
+     - Not run. Pending rows ``brief:th:switch`` and ``brief:adc5:top``.
+   * - Case 5
+     - A NAND2 gate moves 250 to 300 mV from ss -40 C to ff 85 C, past the
+       200 mV trim range, and no extracted run measures the seam at those
+       crossings (sections 4.4 and 6.4).
+     - not graded
+     - The seam trim spans at least 300 mV plus the shift over 1.71 to
+       1.89 V, and the ``seam`` bench runs on the extracted converter at
+       ss -40 C and ff 85 C.
+     - Not run. Pending rows ``brief:adc5:crossings`` and
+       ``brief:adc5:bench_seam``.
+
+4. Findings checked and dropped
+===============================
+
+The design review of the architecture, section 4, found the drift between
+NOR-type, inverter and NAND-type gates to be 7 to 15 mV at ss 85 C and
+ff -40 C, under 1 LSB, so temperature alone does not put the standby boundary
+at code 10 at risk. The same boundary under a fast input step is the subject
+of case 3 of the second review.

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# __main__.py  build command for layouts, schematics and netlists
+# ----------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import sys
+from pathlib import Path
+
+from . import layout, xschem
+from .instances import GENERATORS, INSTANCES
+from .sizes import SizeError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build_one(cell, build):
+    generator, params = INSTANCES[cell]
+    module = GENERATORS[generator]
+    name = f"mouse_ladder.{generator}"
+
+    # Layout
+    canvas = module.layout(cell, params)
+    script = canvas.tcl(name)
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "layout" / f"{cell}.tcl").write_text(script)
+    layout.draw(script, cell, build / "mag", build / "gds")
+
+    # Schematic, symbol and netlist
+    ports, elements = module.schematic(params)
+    schematic = xschem.write(build / "xschem", cell, name, ports, elements)
+    xschem.netlist(schematic, build / "netlist")
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder")
+    parser.add_argument("command", choices=["build", "list"])
+    parser.add_argument("cells", nargs="*", help="instances to build, all by default")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    if args.command == "list":
+        print("\n".join(INSTANCES))
+        return 0
+    cells = args.cells or list(INSTANCES)
+    unknown = [cell for cell in cells if cell not in INSTANCES]
+    if unknown:
+        parser.error(f"no instance named {', '.join(unknown)}")
+    build = Path(args.build).resolve()
+
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        jobs = {pool.submit(build_one, cell, build): cell for cell in cells}
+        for job in concurrent.futures.as_completed(jobs):
+            cell = jobs[job]
+            try:
+                job.result()
+                print(f"built {cell}")
+            except (SizeError, RuntimeError, ValueError) as error:
+                failed += 1
+                print(f"FAILED {cell}: {error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

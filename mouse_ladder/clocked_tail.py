@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# clocked_tail.py  fingered tail switch generator
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+from . import mos_row, sizes
+from .layout import Canvas, nm
+from .mos_row import Finger
+from .sizes import SizeError
+
+PORTS = [("D", "inout"), ("G", "in"), ("S", "inout"), ("B", "inout")]
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    polarity: str = "n"
+    w: float = 2.0             # um, one finger
+    l: float = 0.15            # um
+    fingers: int = 4
+    ring_width: float = 0.41
+    contact_pitch: float = 0.5
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def check(params):
+    if params.polarity not in ("n", "p"):
+        raise SizeError("polarity", f"polarity: {params.polarity!r} is neither 'n' nor 'p'")
+    if not isinstance(params.fingers, int) or isinstance(params.fingers, bool) or not 1 <= params.fingers <= 32:
+        raise SizeError("fingers", f"fingers: {params.fingers!r} is not a whole number from 1 to 32")
+    sizes.check_mos(f"{params.polarity}fet_01v8", params.w, params.l)
+
+
+def end_drain(params):
+    """Net of the column beside the right-hand dummy."""
+    return "S" if params.fingers % 2 == 0 else "D"
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def layout(cell, params):
+    check(params)
+    canvas = Canvas(cell)
+    fingers = [Finger("B", "dummy")] + [Finger("G", "top")] * params.fingers + [Finger("B", "dummy")]
+    columns = ["B"] + [("S", "D")[index % 2] for index in range(params.fingers + 1)] + ["B"]
+    row = mos_row.draw(canvas, params.polarity, nm(params.w), nm(params.l), fingers, columns,
+                       top=["D", "G"], bottom=["S"], rail="B",
+                       ring_width=params.ring_width, contact_pitch=params.contact_pitch)
+    for name, direction in PORTS[:-1]:
+        canvas.port(name, "m2", row.buses[name], direction)
+    return canvas
+
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+def schematic(params):
+    """Ports and devices, written from the parameters alone."""
+    from .xschem import Port, mos
+
+    check(params)
+    model = f"{params.polarity}fet_01v8"
+    elements = [mos(f"M{finger}", model, "D", "G", "S", "B", params.w, params.l)
+                for finger in range(1, params.fingers + 1)]
+    elements.append(mos("MDUMMY1", model, "S", "B", "B", "B", params.w, params.l))
+    elements.append(mos("MDUMMY2", model, end_drain(params), "B", "B", "B", params.w, params.l))
+    return [Port(name, direction) for name, direction in PORTS], elements

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# geometry.py  matching checks read from a written layout
+# ----------------------------------------------------------------------------
+
+import dataclasses
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "diff":  (65, 20),
+    "tap":   (65, 44),
+    "poly":  (66, 20),
+    "licon": (66, 44),
+    "li":    (67, 20),
+    "mcon":  (67, 44),
+    "m1":    (68, 20),
+    "via":   (68, 44),
+    "m2":    (69, 20),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5)}
+CENTROID_LIMIT = 5   # nm
+
+
+class GeometryError(RuntimeError):
+    """A layout that cannot be read or judged."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    net: str
+    left: int      # nm
+    bottom: int
+    right: int
+    top: int
+
+    @property
+    def area(self):
+        return (self.right - self.left) * (self.top - self.bottom)
+
+
+@dataclasses.dataclass
+class Extraction:
+    gates: list
+    sides: list    # (gate, net on its left, net on its right)
+    tap: object    # merged tap region
+    diff: object   # merged diffusion region
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"{path} is not a readable layout: {error}") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise GeometryError(f"{path} has {len(tops)} top cells, not one")
+    if layout.dbu != 0.001:
+        raise GeometryError(f"{path} has a database unit of {layout.dbu} um, not 1 nm")
+    return layout, tops[0]
+
+
+def extract(path):
+    """Gates with their gate nets and the nets of the diffusion on each side."""
+    layout, top = read(path)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name, (number, datatype) in LAYERS.items():
+        layers[name] = l2n.make_layer(layout.layer(number, datatype), name)
+    labels = {name: l2n.make_text_layer(layout.layer(*where), f"{name}_label")
+              for name, where in LABELS.items()}
+    gate = layers["diff"] & layers["poly"]
+    l2n.register(gate, "gate")
+    source_drain = layers["diff"] - layers["poly"]
+    l2n.register(source_drain, "source_drain")
+    tap = layers["tap"]
+
+    # Connectivity
+    stack = [(source_drain, "licon"), (tap, "licon"), (layers["poly"], "licon"),
+             ("licon", "li"), ("li", "mcon"), ("mcon", "m1"), ("m1", "via"), ("via", "m2")]
+    for region in [source_drain, tap] + list(layers.values()):
+        l2n.connect(region)
+    for lower, upper in stack:
+        lower = layers[lower] if isinstance(lower, str) else lower
+        l2n.connect(lower, layers[upper])
+    for name, text in labels.items():
+        l2n.connect(layers[name], text)
+    l2n.extract_netlist()
+
+    def net_at(region, x, y):
+        net = l2n.probe_net(region, db.DPoint(x / 1000, y / 1000))
+        if net is None:
+            return None
+        return net.name or net.expanded_name()
+
+    gates, sides = [], []
+    for polygon in gate.merged().each():
+        box = polygon.bbox()
+        if polygon.num_points() != 4 or not polygon.is_box():
+            raise GeometryError(f"{path} has a gate that is not a rectangle at {box}")
+        middle_y = (box.bottom + box.top) / 2
+        found = Gate(net_at(layers["poly"], (box.left + box.right) / 2, middle_y) or "",
+                     box.left, box.bottom, box.right, box.top)
+        gates.append(found)
+        sides.append((found, net_at(source_drain, box.left - 1, middle_y),
+                      net_at(source_drain, box.right + 1, middle_y)))
+    if not gates:
+        raise GeometryError(f"{path} has no gate")
+    drawn = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+             for name in ("tap", "diff")}
+    return Extraction(gates, sides, drawn["tap"], drawn["diff"])
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def centroid(gates, net):
+    chosen = [gate for gate in gates if gate.net == net]
+    if not chosen:
+        raise GeometryError(f"no gate on net {net}")
+    area = sum(gate.area for gate in chosen)
+    x = sum(gate.area * (gate.left + gate.right) / 2 for gate in chosen) / area
+    y = sum(gate.area * (gate.bottom + gate.top) / 2 for gate in chosen) / area
+    return x, y
+
+
+def centroid_faults(gates, first, second, limit=CENTROID_LIMIT):
+    """Axes on which the two devices' gate centroids lie more than limit nm apart."""
+    (x1, y1), (x2, y2) = centroid(gates, first), centroid(gates, second)
+    faults = []
+    for axis, one, two in (("x", x1, x2), ("y", y1, y2)):
+        if abs(one - two) > limit:
+            faults.append(f"{first} and {second} centroids differ by {abs(one - two):.1f} nm in {axis}")
+    return faults
+
+
+def rows(gates):
+    grouped = {}
+    for gate in gates:
+        grouped.setdefault((gate.bottom, gate.top), []).append(gate)
+    return [sorted(row, key=lambda gate: gate.left) for _, row in sorted(grouped.items())]
+
+
+def end_dummy_faults(gates, rail):
+    faults = []
+    for row in rows(gates):
+        for end, gate in (("left", row[0]), ("right", row[-1])):
+            if gate.net != rail:
+                faults.append(f"the {end} end of the row at y = {gate.bottom} nm is a {gate.net or 'unnamed'} gate, not a dummy on {rail}")
+    return faults
+
+
+def dummy_tie_faults(sides, rail):
+    """Every dummy on the rail by its gate and by the diffusion at its row end."""
+    faults = []
+    for row in rows([gate for gate, _, _ in sides]):
+        lookup = {gate: (left, right) for gate, left, right in sides}
+        for end, gate in (("left", row[0]), ("right", row[-1])):
+            left, right = lookup[gate]
+            outer = left if end == "left" else right
+            if gate.net != rail:
+                faults.append(f"{end} dummy gate is on {gate.net or 'no net'}, not {rail}")
+            if outer != rail:
+                faults.append(f"{end} dummy source is on {outer or 'no net'}, not {rail}")
+    return faults
+
+
+def ring_faults(tap, diff):
+    """The tap must be one closed loop around every diffusion."""
+    polygons = list(tap.each())
+    if len(polygons) != 1:
+        return [f"the tap is in {len(polygons)} pieces, not one ring"]
+    ring = polygons[0]
+    if ring.holes() != 1:
+        return [f"the tap has {ring.holes()} openings, not one closed hole"]
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    outside = diff - hole
+    if not outside.is_empty():
+        return [f"diffusion lies outside the ring at {outside.bbox()}"]
+    if diff.is_empty():
+        return ["no diffusion inside the ring"]
+    return []

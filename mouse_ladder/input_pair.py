@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# input_pair.py  common-centroid differential pair generator
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+from . import mos_row, sizes
+from .layout import Canvas, nm
+from .mos_row import Finger
+from .sizes import SizeError
+
+PORTS = [("D1", "inout"), ("D2", "inout"), ("G1", "in"), ("G2", "in"), ("S", "inout"), ("B", "inout")]
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    polarity: str = "n"
+    w: float = 2.0             # um, one finger
+    l: float = 0.5             # um
+    fingers: int = 4           # per device, two to each ABBA group
+    ring_width: float = 0.41
+    contact_pitch: float = 0.5
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def check(params):
+    if params.polarity not in ("n", "p"):
+        raise SizeError("polarity", f"polarity: {params.polarity!r} is neither 'n' nor 'p'")
+    if not isinstance(params.fingers, int) or isinstance(params.fingers, bool) or params.fingers < 2:
+        raise SizeError("fingers", f"fingers: {params.fingers!r} is not a whole number of at least 2")
+    if params.fingers % 2:
+        raise SizeError("fingers", f"fingers: {params.fingers} is odd, and an ABBA row needs two fingers of each device per group")
+    if params.fingers > 32:
+        raise SizeError("fingers", f"fingers: {params.fingers} is more than the 32 that one row holds")
+    sizes.check_mos(f"{params.polarity}fet_01v8", params.w, params.l)
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def layout(cell, params):
+    check(params)
+    canvas = Canvas(cell)
+    groups = params.fingers // 2
+    fingers = [Finger("B", "dummy")]
+    columns = ["B", "D1"]
+    for _ in range(groups):
+        fingers += [Finger("G1", "top"), Finger("G2", "bottom"), Finger("G2", "bottom"), Finger("G1", "top")]
+        columns += ["S", "D2", "S", "D1"]
+    fingers.append(Finger("B", "dummy"))
+    columns.append("B")
+    row = mos_row.draw(canvas, params.polarity, nm(params.w), nm(params.l), fingers, columns,
+                       top=["S", "D1", "G1"], bottom=["D2", "G2"], rail="B",
+                       ring_width=params.ring_width, contact_pitch=params.contact_pitch)
+    for name, direction in PORTS[:-1]:
+        canvas.port(name, "m2", row.buses[name], direction)
+    return canvas
+
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+def schematic(params):
+    """Ports and devices, written from the parameters alone."""
+    from .xschem import Port, mos
+
+    check(params)
+    model = f"{params.polarity}fet_01v8"
+    elements = []
+    for device, (drain, gate) in enumerate((("D1", "G1"), ("D2", "G2")), 1):
+        for finger in range(1, params.fingers + 1):
+            elements.append(mos(f"M{device}_{finger}", model, drain, gate, "S", "B", params.w, params.l))
+    for end in (1, 2):
+        elements.append(mos(f"MDUMMY{end}", model, "D1", "B", "B", "B", params.w, params.l))
+    return [Port(name, direction) for name, direction in PORTS], elements

@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# instances.py  primitive instances signed off in prims
+# ----------------------------------------------------------------------------
+
+from . import clocked_tail, input_pair
+
+GENERATORS = {
+    "clocked_tail": clocked_tail,
+    "input_pair":   input_pair,
+}
+
+# ----------------------------------------------------------------------------
+# Instance table
+# ----------------------------------------------------------------------------
+# The typical pair is the 8/0.5 um input device of the double-tail
+# comparator, and the large pfet tail is a PD switch at L = 0.35 um. A ring
+# holds no device, so LVS cannot judge it alone; each ring is signed off
+# around its devices instead, in three widths and contact pitches.
+
+INSTANCES = {
+    "tail_n_small":       ("clocked_tail", clocked_tail.Params("n", 0.42, 0.15, 1)),
+    "tail_n_typical":     ("clocked_tail", clocked_tail.Params("n", 2.0, 0.15, 4)),
+    "tail_p_typical":     ("clocked_tail", clocked_tail.Params("p", 2.0, 0.15, 4)),
+    "tail_p_large":       ("clocked_tail", clocked_tail.Params("p", 4.0, 0.35, 8, 0.6, 0.4)),
+    "pair_n_small":       ("input_pair",   input_pair.Params("n", 0.84, 0.15, 2)),
+    "pair_n_typical":     ("input_pair",   input_pair.Params("n", 2.0, 0.5, 4)),
+    "pair_p_typical":     ("input_pair",   input_pair.Params("p", 2.0, 0.5, 4)),
+    "pair_n_large":       ("input_pair",   input_pair.Params("n", 4.0, 1.0, 8, 0.8, 0.45)),
+}

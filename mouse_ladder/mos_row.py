@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# mos_row.py  one row of gate fingers on shared diffusion
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+from . import guard_ring, rules
+from .layout import Box
+
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    net: str       # gate net
+    side: str      # "top", "bottom" or "dummy"
+
+
+@dataclasses.dataclass
+class Row:
+    """Where each part of a drawn row lies, for the ring and the ports."""
+
+    columns: list
+    gates: list
+    buses: dict
+    diffusion: Box
+    ring: object = None
+
+
+POLARITY = {
+    "n": {"diffusion": "ndiff", "contact": "ndc", "ring": "ptap", "well": None},
+    "p": {"diffusion": "pdiff", "contact": "pdc", "ring": "ntap", "well": "nwell"},
+}
+
+
+def _five(value):
+    return int(value) - int(value) % 5
+
+
+def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
+         ring_width=0.41, contact_pitch=0.5):
+    """Draw fingers between columns, straps, buses and the ring.
+
+    fingers and columns run left to right, one more column than fingers.
+    top and bottom name the bus nets from the diffusion outward; a column
+    or strap goes to the bus of its net. Columns on the rail net and dummy
+    gates are tied to the ring.
+    """
+    kind = POLARITY[polarity]
+    if len(columns) != len(fingers) + 1:
+        raise ValueError("a row needs one column more than it has fingers")
+    if columns[0] != rail or columns[-1] != rail or fingers[0].side != "dummy" or fingers[-1].side != "dummy":
+        raise ValueError("a row starts and ends with a dummy on a rail column")
+    gap = rules.GATE_EXTENSION + rules.BAR_GAP
+    strap_low = w + gap
+    strap_high = strap_low + rules.BAR
+    under_high = -gap
+    under_low = under_high - rules.BAR
+    dummy_low = strap_high + rules.POLY_SPACE
+    dummy_high = dummy_low + rules.BAR
+    top_first = strap_high + 50
+    bottom_first = under_low - 50
+
+    # Columns and gates along x
+    column_boxes, gate_boxes, x = [], [], 0
+    for index, net in enumerate(columns):
+        column_boxes.append(Box(x, 0, x + rules.COLUMN, w))
+        x += rules.COLUMN
+        if index < len(fingers):
+            gate_boxes.append(Box(x, 0, x + l, w))
+            x += l
+    diffusion = canvas.paint(kind["diffusion"], Box(0, 0, x, w))
+
+    # Source and drain contacts
+    for box, net in zip(column_boxes, columns):
+        cut = Box(box.left + rules.DIFF_ENCLOSURE, rules.DIFF_ENCLOSURE,
+                  box.left + rules.DIFF_ENCLOSURE + rules.CONTACT, w - rules.DIFF_ENCLOSURE)
+        canvas.paint(kind["contact"], cut)
+        canvas.paint("li", Box(cut.left, -20, cut.right, w + 20))
+        if net != rail:
+            canvas.paint("mcon", cut)
+            canvas.paint("m1", _column_metal(box, 0, w))
+
+    # Buses
+    buses = {}
+    for order, net in enumerate(top):
+        low = top_first + order * rules.BUS_PITCH
+        buses[net] = ("top", low, low + rules.BUS, [])
+    for order, net in enumerate(bottom):
+        high = bottom_first - order * rules.BUS_PITCH
+        buses[net] = ("bottom", high - rules.BUS, high, [])
+
+    def reach(net, box, start):
+        """Run m1 from start to the bus of net over box's column and drop a via."""
+        side, low, high, vias = buses[net]
+        metal = _column_metal(box, 0, 0)
+        if side == "top":
+            canvas.paint("m1", Box(metal.left, start, metal.right, high))
+        else:
+            canvas.paint("m1", Box(metal.left, low, metal.right, start))
+        via = Box(metal.left, low + rules.VIA1_EXTRA, metal.right, high - rules.VIA1_EXTRA)
+        canvas.paint("via1", via)
+        vias.append(via)
+
+    for box, net in zip(column_boxes, columns):
+        if net == rail:
+            continue
+        if net not in buses:
+            raise ValueError(f"column net {net} has no bus")
+        reach(net, box, w if buses[net][0] == "top" else 0)
+
+    # Gate fingers and straps
+    for side in ("top", "bottom"):
+        chosen = [index for index, finger in enumerate(fingers) if finger.side == side]
+        if not chosen:
+            continue
+        net = fingers[chosen[0]].net
+        if any(fingers[index].net != net for index in chosen):
+            raise ValueError(f"the {side} strap joins gates of more than one net")
+        if side == "top":
+            low, high = strap_low, strap_high
+        else:
+            low, high = under_low, under_high
+        cuts = []
+        for index in chosen:
+            gate = gate_boxes[index]
+            left = _five(gate.centre_x - rules.CONTACT / 2)
+            cuts.append(Box(left, low + rules.POLY_END, left + rules.CONTACT, high - rules.POLY_END))
+        poly_left = min(cuts[0].left - rules.POLY_ENCLOSURE, gate_boxes[chosen[0]].left)
+        poly_right = max(cuts[-1].right + rules.POLY_ENCLOSURE, gate_boxes[chosen[-1]].right)
+        canvas.paint("poly", Box(poly_left, low, poly_right, high))
+        for cut in cuts:
+            canvas.paint("pc", cut)
+
+        # Strap contacts sit over columns that leave on the far side
+        free = [box for box, column in zip(column_boxes, columns)
+                if column != rail and buses[column][0] != side
+                and poly_left - rules.COLUMN <= box.left and box.right <= poly_right + rules.COLUMN]
+        if not free:
+            raise ValueError(f"no column is free for the {side} gate strap")
+        mcons = []
+        for box in free:
+            centre = _five(box.centre_x - rules.CONTACT / 2)
+            mcons.append(Box(centre, low + rules.POLY_END, centre + rules.CONTACT, high - rules.POLY_END))
+        left = min(cuts[0].left, mcons[0].left)
+        right = max(cuts[-1].right, mcons[-1].right)
+        canvas.paint("li", Box(left, low, right, high))
+        for mcon, box in zip(mcons, free):
+            canvas.paint("mcon", mcon)
+            metal = _column_metal(box, low + 20, high - 20)
+            canvas.paint("m1", metal)
+            reach(net, box, high - 20 if side == "top" else low + 20)
+
+    for index, finger in enumerate(fingers):
+        gate = gate_boxes[index]
+        if finger.side == "top":
+            canvas.paint("poly", Box(gate.left, -rules.GATE_EXTENSION, gate.right, strap_low))
+        elif finger.side == "bottom":
+            canvas.paint("poly", Box(gate.left, under_high, gate.right, w + rules.GATE_EXTENSION))
+        else:
+            canvas.paint("poly", Box(gate.left, -rules.GATE_EXTENSION, gate.right, dummy_low))
+            left = _five(gate.centre_x - rules.CONTACT / 2)
+            cut = Box(left, dummy_low + rules.POLY_END, left + rules.CONTACT, dummy_high - rules.POLY_END)
+            canvas.paint("poly", Box(min(cut.left - rules.POLY_ENCLOSURE, gate.left), dummy_low,
+                                     max(cut.right + rules.POLY_ENCLOSURE, gate.right), dummy_high))
+            canvas.paint("pc", cut)
+            rail_column = column_boxes[index] if index == 0 else column_boxes[index + 1]
+            rail_cut_left = rail_column.left + rules.DIFF_ENCLOSURE
+            canvas.paint("li", Box(min(cut.left, rail_cut_left), dummy_low,
+                                   max(cut.right, rail_cut_left + rules.CONTACT), dummy_high))
+
+    # Buses in m2
+    for net, (side, low, high, vias) in buses.items():
+        if not vias:
+            raise ValueError(f"bus {net} reaches no column or strap")
+        box = Box(min(via.left for via in vias) - rules.VIA1_EXTRA, low,
+                  max(via.right for via in vias) + rules.VIA1_EXTRA, high)
+        canvas.paint("m2", box)
+        buses[net] = box
+
+    # Ring, and the rail columns tied up to it
+    inner = canvas.extent().grow(rules.RING_CLEARANCE)
+    ring = guard_ring.draw(canvas, kind["ring"], inner, rail, ring_width, contact_pitch, kind["well"])
+    reach_ring = ring.li[1].bottom + rules.CONTACT
+    for box, net in zip(column_boxes, columns):
+        if net == rail:
+            left = box.left + rules.DIFF_ENCLOSURE
+            canvas.paint("li", Box(left, w, left + rules.CONTACT, reach_ring))
+    return Row(column_boxes, gate_boxes, buses, diffusion, ring)
+
+
+def _column_metal(box, low, high):
+    centre = box.left + rules.COLUMN // 2
+    return Box(centre - rules.M1_COLUMN // 2, low, centre + rules.M1_COLUMN // 2, high)
