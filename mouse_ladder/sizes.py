@@ -117,12 +117,18 @@ def _load(path):
         return {}
 
 
+def _usable(entry):
+    if not isinstance(entry, dict) or set(entry) != set(SECTIONS):
+        return False
+    return all(value is None or (isinstance(value, float) and value > 0) for value in entry.values())
+
+
 def model_currents(device, w, l):
     """Drain current in each model section, cached by size."""
     path = cache_path()
     cache = _load(path)
     key = f"{device} W={w:g} L={l:g}"
-    if key in cache and set(cache[key]) == set(SECTIONS):
+    if _usable(cache.get(key)):
         return cache[key]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(SECTIONS)) as pool:
         currents = dict(zip(SECTIONS, pool.map(lambda section: simulate(device, w, l, section), SECTIONS)))

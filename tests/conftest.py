@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# conftest.py  shared fixtures for the generator tests
+# ----------------------------------------------------------------------------
+
+import concurrent.futures
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every instance drawn and netlisted once into a scratch build folder."""
+    from mouse_ladder.__main__ import build_one
+    from mouse_ladder.instances import INSTANCES
+
+    folder = tmp_path_factory.mktemp("build")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        list(pool.map(lambda cell: build_one(cell, folder), INSTANCES))
+    return folder

@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# test_sizes.py  size rejection by the kit and its models
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from mouse_ladder import clocked_tail, input_pair, sizes
+from mouse_ladder.sizes import SizeError
+
+
+# ----------------------------------------------------------------------------
+# Model sections
+# ----------------------------------------------------------------------------
+
+def test_long_minimum_width_fails_at_ss():
+    with pytest.raises(SizeError) as error:
+        sizes.check_mos("nfet_01v8", 0.42, 20)
+    assert error.value.parameter == "w"
+    assert "ss" in str(error.value)
+
+
+def test_narrow_device_rejected():
+    with pytest.raises(SizeError) as error:
+        sizes.check_mos("nfet_01v8", 0.36, 8)
+    assert error.value.parameter == "w"
+
+
+def test_slightly_wider_long_device_accepted():
+    sizes.check_mos("nfet_01v8", 0.45, 19)
+
+
+def test_every_section_simulates_a_typical_pfet():
+    currents = sizes.model_currents("pfet_01v8", 2.0, 0.5)
+    assert set(currents) == set(sizes.SECTIONS)
+    assert all(current and current > 0 for current in currents.values())
+
+
+# ----------------------------------------------------------------------------
+# Drawing limits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("w, l, parameter", [
+    (0.415, 0.15, "w"),
+    (0.42, 0.145, "l"),
+    (0.4225, 0.15, "w"),
+    ("wide", 0.15, "w"),
+    (float("nan"), 0.15, "w"),
+    (0.42, None, "l"),
+])
+def test_undrawable_sizes(w, l, parameter):
+    with pytest.raises(SizeError) as error:
+        sizes.check_drawable("nfet_01v8", w, l)
+    assert error.value.parameter == parameter
+    assert str(error.value).startswith(parameter)
+
+
+def test_smallest_drawable_size_accepted():
+    sizes.check_drawable("nfet_01v8", 0.42, 0.15)
+
+
+def test_unknown_device_rejected():
+    with pytest.raises(SizeError) as error:
+        sizes.check_mos("nokit_nfet", 1.0, 0.15)
+    assert error.value.parameter == "device"
+
+
+# ----------------------------------------------------------------------------
+# Generator parameters
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fingers", [3, 1, 7])
+def test_odd_pair_fingers_rejected(fingers):
+    with pytest.raises(SizeError) as error:
+        input_pair.check(input_pair.Params("n", 2.0, 0.5, fingers))
+    assert error.value.parameter == "fingers"
+
+
+@pytest.mark.parametrize("fingers", [0, 33, 2.0, True])
+def test_tail_finger_count_bounds(fingers):
+    with pytest.raises(SizeError) as error:
+        clocked_tail.check(clocked_tail.Params("n", 2.0, 0.15, fingers))
+    assert error.value.parameter == "fingers"
+
+
+def test_pair_polarity_rejected():
+    with pytest.raises(SizeError) as error:
+        input_pair.check(input_pair.Params("x", 2.0, 0.5, 4))
+    assert error.value.parameter == "polarity"
+
+
+def test_ring_width_below_tap_rejected():
+    from mouse_ladder import guard_ring
+
+    with pytest.raises(SizeError) as error:
+        guard_ring.check("ptap", 0.405, 0.5)
+    assert error.value.parameter == "ring_width"
+
+
+# ----------------------------------------------------------------------------
+# Missing tools
+# ----------------------------------------------------------------------------
+
+def test_missing_simulator_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+    with pytest.raises(RuntimeError, match="ngspice"):
+        sizes.check_mos("nfet_01v8", 1.0, 0.15)
+
+
+def test_missing_kit_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+    with pytest.raises(RuntimeError, match="model library"):
+        sizes.check_mos("nfet_01v8", 1.0, 0.15)
+
+
+def test_garbled_cache_is_recomputed(monkeypatch, tmp_path):
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+    (tmp_path / "model_check.json").write_text("{ not json")
+    currents = sizes.model_currents("nfet_01v8", 1.0, 0.15)
+    assert all(currents[section] > 0 for section in sizes.SECTIONS)
+
+
+def test_garbled_cache_entry_is_recomputed(monkeypatch, tmp_path):
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+    (tmp_path / "model_check.json").write_text('{"nfet_01v8 W=1 L=0.15": {"tt": "fast"}}')
+    currents = sizes.model_currents("nfet_01v8", 1.0, 0.15)
+    assert all(currents[section] > 0 for section in sizes.SECTIONS)

@@ -1,0 +1,68 @@
+# mouse-ladder
+
+## 1. Design
+
+mouse-ladder is a duty-cycled 5-bit hybrid flash converter on SKY130
+(sky130A, transistor level) and the library of matched layout primitives that
+it is drawn from. It follows the hybrid partition of "Design of Low Power
+5-bit Hybrid Flash ADC", section II.C. Continuous-time threshold gates make
+the lower 21 decisions, clocked double-tail comparators on a resistor ladder
+make the upper ten, and a bubble-correcting encoder turns the thermometer code
+into a 5-bit word. The input range is 0.625 V to 1.425 V, so one LSB is 25 mV.
+
+Python generators draw every layout as a Magic Tcl script and every schematic
+and symbol for xschem. ngspice runs every bench on the kit's combined model
+library. The primitives built so far are the guard ring, the clocked tail and
+the common-centroid input pair. doc/primitives.rst describes them and lists
+their signed-off instances.
+
+## 2. Sign-off
+
+The project needs the `signoff` command of this machine. It judges each
+configuration in `signoff/` against its specification, `signoff/*.limits.toml`,
+with DRC, LVS, extraction, benches and planted faults. Only a run that ends in
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items,
+and each of them stands in `signoff/pending` with its reason.
+
+## 3. Tools
+
+The flow uses the tools below. Magic, netgen, xschem, ngspice, KLayout and
+the kit are expected on the machine, and the Python packages come from PyPI.
+
+| Tool                   | Used for                                           |
+|------------------------|----------------------------------------------------|
+| sky130A in `$PDK_ROOT` | models, Magic and xschem set-up                    |
+| Magic                  | drawing the generated layout scripts               |
+| xschem                 | netlisting the generated schematics                |
+| ngspice                | the model check of every device size               |
+| netgen, KLayout        | run by `signoff` for LVS and DRC                   |
+| Python 3.11            | generators and tests                               |
+| klayout (PyPI)         | reading layouts in the geometry tests              |
+| numpy, pytest (PyPI)   | tests                                              |
+
+The plan also names scipy and spicelib. No code of the project imports them
+yet, so they are not installed until the benches that use them arrive.
+
+## 4. Commands
+
+Both commands below do their own set-up on a fresh machine.
+
+| Command     | Does                                                                  |
+|-------------|-----------------------------------------------------------------------|
+| `make`      | installs the Python packages, builds every layout and netlist from source, and runs `signoff run` on each configuration |
+| `make test` | installs the Python packages and runs the tests                       |
+| `make views`| renews the committed xschem views in `xschem/` after a generator change |
+| `make clean`| removes `build/`                                                      |
+
+## 5. Repository
+
+The folders are listed below.
+
+| Folder          | Holds                                                   |
+|-----------------|---------------------------------------------------------|
+| `mouse_ladder/` | generators, size checks, layout and schematic writers   |
+| `xschem/`       | generated schematics and symbols, committed views       |
+| `signoff/`      | configurations, the locked specification and `pending`  |
+| `tests/`        | tests, own cases in `tests/cases/`, faults in `tests/faults/` |
+| `doc/`          | primitive guide and design review table                 |
+| `build/`        | everything built, never committed                        |
