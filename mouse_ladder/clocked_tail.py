@@ -5,7 +5,6 @@
 import dataclasses
 
 from . import mos_row, sizes
-from .layout import Canvas, nm
 from .mos_row import Finger
 from .sizes import SizeError
 
@@ -45,15 +44,9 @@ def end_drain(params):
 
 def layout(cell, params):
     check(params)
-    canvas = Canvas(cell)
     fingers = [Finger("B", "dummy")] + [Finger("G", "top")] * params.fingers + [Finger("B", "dummy")]
     columns = ["B"] + [("S", "D")[index % 2] for index in range(params.fingers + 1)] + ["B"]
-    row = mos_row.draw(canvas, params.polarity, nm(params.w), nm(params.l), fingers, columns,
-                       top=["D", "G"], bottom=["S"], rail="B",
-                       ring_width=params.ring_width, contact_pitch=params.contact_pitch)
-    for name, direction in PORTS[:-1]:
-        canvas.port(name, "m2", row.buses[name], direction)
-    return canvas
+    return mos_row.cell(cell, params, fingers, columns, ["D", "G"], ["S"], PORTS)
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 import dataclasses
 
 from . import mos_row, sizes
-from .layout import Canvas, nm
 from .mos_row import Finger
 from .sizes import SizeError
 
@@ -44,7 +43,6 @@ def check(params):
 
 def layout(cell, params):
     check(params)
-    canvas = Canvas(cell)
     groups = params.fingers // 2
     fingers = [Finger("B", "dummy")]
     columns = ["B", "D1"]
@@ -53,12 +51,7 @@ def layout(cell, params):
         columns += ["S", "D2", "S", "D1"]
     fingers.append(Finger("B", "dummy"))
     columns.append("B")
-    row = mos_row.draw(canvas, params.polarity, nm(params.w), nm(params.l), fingers, columns,
-                       top=["S", "D1", "G1"], bottom=["D2", "G2"], rail="B",
-                       ring_width=params.ring_width, contact_pitch=params.contact_pitch)
-    for name, direction in PORTS[:-1]:
-        canvas.port(name, "m2", row.buses[name], direction)
-    return canvas
+    return mos_row.cell(cell, params, fingers, columns, ["S", "D1", "G1"], ["D2", "G2"], PORTS)
 
 
 # ----------------------------------------------------------------------------

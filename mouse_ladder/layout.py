@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
-import os
 import subprocess
 import tempfile
 from pathlib import Path
+
+from . import kit
 
 
 # ----------------------------------------------------------------------------
@@ -133,13 +134,7 @@ def _um(value):
 # ----------------------------------------------------------------------------
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not path.exists():
-        raise RuntimeError(f"no Magic start-up file at {path}")
-    return path
+    return kit.path("libs.tech/magic/sky130A.magicrc", "Magic start-up file")
 
 
 def draw(script, cell, mag_folder, gds_folder, timeout=300):

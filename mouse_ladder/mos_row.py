@@ -5,7 +5,7 @@
 import dataclasses
 
 from . import guard_ring, rules
-from .layout import Box
+from .layout import Box, Canvas, nm
 
 
 @dataclasses.dataclass(frozen=True)
@@ -185,6 +185,17 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
             left = box.left + rules.DIFF_ENCLOSURE
             canvas.paint("li", Box(left, w, left + rules.CONTACT, reach_ring))
     return Row(column_boxes, gate_boxes, buses, diffusion, ring)
+
+
+def cell(name, params, fingers, columns, top, bottom, ports, rail="B"):
+    """A whole row cell with its buses labelled; the ring already carries the rail."""
+    canvas = Canvas(name)
+    row = draw(canvas, params.polarity, nm(params.w), nm(params.l), fingers, columns, top, bottom,
+               rail, params.ring_width, params.contact_pitch)
+    for port, direction in ports:
+        if port in row.buses:
+            canvas.port(port, "m2", row.buses[port], direction)
+    return canvas
 
 
 def _column_metal(box, low, high):

@@ -11,6 +11,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from . import kit
+
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 MOS_MODELS = ("nfet_01v8", "pfet_01v8")
 MIN_W = 0.42   # um, the kit's narrowest 1.8 V diffusion
@@ -53,13 +55,7 @@ def check_drawable(device, w, l):
 # ----------------------------------------------------------------------------
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the device models cannot be found")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.exists():
-        raise RuntimeError(f"no model library at {path}")
-    return path
+    return kit.path("libs.tech/combined/sky130.lib.spice", "model library")
 
 
 def cache_path():

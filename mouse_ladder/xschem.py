@@ -9,6 +9,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from . import kit
+
 VERSION = "v {xschem version=3.4.7 file_version=1.2}\n"
 
 
@@ -117,13 +119,7 @@ def write(folder, cell, generator, ports, elements):
 # ----------------------------------------------------------------------------
 
 def xschemrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/xschem/xschemrc"
-    if not path.exists():
-        raise RuntimeError(f"no xschem start-up file at {path}")
-    return path
+    return kit.path("libs.tech/xschem/xschemrc", "xschem start-up file")
 
 
 def netlist(schematic, folder, timeout=120):
