@@ -6,9 +6,11 @@ PYTHON  ?= python3
 JOBS    ?= 4
 CONFIGS := signoff/prims.toml
 
-.PHONY: all deps build views signoff test clean
+LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
 
-all: deps build signoff
+.PHONY: all deps build views signoff balance test clean
+
+all: deps build signoff balance
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,7 +26,12 @@ views: build
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: deps
+# Latch drain capacitance, on the netlists that signoff extracts
+balance: build
+	signoff extract signoff/prims.toml $(LATCHES)
+	$(PYTHON) -m mouse_ladder balance $(LATCHES)
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -7,7 +7,7 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
-from . import layout, xschem
+from . import balance, layout, xschem
 from .instances import GENERATORS, INSTANCES
 from .sizes import SizeError
 
@@ -33,17 +33,39 @@ def build_one(cell, build):
     return cell
 
 
+def report_balance(folder, cells):
+    """Drain capacitance of every latch pair, failing past the limit."""
+    cells = cells or [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]
+    print(f"{'instance':<18} {'D1 (fF)':>9} {'D2 (fF)':>9} {'imbalance':>10}")
+    failed = 0
+    for cell in cells:
+        try:
+            (first, second), spread, passed = balance.judge(folder / f"{cell}.spice", cell)
+        except balance.BalanceError as error:
+            failed += 1
+            print(f"{cell:<18} FAIL {error}")
+            continue
+        verdict = "pass" if passed else f"FAIL over {balance.LIMIT:g} %"
+        print(f"{cell:<18} {first * 1e15:9.3f} {second * 1e15:9.3f} {spread:9.2f} % {verdict}")
+        failed += not passed
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder")
-    parser.add_argument("command", choices=["build", "list"])
+    parser.add_argument("command", choices=["build", "list", "balance"])
     parser.add_argument("cells", nargs="*", help="instances to build, all by default")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--netlists", default=str(ROOT / "build/extracted"),
+                        help="extracted netlists for balance")
     args = parser.parse_args(argv)
 
     if args.command == "list":
         print("\n".join(INSTANCES))
         return 0
+    if args.command == "balance":
+        return report_balance(Path(args.netlists), args.cells)
     cells = args.cells or list(INSTANCES)
     unknown = [cell for cell in cells if cell not in INSTANCES]
     if unknown:

@@ -19,7 +19,9 @@ LAYERS = {
     "m2":    (69, 20),
 }
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5)}
+WIRING = ("poly", "li", "m1", "m2")
 CENTROID_LIMIT = 5   # nm
+MIRROR_SLIVER = 4    # nm, widest difference taken as rounding
 
 
 class GeometryError(RuntimeError):
@@ -45,6 +47,7 @@ class Extraction:
     sides: list    # (gate, net on its left, net on its right)
     tap: object    # merged tap region
     diff: object   # merged diffusion region
+    wiring: dict = dataclasses.field(default_factory=dict)   # net to {layer: region}
 
 
 # ----------------------------------------------------------------------------
@@ -116,7 +119,15 @@ def extract(path):
         raise GeometryError(f"{path} has no gate")
     drawn = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
              for name in ("tap", "diff")}
-    return Extraction(gates, sides, drawn["tap"], drawn["diff"])
+
+    # Wiring of each named net
+    wiring = {}
+    for net in l2n.netlist().top_circuit().each_net() if l2n.netlist().top_circuit() else []:
+        if not net.name:
+            continue
+        wiring[net.name] = {name: l2n.shapes_of_net(net, layers[name], True).merged()
+                            for name in WIRING}
+    return Extraction(gates, sides, drawn["tap"], drawn["diff"], wiring)
 
 
 # ----------------------------------------------------------------------------
@@ -189,3 +200,25 @@ def ring_faults(tap, diff):
     if diff.is_empty():
         return ["no diffusion inside the ring"]
     return []
+
+
+def mirror_faults(extraction, nets, sliver=MIRROR_SLIVER):
+    """Wiring of each net that does not map onto itself about the row's vertical centre line.
+
+    Drawn edges lie on the 5 nm grid, so a difference of one grid step is a
+    fault and only slivers up to 4 nm wide are let through.
+    """
+    box = extraction.diff.bbox()
+    if box.empty():
+        raise GeometryError("no diffusion to find the centre line from")
+    flip = db.Trans(db.Trans.M90, box.left + box.right, 0)
+    faults = []
+    for net in nets:
+        if net not in extraction.wiring:
+            raise GeometryError(f"no net {net} in the layout")
+        for layer, region in extraction.wiring[net].items():
+            difference = (region ^ region.transformed(flip)).sized(-(sliver // 2))
+            if not difference.is_empty():
+                faults.append(f"{net} on {layer} is not mirrored about x = {(box.left + box.right) / 2:g} nm "
+                              f"near {difference.bbox()}")
+    return faults

@@ -2,11 +2,12 @@
 # instances.py  primitive instances signed off in prims
 # ----------------------------------------------------------------------------
 
-from . import clocked_tail, input_pair
+from . import clocked_tail, input_pair, latch_pair
 
 GENERATORS = {
     "clocked_tail": clocked_tail,
     "input_pair":   input_pair,
+    "latch_pair":   latch_pair,
 }
 
 # ----------------------------------------------------------------------------
@@ -26,4 +27,8 @@ INSTANCES = {
     "pair_n_typical":     ("input_pair",   input_pair.Params("n", 2.0, 0.5, 4)),
     "pair_p_typical":     ("input_pair",   input_pair.Params("p", 2.0, 0.5, 4)),
     "pair_n_large":       ("input_pair",   input_pair.Params("n", 4.0, 1.0, 8, 0.8, 0.45)),
+    "latch_n_small":      ("latch_pair",   latch_pair.Params("n", 0.42, 0.15, 4)),
+    "latch_n_typical":    ("latch_pair",   latch_pair.Params("n", 1.0, 0.15, 4)),
+    "latch_p_typical":    ("latch_pair",   latch_pair.Params("p", 1.0, 0.15, 4)),
+    "latch_n_large":      ("latch_pair",   latch_pair.Params("n", 2.0, 0.3, 8, 0.6, 0.4)),
 }

@@ -36,13 +36,16 @@ def _five(value):
 
 
 def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
-         ring_width=0.41, contact_pitch=0.5):
+         ring_width=0.41, contact_pitch=0.5, full_straps=False):
     """Draw fingers between columns, straps, buses and the ring.
 
     fingers and columns run left to right, one more column than fingers.
-    top and bottom name the bus nets from the diffusion outward; a column
-    or strap goes to the bus of its net. Columns on the rail net and dummy
-    gates are tied to the ring.
+    top and bottom name the bus nets from the diffusion outward, and a net
+    may have a bus on each side. A column reaches every bus of its net. A
+    strap whose net is also a column net joins those columns where they
+    cross it. Columns on the rail net and dummy gates are tied to the ring.
+    With full_straps both straps span every device finger and every bus
+    spans the same length, so that mirrored nets see the same wiring.
     """
     kind = POLARITY[polarity]
     if len(columns) != len(fingers) + 1:
@@ -83,14 +86,17 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     buses = {}
     for order, net in enumerate(top):
         low = top_first + order * rules.BUS_PITCH
-        buses[net] = ("top", low, low + rules.BUS, [])
+        buses[net, "top"] = (low, low + rules.BUS, [])
     for order, net in enumerate(bottom):
         high = bottom_first - order * rules.BUS_PITCH
-        buses[net] = ("bottom", high - rules.BUS, high, [])
+        buses[net, "bottom"] = (high - rules.BUS, high, [])
 
-    def reach(net, box, start):
-        """Run m1 from start to the bus of net over box's column and drop a via."""
-        side, low, high, vias = buses[net]
+    def sides(net):
+        return [side for name, side in buses if name == net]
+
+    def reach(net, side, box, start):
+        """Run m1 from start to the bus of net on side, over box's column, and drop a via."""
+        low, high, vias = buses[net, side]
         metal = _column_metal(box, 0, 0)
         if side == "top":
             canvas.paint("m1", Box(metal.left, start, metal.right, high))
@@ -103,11 +109,13 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     for box, net in zip(column_boxes, columns):
         if net == rail:
             continue
-        if net not in buses:
+        if not sides(net):
             raise ValueError(f"column net {net} has no bus")
-        reach(net, box, w if buses[net][0] == "top" else 0)
+        for side in sides(net):
+            reach(net, side, box, w if side == "top" else 0)
 
     # Gate fingers and straps
+    devices = [index for index, finger in enumerate(fingers) if finger.side != "dummy"]
     for side in ("top", "bottom"):
         chosen = [index for index, finger in enumerate(fingers) if finger.side == side]
         if not chosen:
@@ -124,30 +132,41 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
             gate = gate_boxes[index]
             left = _five(gate.centre_x - rules.CONTACT / 2)
             cuts.append(Box(left, low + rules.POLY_END, left + rules.CONTACT, high - rules.POLY_END))
-        poly_left = min(cuts[0].left - rules.POLY_ENCLOSURE, gate_boxes[chosen[0]].left)
-        poly_right = max(cuts[-1].right + rules.POLY_ENCLOSURE, gate_boxes[chosen[-1]].right)
+        span = devices if full_straps else chosen
+        poly_left = min(_five(gate_boxes[span[0]].centre_x - rules.CONTACT / 2) - rules.POLY_ENCLOSURE,
+                        gate_boxes[span[0]].left)
+        poly_right = max(_five(gate_boxes[span[-1]].centre_x - rules.CONTACT / 2) + rules.CONTACT
+                         + rules.POLY_ENCLOSURE, gate_boxes[span[-1]].right)
         canvas.paint("poly", Box(poly_left, low, poly_right, high))
         for cut in cuts:
             canvas.paint("pc", cut)
 
-        # Strap contacts sit over columns that leave on the far side
-        free = [box for box, column in zip(column_boxes, columns)
-                if column != rail and buses[column][0] != side
-                and poly_left - rules.COLUMN <= box.left and box.right <= poly_right + rules.COLUMN]
+        # Strap contacts sit over columns of its own net that pass through
+        # it, or else over columns that leave on the far side
+        within = [(box, column) for box, column in zip(column_boxes, columns)
+                  if poly_left - rules.COLUMN <= box.left and box.right <= poly_right + rules.COLUMN]
+        joined = side in sides(net) and any(column == net for _, column in within)
+        if joined:
+            free = [box for box, column in within if column == net]
+        elif side in sides(net):
+            free = [box for box, column in within if column != rail and side not in sides(column)]
+        else:
+            raise ValueError(f"the {side} strap net {net} has no bus on its side")
         if not free:
             raise ValueError(f"no column is free for the {side} gate strap")
         mcons = []
         for box in free:
             centre = _five(box.centre_x - rules.CONTACT / 2)
             mcons.append(Box(centre, low + rules.POLY_END, centre + rules.CONTACT, high - rules.POLY_END))
-        left = min(cuts[0].left, mcons[0].left)
-        right = max(cuts[-1].right, mcons[-1].right)
+        left, right = min(cuts[0].left, mcons[0].left), max(cuts[-1].right, mcons[-1].right)
+        if full_straps:
+            left, right = min(left, poly_left), max(right, poly_right)
         canvas.paint("li", Box(left, low, right, high))
         for mcon, box in zip(mcons, free):
             canvas.paint("mcon", mcon)
-            metal = _column_metal(box, low + 20, high - 20)
-            canvas.paint("m1", metal)
-            reach(net, box, high - 20 if side == "top" else low + 20)
+            canvas.paint("m1", _column_metal(box, low + 20, high - 20))
+            if not joined:
+                reach(net, side, box, high - 20 if side == "top" else low + 20)
 
     for index, finger in enumerate(fingers):
         gate = gate_boxes[index]
@@ -168,13 +187,16 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
                                    max(cut.right, rail_cut_left + rules.CONTACT), dummy_high))
 
     # Buses in m2
-    for net, (side, low, high, vias) in buses.items():
+    placed = {}
+    every = [via for _, _, vias in buses.values() for via in vias]
+    for (net, side), (low, high, vias) in buses.items():
         if not vias:
-            raise ValueError(f"bus {net} reaches no column or strap")
-        box = Box(min(via.left for via in vias) - rules.VIA1_EXTRA, low,
-                  max(via.right for via in vias) + rules.VIA1_EXTRA, high)
+            raise ValueError(f"bus {net} on the {side} reaches no column or strap")
+        reached = every if full_straps else vias
+        box = Box(min(via.left for via in reached) - rules.VIA1_EXTRA, low,
+                  max(via.right for via in reached) + rules.VIA1_EXTRA, high)
         canvas.paint("m2", box)
-        buses[net] = box
+        placed.setdefault(net, box)
 
     # Ring, and the rail columns tied up to it
     inner = canvas.extent().grow(rules.RING_CLEARANCE)
@@ -184,14 +206,14 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         if net == rail:
             left = box.left + rules.DIFF_ENCLOSURE
             canvas.paint("li", Box(left, w, left + rules.CONTACT, reach_ring))
-    return Row(column_boxes, gate_boxes, buses, diffusion, ring)
+    return Row(column_boxes, gate_boxes, placed, diffusion, ring)
 
 
-def cell(name, params, fingers, columns, top, bottom, ports, rail="B"):
+def cell(name, params, fingers, columns, top, bottom, ports, rail="B", full_straps=False):
     """A whole row cell with its buses labelled; the ring already carries the rail."""
     canvas = Canvas(name)
     row = draw(canvas, params.polarity, nm(params.w), nm(params.l), fingers, columns, top, bottom,
-               rail, params.ring_width, params.contact_pitch)
+               rail, params.ring_width, params.contact_pitch, full_straps)
     for port, direction in ports:
         if port in row.buses:
             canvas.port(port, "m2", row.buses[port], direction)

@@ -10,6 +10,7 @@ from mouse_ladder.geometry import GeometryError
 from mouse_ladder.instances import INSTANCES
 
 PAIRS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "input_pair"]
+LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]
 
 
 # ----------------------------------------------------------------------------
@@ -24,6 +25,21 @@ def extracted(built):
 @pytest.mark.parametrize("cell", PAIRS)
 def test_pair_centroids_coincide(extracted, cell):
     assert geometry.centroid_faults(extracted[cell].gates, "G1", "G2") == []
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_centroids_coincide(extracted, cell):
+    # Gates are named by the net that drives them, D2 for device A.
+    assert geometry.centroid_faults(extracted[cell].gates, "D1", "D2") == []
+
+
+@pytest.mark.parametrize("cell", PAIRS + LATCHES)
+def test_matched_nets_mirror_about_centre_line(extracted, cell):
+    assert geometry.mirror_faults(extracted[cell], ["D1", "D2", "S"]) == []
+
+
+def test_single_finger_tail_is_not_mirrored(extracted):
+    assert geometry.mirror_faults(extracted["tail_n_small"], ["D", "S"]) != []
 
 
 @pytest.mark.parametrize("cell", list(INSTANCES))
@@ -152,3 +168,34 @@ def test_layout_without_gates_fails(built, tmp_path):
     target = rows.damaged(source, tmp_path / "nogate.gds", "poly", (-100000, -100000, 100000, 100000))
     with pytest.raises(GeometryError, match="no gate"):
         geometry.extract(target)
+
+
+# ----------------------------------------------------------------------------
+# Mirror limit
+# ----------------------------------------------------------------------------
+
+def mirrored(left, right):
+    """A row 0 to 1000 nm wide with net X drawn on m1 at two places."""
+    import klayout.db as db
+
+    wiring = {"X": {"m1": db.Region([db.Box(*left), db.Box(*right)])}}
+    return geometry.Extraction([], [], db.Region(), db.Region(db.Box(0, 0, 1000, 500)), wiring)
+
+
+def test_mirror_exact_passes():
+    assert geometry.mirror_faults(mirrored((100, 0, 200, 500), (800, 0, 900, 500)), ["X"]) == []
+
+
+def test_mirror_sliver_passes():
+    assert geometry.mirror_faults(mirrored((100, 0, 200, 500), (800, 0, 904, 500)), ["X"]) == []
+
+
+@pytest.mark.parametrize("left, right", [((100, 0, 200, 500), (800, 0, 905, 500)),
+                                         ((95, 0, 200, 500), (800, 0, 900, 500))])
+def test_mirror_one_grid_step_fails_on_either_side(left, right):
+    assert len(geometry.mirror_faults(mirrored(left, right), ["X"])) == 1
+
+
+def test_mirror_of_absent_net_fails():
+    with pytest.raises(GeometryError, match="no net"):
+        geometry.mirror_faults(mirrored((100, 0, 200, 500), (800, 0, 900, 500)), ["Y"])

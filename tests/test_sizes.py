@@ -82,6 +82,15 @@ def test_tail_finger_count_bounds(fingers):
     assert error.value.parameter == "fingers"
 
 
+@pytest.mark.parametrize("fingers", [2, 6, 36])
+def test_latch_finger_count_rejected(fingers):
+    from mouse_ladder import latch_pair
+
+    with pytest.raises(SizeError) as error:
+        latch_pair.check(latch_pair.Params("n", 1.0, 0.15, fingers))
+    assert error.value.parameter == "fingers"
+
+
 def test_pair_polarity_rejected():
     with pytest.raises(SizeError) as error:
         input_pair.check(input_pair.Params("x", 2.0, 0.5, 4))

@@ -16,7 +16,7 @@ def test_netlist_devices(built, cell):
     generator, params = INSTANCES[cell]
     text = (built / "netlist" / f"{cell}.spice").read_text()
     devices = DEVICE.findall(text)
-    per_device = 2 if generator == "input_pair" else 1
+    per_device = 2 if generator in ("input_pair", "latch_pair") else 1
     assert len(devices) == per_device * params.fingers + 2
     for name, drain, gate, source, body, model, length, width in devices:
         assert model == f"{params.polarity}fet_01v8"
