@@ -7,10 +7,11 @@ JOBS    ?= 4
 CONFIGS := signoff/prims.toml
 
 LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
+LADDERS  = $(shell $(PYTHON) -m mouse_ladder list | grep '^ladder_')
 
-.PHONY: all deps build views signoff balance test clean
+.PHONY: all deps build views signoff balance taps test clean
 
-all: deps build signoff balance
+all: deps build signoff balance taps
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +31,11 @@ signoff:
 balance: build
 	signoff extract signoff/prims.toml $(LATCHES)
 	$(PYTHON) -m mouse_ladder balance $(LATCHES)
+
+# Ladder tap ratio and current, on the netlists that signoff extracts
+taps: build
+	signoff extract signoff/prims.toml $(LADDERS)
+	$(PYTHON) -m mouse_ladder taps $(LADDERS)
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
-from . import balance, layout, xschem
+from . import balance, layout, taps, xschem
 from .instances import GENERATORS, INSTANCES
 from .sizes import SizeError
 
@@ -51,14 +51,49 @@ def report_balance(folder, cells):
     return 1 if failed else 0
 
 
+def probe_tap(params):
+    """The brought-out inner tap nearest a third of the way up, away from the centre."""
+    inner = [tap for tap in params.taps if 0 < tap < params.units]
+    if not inner:
+        raise taps.TapError("the segment brings out no inner tap")
+    return min(inner, key=lambda tap: (abs(tap - params.units / 3), tap))
+
+
+def report_taps(folder, cells):
+    """Tap voltage and segment current of every ladder segment against the hand calculation."""
+    cells = cells or [cell for cell, (generator, _) in INSTANCES.items() if generator == "ladder_segment"]
+    print(f"{'instance':<16} {'tap':>4} {'V (sim)':>9} {'V (hand)':>9} {'ratio error':>12} "
+          f"{'I (sim) uA':>11} {'I (hand) uA':>12} {'I error':>8}")
+    failed = 0
+    for cell in cells:
+        try:
+            generator, params = INSTANCES[cell]
+            if generator != "ladder_segment":
+                raise taps.TapError(f"{cell} is no ladder segment")
+            tap = probe_tap(params)
+            hand = taps.expected(params, tap, *taps.kit_resistance())
+            measured = taps.measure(folder / f"{cell}.spice", cell, params, tap)
+            ratio_error, current_error, passed = taps.judge(measured, hand)
+        except taps.TapError as error:
+            failed += 1
+            print(f"{cell:<16} FAIL {error}")
+            continue
+        verdict = "pass" if passed else (f"FAIL over {taps.RATIO_LIMIT:g} % of the span "
+                                         f"or {taps.CURRENT_LIMIT:g} % of the current")
+        print(f"{cell:<16} T{tap:<3} {measured[0]:9.5f} {hand[0]:9.5f} {ratio_error:10.4f} % "
+              f"{measured[1] * 1e6:11.3f} {hand[1] * 1e6:12.3f} {current_error:6.2f} % {verdict}")
+        failed += not passed
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder")
-    parser.add_argument("command", choices=["build", "list", "balance"])
+    parser.add_argument("command", choices=["build", "list", "balance", "taps"])
     parser.add_argument("cells", nargs="*", help="instances to build, all by default")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--netlists", default=str(ROOT / "build/extracted"),
-                        help="extracted netlists for balance")
+                        help="extracted netlists for balance and taps")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -66,6 +101,8 @@ def main(argv=None):
         return 0
     if args.command == "balance":
         return report_balance(Path(args.netlists), args.cells)
+    if args.command == "taps":
+        return report_taps(Path(args.netlists), args.cells)
     cells = args.cells or list(INSTANCES)
     unknown = [cell for cell in cells if cell not in INSTANCES]
     if unknown:

@@ -185,8 +185,8 @@ def dummy_tie_faults(sides, rail):
     return faults
 
 
-def ring_faults(tap, diff):
-    """The tap must be one closed loop around every diffusion."""
+def ring_faults(tap, diff, what="diffusion"):
+    """The tap must be one closed loop around every diffusion, or around what else it guards."""
     polygons = list(tap.each())
     if len(polygons) != 1:
         return [f"the tap is in {len(polygons)} pieces, not one ring"]
@@ -196,9 +196,9 @@ def ring_faults(tap, diff):
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
     outside = diff - hole
     if not outside.is_empty():
-        return [f"diffusion lies outside the ring at {outside.bbox()}"]
+        return [f"{what} lies outside the ring at {outside.bbox()}"]
     if diff.is_empty():
-        return ["no diffusion inside the ring"]
+        return [f"no {what} inside the ring"]
     return []
 
 
@@ -221,4 +221,102 @@ def mirror_faults(extraction, nets, sliver=MIRROR_SLIVER):
             if not difference.is_empty():
                 faults.append(f"{net} on {layer} is not mirrored about x = {(box.left + box.right) / 2:g} nm "
                               f"near {difference.bbox()}")
+    return faults
+
+
+# ----------------------------------------------------------------------------
+# Resistor strips
+# ----------------------------------------------------------------------------
+# A unit is one piece of the poly resistor marker, which covers the body
+# and reaches a little way into both heads. What is left of the poly
+# between two marker pieces is the contact head that they share.
+
+POLY_RESISTOR = (66, 13)
+
+
+@dataclasses.dataclass(frozen=True)
+class Head:
+    box: object    # klayout Box, nm
+    net: str
+    metal: bool    # the head's net reaches m1
+
+
+@dataclasses.dataclass
+class Strips:
+    units: list    # klayout Box of each unit, bottom to top
+    heads: list    # Head of each contact head, bottom to top
+    tap: object
+    poly: object
+
+
+def extract_strips(path):
+    layout, top = read(path)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*where), name) for name, where in LAYERS.items()}
+    marker = l2n.make_layer(layout.layer(*POLY_RESISTOR), "poly_resistor")
+    labels = {name: l2n.make_text_layer(layout.layer(*where), f"{name}_label") for name, where in LABELS.items()}
+    heads = layers["poly"] - marker
+    l2n.register(heads, "heads")
+
+    # Connectivity
+    stack = [("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "m1"), ("m1", "via"), ("via", "m2")]
+    for region in list(layers.values()) + [heads]:
+        l2n.connect(region)
+    l2n.connect(heads, layers["licon"])
+    for lower, upper in stack:
+        l2n.connect(layers[lower], layers[upper])
+    for name, text in labels.items():
+        l2n.connect(layers[name], text)
+    l2n.extract_netlist()
+
+    found = []
+    for polygon in heads.merged().each():
+        box = polygon.bbox()
+        centre = box.center()
+        net = l2n.probe_net(heads, db.DPoint(centre.x / 1000, centre.y / 1000))
+        if net is None:
+            raise GeometryError(f"{path} has a contact head at {box} on no net")
+        metal = not l2n.shapes_of_net(net, layers["m1"], True).is_empty()
+        found.append(Head(box, net.name or net.expanded_name(), metal))
+    units = sorted((polygon.bbox() for polygon in marker.merged().each()), key=lambda box: (box.bottom, box.left))
+    if not units:
+        raise GeometryError(f"{path} has no poly resistor")
+    drawn = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in ("tap", "poly")}
+    return Strips(units, sorted(found, key=lambda head: (head.box.bottom, head.box.left)), drawn["tap"], drawn["poly"])
+
+
+def unit_heads(strips, unit):
+    return [head for head in strips.heads
+            if head.box.left < unit.right and unit.left < head.box.right
+            and head.box.bottom <= unit.top and unit.bottom <= head.box.top]
+
+
+def strip_dummy_faults(strips, rail):
+    """The lowest and highest units are dummies with both heads on the rail."""
+    faults = []
+    for end, unit in (("bottom", strips.units[0]), ("top", strips.units[-1])):
+        heads = unit_heads(strips, unit)
+        if len(heads) != 2:
+            faults.append(f"the {end} unit has {len(heads)} contact heads, not two")
+        for head in heads:
+            if head.net != rail:
+                faults.append(f"a head of the {end} dummy at y = {head.box.bottom} nm is on {head.net}, not {rail}")
+    return faults
+
+
+def tap_faults(strips, rail, brought):
+    """Taps off the rail, counted from the bottom, each on metal, apart, and named where brought out."""
+    taps = [head for head in strips.heads if head.net != rail]
+    faults = []
+    for index, head in enumerate(taps):
+        if not head.metal:
+            faults.append(f"tap {index} at y = {head.box.bottom} nm reaches no metal")
+    nets = [head.net for head in taps]
+    for net in sorted({net for net in nets if nets.count(net) > 1}):
+        faults.append(f"{nets.count(net)} taps share the net {net}")
+    for index in brought:
+        if index >= len(taps):
+            faults.append(f"tap {index} is brought out but the segment has {len(taps)} taps")
+        elif taps[index].net != f"T{index}":
+            faults.append(f"tap {index} is on {taps[index].net}, not T{index}")
     return faults

@@ -49,6 +49,18 @@ def mos(name, model, d, g, s, b, w, l):
                     ("model", model), ("spiceprefix", "X")))
 
 
+RESISTOR_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
+
+
+def resistor(name, model, p, m, b, l):
+    if not model.startswith("res_high_po_"):
+        raise ValueError(f"no symbol for {model}")
+    nets = {"P": p, "M": m, "B": b}
+    pins = tuple((pin, *RESISTOR_PINS[pin], nets[pin]) for pin in ("P", "M", "B"))
+    return Element(name, f"sky130_fd_pr/{model}.sym", pins,
+                   (("name", name), ("L", f"{l:g}"), ("model", model), ("spiceprefix", "X"), ("mult", "1")))
+
+
 # ----------------------------------------------------------------------------
 # Schematic
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ from mouse_ladder.instances import INSTANCES
 
 PAIRS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "input_pair"]
 LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]
+ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator != "ladder_segment"]
 
 
 # ----------------------------------------------------------------------------
@@ -19,7 +20,7 @@ LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "l
 
 @pytest.fixture(scope="module")
 def extracted(built):
-    return {cell: geometry.extract(built / "gds" / f"{cell}.gds") for cell in INSTANCES}
+    return {cell: geometry.extract(built / "gds" / f"{cell}.gds") for cell in ROWS}
 
 
 @pytest.mark.parametrize("cell", PAIRS)
@@ -42,17 +43,17 @@ def test_single_finger_tail_is_not_mirrored(extracted):
     assert geometry.mirror_faults(extracted["tail_n_small"], ["D", "S"]) != []
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_dummies_at_both_row_ends(extracted, cell):
     assert geometry.end_dummy_faults(extracted[cell].gates, "B") == []
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_dummy_gate_and_source_on_rail(extracted, cell):
     assert geometry.dummy_tie_faults(extracted[cell].sides, "B") == []
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_guard_ring_closed(extracted, cell):
     assert geometry.ring_faults(extracted[cell].tap, extracted[cell].diff) == []
 

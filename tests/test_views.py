@@ -8,10 +8,11 @@ import pytest
 
 from mouse_ladder.instances import INSTANCES
 
+ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator != "ladder_segment"]
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=(\S+) W=(\S+) nf=1 m=1$", re.MULTILINE)
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_netlist_devices(built, cell):
     generator, params = INSTANCES[cell]
     text = (built / "netlist" / f"{cell}.spice").read_text()
@@ -24,7 +25,7 @@ def test_netlist_devices(built, cell):
         assert body == "B"
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_netlist_dummies_tied(built, cell):
     text = (built / "netlist" / f"{cell}.spice").read_text()
     dummies = [line.split() for line in text.splitlines() if line.startswith("XMDUMMY")]
