@@ -21,6 +21,10 @@ row, and sources, drains and straps reach horizontal met2 buses through met1
 columns. A tap ring closes around the whole row and carries the body net B on
 li and met1.
 
+The ladder segment is drawn on its own plan, described in section 6. Its
+res_high_po units lie end to end on one poly strip, and each contact head
+between two units is a tap.
+
 2. Guard ring
 =============
 
@@ -48,7 +52,7 @@ met1 is labelled as the body port. The ring has the parameters below.
 
 A ring holds no device, so LVS has nothing to compare in a ring alone. The
 ring is therefore signed off around the devices of every instance in
-section 5, in the three widths 0.41, 0.6 and 0.8 um.
+section 8, in the three widths 0.41, 0.6 and 0.8 um.
 
 3. Clocked tail
 ===============
@@ -136,32 +140,131 @@ below.
      - inout
      - body and dummy rail, the guard ring
 
-5. Size checks
-==============
+5. Cross-coupled latch pair
+===========================
 
-A generator refuses a size that the kit cannot draw or that does not
-simulate. A width below 0.42 um, a length below 0.15 um and a value off the
-5 nm grid are refused first. Every other size is run through a one-device
-operating point at VGS = VDS = 0.9 V in each of the model sections tt, ss,
-ff, sf and fs of the kit's combined library, and it is refused unless all
-five give a drain current. The results are kept in
-``build/cache/model_check.json``, so each size is simulated once. The error
-names the parameter, for example W = 0.42 um at L = 20 um fails at ss.
-
-6. Instances
-============
-
-The instances in ``signoff/prims.toml`` cover small, converter-typical and
-large sizes of both polarities, with one and several finger pairs. The
-typical pair is the 8/0.5 um input device of the double-tail comparator, and
-the large pfet tail is a PD switch at L = 0.35 um. All eight pass DRC, LVS
-and extraction. The areas and wiring capacitances below are the figures of
-``signoff run signoff/prims.toml`` in ``.ci/run`` on a clean clone of
-commit 22c5df8.
+The latch pair is two devices whose gates cross to each other's drains.
+Device A drains into D1 and is gated by D2, and device B drains into D2 and
+is gated by D1. Fingers lie in groups of eight in the order AABBBBAA, each
+pair of fingers sharing its drain column, so that both devices see the same
+neighbours and D1 and D2 have the same number of columns. D1 rises to its
+met2 bus above the row and D2 falls to its bus below it. The A gates are
+strapped below the row and the B gates above it, and the source has a bus on
+each side. Both gate straps span every device finger and every bus spans the
+whole row, so the two drains meet the same wiring, one mirrored above the
+other. The pair takes the parameters of the clocked tail, with the finger
+count counted per device, a multiple of 4 from 4 to 32. Its ports are listed
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 8 8 8 10 12 10
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - D1
+     - inout
+     - drain of device A and gate of device B
+   * - D2
+     - inout
+     - drain of device B and gate of device A
+   * - S
+     - inout
+     - shared source, a bus on each side of the row
+   * - B
+     - inout
+     - body and dummy rail, the guard ring
+
+6. Ladder segment
+=================
+
+The ladder segment is a run of res_high_po units of one width and length on
+one poly strip, which runs up the layout. Each contact head between two
+units is shared by both and is a tap, so a segment of N units has the taps T0
+to TN. Every tap head carries an li and met1 pad, whether or not it is
+brought out as a port. A separate dummy strip of one unit stands beyond each
+end of the segment, 0.52 um from its end head, and both heads of each dummy
+are tied to the ring in li. A ptap ring, 0.5 um from the poly, closes around
+the whole. Magic extracts a unit's length as its body plus 0.16 um of the
+heads, so the body is drawn 0.16 um shorter than the unit length, and the
+extracted length equals the schematic's. The segment has the parameters
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - width
+     - 1.41 um
+     - one of the kit's res_high_po widths, 0.35, 0.69, 1.41, 2.85 or 5.73 um
+   * - length
+     - 2.0 um
+     - unit length as the kit's model counts it, at least 0.5 um
+   * - units
+     - 16
+     - 1 to 64 units
+   * - taps
+     - none
+     - inner taps brought out as ports, numbers from 0 to units
+   * - ring_width, contact_pitch
+     - 0.41, 0.5 um
+     - guard ring, as in section 2
+
+The segment has the ports below. Each tap port is a label on its met1 pad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - T0, TN
+     - inout
+     - the two ends of the segment, always brought out
+   * - Tk
+     - inout
+     - tap k, counted from T0, where k is listed in taps
+   * - B
+     - inout
+     - substrate of every unit, dummy rail and guard ring
+
+7. Size checks
+==============
+
+A generator refuses a size that the kit cannot draw or that does not
+simulate, and the error names the parameter. For transistors, a width below
+0.42 um, a length below 0.15 um and a value off the 5 nm grid are refused
+first. Every other size is run through a one-device operating point at
+VGS = VDS = 0.9 V in each of the model sections tt, ss, ff, sf and fs of the
+kit's combined library, and it is refused unless all five give a drain
+current. The results are kept in ``build/cache/model_check.json``, so each
+size is simulated once. W = 0.42 um at L = 20 um, for example, fails at ss.
+
+The input pair refuses an odd finger count and the latch pair a count that
+is no multiple of 4. The ladder segment refuses a width that is not one of
+the kit's five, a length below 0.5 um or off the grid, a unit count outside
+1 to 64, and a tap number outside 0 to the unit count.
+
+8. Instances
+============
+
+The instances in ``signoff/prims.toml`` cover small, converter-typical and
+large sizes of both polarities, with one and several finger pairs, and four
+ladder segments in four of the five widths. The typical pair is the
+8/0.5 um input device of the double-tail comparator, and the large pfet tail
+is a PD switch at L = 0.35 um. All sixteen pass DRC, LVS and extraction. The
+areas and wiring capacitances below are the figures of
+``signoff run signoff/prims.toml`` in ``.ci/run`` on a clean clone of
+commit 1d0b4ec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 8 8 10 10 12 10
 
    * - Instance
      - Generator
@@ -235,13 +338,77 @@ commit 22c5df8.
      - 0.8
      - 261.94
      - 35.29
+   * - latch_n_small
+     - latch pair
+     - 0.42
+     - 0.15
+     - 4 + 4 n
+     - 0.41
+     - 33.14
+     - 6.58
+   * - latch_n_typical
+     - latch pair
+     - 1.0
+     - 0.15
+     - 4 + 4 n
+     - 0.41
+     - 36.82
+     - 7.67
+   * - latch_p_typical
+     - latch pair
+     - 1.0
+     - 0.15
+     - 4 + 4 p
+     - 0.41
+     - 38.17
+     - 13.81
+   * - latch_n_large
+     - latch pair
+     - 2.0
+     - 0.3
+     - 8 + 8 n
+     - 0.6
+     - 92.92
+     - 18.62
+   * - ladder_small
+     - ladder segment
+     - 0.35
+     - 1.0
+     - 4 units
+     - 0.41
+     - 66.77
+     - 3.41
+   * - ladder_typical
+     - ladder segment
+     - 1.41
+     - 2.0
+     - 16 units
+     - 0.41
+     - 283.93
+     - 14.30
+   * - ladder_long
+     - ladder segment
+     - 0.69
+     - 10.0
+     - 8 units
+     - 0.41
+     - 357.67
+     - 6.82
+   * - ladder_wide
+     - ladder segment
+     - 2.85
+     - 4.0
+     - 4 units
+     - 0.6
+     - 243.64
+     - 5.71
 
-7. Geometry tests
+9. Geometry tests
 =================
 
 The tests read each drawn layout back with KLayout, trace its nets from the
 port labels, and check the matching rules below. In the run of ``make test``
-by ``.ci/run`` on commit 22c5df8 no instance failed any of them.
+by ``.ci/run`` on commit 1d0b4ec no instance failed any of them.
 
 .. list-table::
    :header-rows: 1
@@ -250,20 +417,144 @@ by ``.ci/run`` on commit 22c5df8 no instance failed any of them.
    * - Rule
      - Check
    * - common centroid
-     - the area-weighted gate centroids of G1 and G2 agree within 5 nm in x
-       and y
+     - the area-weighted gate centroids of G1 and G2, or of the two latch
+       devices, agree within 5 nm in x and y
+   * - mirrored wiring
+     - D1, D2 and S of every pair and latch map onto themselves about the
+       vertical centre line of the row, on poly, li, met1 and met2
    * - end dummies
-     - the first and last gate of every row are on B
+     - the first and last gate of every row are on B, and the lowest and
+       highest resistor units have both heads on B
    * - dummy ties
      - each dummy gate and the diffusion outside it are on B
+   * - taps on metal
+     - every tap head of a ladder segment reaches met1, no two taps share
+       a net, and each brought-out tap k is on the net Tk
    * - closed ring
-     - the tap is one polygon with one hole, and all diffusion lies inside
-       it
+     - the tap is one polygon with one hole, and all diffusion, or all
+       poly of a ladder segment, lies inside it
 
-8. Faults
-=========
+The ladder rules are also run on layouts drawn wrong on purpose by the
+tests. Floating dummy heads, two tap labels swapped and a tap pad removed are
+each found.
 
-The patch ``tests/faults/no_guard_ring.patch`` removes the guard ring from
-the row generator. signoff plants it in a copy, rebuilds with ``make build``
-and requires LVS to fail, which it does because the body port loses its
-label.
+10. Latch drain balance
+=======================
+
+``make balance`` reads the netlists that ``signoff extract`` writes for the
+latch pairs and sums every capacitance on D1 and on D2, couplings counted
+whole. The imbalance is the difference as a percentage of the smaller total,
+and the limit is 2 %. The figures below are from ``make balance`` in
+``.ci/run`` on commit 1d0b4ec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 20
+
+   * - Instance
+     - D1 (fF)
+     - D2 (fF)
+     - Imbalance
+   * - latch_n_small
+     - 3.073
+     - 3.051
+     - 0.74 %
+   * - latch_n_typical
+     - 3.573
+     - 3.550
+     - 0.64 %
+   * - latch_p_typical
+     - 3.589
+     - 3.566
+     - 0.66 %
+   * - latch_n_large
+     - 9.434
+     - 9.429
+     - 0.05 %
+
+The sums were compared once with an ngspice AC simulation of the extracted
+capacitors of latch_n_typical in the balance tests, and agree within 0.1 %.
+
+11. Ladder tap ratio
+====================
+
+``make taps`` holds each extracted ladder segment between 1.8 V on its top
+end and 0 V on T0, with B at 0 V, and reads the voltage of one brought-out
+tap and the current from the top end in an ngspice operating point at tt and
+30 C, the nominal temperature of the resistor models. The hand calculation
+takes the kit's sheet resistance of 325 ohm per square and head resistance
+of 345.83 ohm um. The model narrows the body by 1 nm, adds 0.247 um to its
+length and puts both heads into one resistor 0.156 um wider than the body,
+so a 1.41 by 2 um unit is 518.29 ohm of body and 221.01 ohm of heads,
+739.30 ohm in all. The tap voltage must lie within 0.5 % of the span of
+k/N of it, and the current within 2 % of the hand value. A tap taken one
+unit off moves tap 5 of 16 by 6.25 % of the span, and a missing unit moves
+it by 2.1 % and the current by 6.7 %, so either fails. The figures below are
+from ``make taps`` in ``.ci/run`` on commit 1d0b4ec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 14 14 14 14
+
+   * - Instance
+     - Tap
+     - V (V)
+     - Ratio error
+     - I (uA)
+     - Current error
+   * - ladder_small
+     - T2
+     - 0.90000
+     - 0.0000 %
+     - 229.573
+     - 0.00 %
+   * - ladder_typical
+     - T5
+     - 0.56250
+     - 0.0000 %
+     - 152.171
+     - 0.00 %
+   * - ladder_long
+     - T4
+     - 0.90000
+     - 0.0000 %
+     - 42.916
+     - 0.00 %
+   * - ladder_wide
+     - T1
+     - 0.45000
+     - 0.0000 %
+     - 750.538
+     - 0.00 %
+
+The agreement is exact to the printed digits because the extracted netlist
+holds the kit's own devices at the drawn lengths and no wire resistance. The
+check therefore proves the order and count of the units between the ports,
+not the model. The tests also run it on written segments with a unit
+missing, which fail.
+
+12. Faults
+==========
+
+signoff plants each patch of ``tests/faults/`` in a copy of the project and
+requires the check named below to fail. All three were caught in the run
+on commit 1d0b4ec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Patch
+     - Fault
+     - Caught by
+   * - no_guard_ring
+     - the row generator draws no guard ring, so the body port loses its
+       label
+     - LVS
+   * - latch_short_straps
+     - the latch straps and buses cover only their own fingers, so D1 and
+       D2 see different wiring
+     - ``make balance``, over 2 %
+   * - ladder_taps_shifted
+     - every tap label of a segment below its top end sits one unit high
+     - LVS

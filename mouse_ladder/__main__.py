@@ -80,6 +80,8 @@ def report_taps(folder, cells):
             continue
         verdict = "pass" if passed else (f"FAIL over {taps.RATIO_LIMIT:g} % of the span "
                                          f"or {taps.CURRENT_LIMIT:g} % of the current")
+        # Rounding before printing keeps a tiny negative error from showing as -0.00.
+        ratio_error, current_error = round(ratio_error, 4) + 0.0, round(current_error, 2) + 0.0
         print(f"{cell:<16} T{tap:<3} {measured[0]:9.5f} {hand[0]:9.5f} {ratio_error:10.4f} % "
               f"{measured[1] * 1e6:11.3f} {hand[1] * 1e6:12.3f} {current_error:6.2f} % {verdict}")
         failed += not passed

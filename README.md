@@ -12,9 +12,10 @@ into a 5-bit word. The input range is 0.625 V to 1.425 V, so one LSB is 25 mV.
 
 Python generators draw every layout as a Magic Tcl script and every schematic
 and symbol for xschem. ngspice runs every bench on the kit's combined model
-library. The primitives built so far are the guard ring, the clocked tail and
-the common-centroid input pair. doc/primitives.rst describes them and lists
-their signed-off instances.
+library. The primitives built so far are the guard ring, the clocked tail,
+the common-centroid input pair, the cross-coupled latch pair and the
+res_high_po ladder segment. doc/primitives.rst describes them and lists their
+signed-off instances.
 
 ## 2. Sign-off
 
@@ -34,7 +35,7 @@ the kit are expected on the machine, and the Python packages come from PyPI.
 | sky130A in `$PDK_ROOT` | models, Magic and xschem set-up                    |
 | Magic                  | drawing the generated layout scripts               |
 | xschem                 | netlisting the generated schematics                |
-| ngspice                | the model check of every device size               |
+| ngspice                | the model check of every device size, tap ratios   |
 | netgen, KLayout        | run by `signoff` for LVS and DRC                   |
 | Python 3.11            | generators and tests                               |
 | klayout (PyPI)         | reading layouts in the geometry tests              |
@@ -45,14 +46,17 @@ yet, so they are not installed until the benches that use them arrive.
 
 ## 4. Commands
 
-Both commands below do their own set-up on a fresh machine.
+The commands are listed below. `make` and `make test` do all their own set-up
+on a fresh machine.
 
-| Command     | Does                                                                  |
-|-------------|-----------------------------------------------------------------------|
-| `make`      | installs the Python packages, builds every layout and netlist from source, and runs `signoff run` on each configuration |
-| `make test` | installs the Python packages and runs the tests                       |
-| `make views`| renews the committed xschem views in `xschem/` after a generator change |
-| `make clean`| removes `build/`                                                      |
+| Command         | Does                                                                   |
+|-----------------|------------------------------------------------------------------------|
+| `make`          | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
+| `make test`     | installs the Python packages, builds, and runs the tests               |
+| `make views`    | renews the committed xschem views in `xschem/` after a generator change |
+| `make balance`  | checks the drain capacitance balance of the extracted latch pairs      |
+| `make taps`     | checks the tap ratio and current of the extracted ladder segments      |
+| `make clean`    | removes `build/`                                                       |
 
 ## 5. Repository
 
