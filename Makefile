@@ -18,11 +18,13 @@ deps:
 
 build:
 	$(PYTHON) -m mouse_ladder build --jobs $(JOBS)
+	$(PYTHON) -m mouse_ladder benches
 
-# Committed schematic views, renewed after a generator change
+# Committed schematic views and bench decks, renewed after a generator change
 views: build
-	mkdir -p xschem
+	mkdir -p xschem benches
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
+	cp build/benches/*.sp benches/
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -7,7 +7,7 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
-from . import balance, layout, taps, xschem
+from . import balance, benches, layout, taps, xschem
 from .instances import GENERATORS, INSTANCES
 from .sizes import SizeError
 
@@ -90,7 +90,7 @@ def report_taps(folder, cells):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder")
-    parser.add_argument("command", choices=["build", "list", "balance", "taps"])
+    parser.add_argument("command", choices=["build", "list", "balance", "taps", "benches"])
     parser.add_argument("cells", nargs="*", help="instances to build, all by default")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--jobs", type=int, default=4)
@@ -105,6 +105,10 @@ def main(argv=None):
         return report_balance(Path(args.netlists), args.cells)
     if args.command == "taps":
         return report_taps(Path(args.netlists), args.cells)
+    if args.command == "benches":
+        for path in benches.write(Path(args.build) / "benches", INSTANCES, GENERATORS):
+            print(f"wrote {path}")
+        return 0
     cells = args.cells or list(INSTANCES)
     unknown = [cell for cell in cells if cell not in INSTANCES]
     if unknown:
