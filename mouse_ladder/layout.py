@@ -60,6 +60,9 @@ class Box:
         return Box(min(self.left, other.left), min(self.bottom, other.bottom),
                    max(self.right, other.right), max(self.top, other.top))
 
+    def moved(self, dx, dy):
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
 
 @dataclasses.dataclass(frozen=True)
 class Port:
@@ -89,6 +92,13 @@ class Canvas:
 
     def port(self, name, layer, box, direction="inout"):
         self.ports.append(Port(name, layer, box, direction))
+
+    def place(self, other, dx, dy):
+        """Copy the shapes and ports of another canvas, moved by dx and dy nm."""
+        for layer, box in other.shapes:
+            self.paint(layer, box.moved(dx, dy))
+        for port in other.ports:
+            self.port(port.name, port.layer, port.box.moved(dx, dy), port.direction)
 
     def extent(self, layers=None):
         boxes = [box for layer, box in self.shapes if layers is None or layer in layers]

@@ -23,6 +23,7 @@ class Row:
     buses: dict
     diffusion: Box
     ring: object = None
+    sides: dict = None     # (net, side) to the drawn bus
 
 
 POLARITY = {
@@ -36,22 +37,27 @@ def _five(value):
 
 
 def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
-         ring_width=0.41, contact_pitch=0.5, full_straps=False):
+         ring_width=0.41, contact_pitch=0.5, full_straps=False, rail_side="bottom"):
     """Draw fingers between columns, straps, buses and the ring.
 
     fingers and columns run left to right, one more column than fingers.
     top and bottom name the bus nets from the diffusion outward, and a net
     may have a bus on each side. A column reaches every bus of its net. A
     strap whose net is also a column net joins those columns where they
-    cross it. Columns on the rail net and dummy gates are tied to the ring.
-    With full_straps both straps span every device finger and every bus
-    spans the same length, so that mirrored nets see the same wiring.
+    cross it. Columns on the rail net and dummy gates are tied to the ring,
+    the end columns in li and any inner rail column in met1 straight to the
+    ring on rail_side. A column named None is bare diffusion between two
+    fingers in series. With full_straps both straps span every device
+    finger and every bus spans the same length, so that mirrored nets see
+    the same wiring.
     """
     kind = POLARITY[polarity]
     if len(columns) != len(fingers) + 1:
         raise ValueError("a row needs one column more than it has fingers")
     if columns[0] != rail or columns[-1] != rail or fingers[0].side != "dummy" or fingers[-1].side != "dummy":
         raise ValueError("a row starts and ends with a dummy on a rail column")
+    if rail_side not in ("top", "bottom"):
+        raise ValueError(f"rail side {rail_side!r} is neither top nor bottom")
     gap = rules.GATE_EXTENSION + rules.BAR_GAP
     strap_low = w + gap
     strap_high = strap_low + rules.BAR
@@ -73,12 +79,15 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     diffusion = canvas.paint(kind["diffusion"], Box(0, 0, x, w))
 
     # Source and drain contacts
+    inner_rail = [box for box, net in zip(column_boxes[1:-1], columns[1:-1]) if net == rail]
     for box, net in zip(column_boxes, columns):
+        if net is None:
+            continue
         cut = Box(box.left + rules.DIFF_ENCLOSURE, rules.DIFF_ENCLOSURE,
                   box.left + rules.DIFF_ENCLOSURE + rules.CONTACT, w - rules.DIFF_ENCLOSURE)
         canvas.paint(kind["contact"], cut)
         canvas.paint("li", Box(cut.left, -20, cut.right, w + 20))
-        if net != rail:
+        if net != rail or box in inner_rail:
             canvas.paint("mcon", cut)
             canvas.paint("m1", _column_metal(box, 0, w))
 
@@ -107,7 +116,7 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         vias.append(via)
 
     for box, net in zip(column_boxes, columns):
-        if net == rail:
+        if net == rail or net is None:
             continue
         if not sides(net):
             raise ValueError(f"column net {net} has no bus")
@@ -149,7 +158,8 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         if joined:
             free = [box for box, column in within if column == net]
         elif side in sides(net):
-            free = [box for box, column in within if column != rail and side not in sides(column)]
+            free = [box for box, column in within
+                    if (column != rail and side not in sides(column)) or (box in inner_rail and side != rail_side)]
         else:
             raise ValueError(f"the {side} strap net {net} has no bus on its side")
         if not free:
@@ -187,7 +197,7 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
                                    max(cut.right, rail_cut_left + rules.CONTACT), dummy_high))
 
     # Buses in m2
-    placed = {}
+    placed, drawn = {}, {}
     every = [via for _, _, vias in buses.values() for via in vias]
     for (net, side), (low, high, vias) in buses.items():
         if not vias:
@@ -195,18 +205,22 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         reached = every if full_straps else vias
         box = Box(min(via.left for via in reached) - rules.VIA1_EXTRA, low,
                   max(via.right for via in reached) + rules.VIA1_EXTRA, high)
-        canvas.paint("m2", box)
+        drawn[net, side] = canvas.paint("m2", box)
         placed.setdefault(net, box)
 
     # Ring, and the rail columns tied up to it
     inner = canvas.extent().grow(rules.RING_CLEARANCE)
     ring = guard_ring.draw(canvas, kind["ring"], inner, rail, ring_width, contact_pitch, kind["well"])
     reach_ring = ring.li[1].bottom + rules.CONTACT
-    for box, net in zip(column_boxes, columns):
-        if net == rail:
-            left = box.left + rules.DIFF_ENCLOSURE
-            canvas.paint("li", Box(left, w, left + rules.CONTACT, reach_ring))
-    return Row(column_boxes, gate_boxes, placed, diffusion, ring)
+    for box in (column_boxes[0], column_boxes[-1]):
+        left = box.left + rules.DIFF_ENCLOSURE
+        canvas.paint("li", Box(left, w, left + rules.CONTACT, reach_ring))
+    for box in inner_rail:
+        if rail_side == "top":
+            canvas.paint("m1", _column_metal(box, w, ring.metal[1].top))
+        else:
+            canvas.paint("m1", _column_metal(box, ring.metal[0].bottom, 0))
+    return Row(column_boxes, gate_boxes, placed, diffusion, ring, drawn)
 
 
 def cell(name, params, fingers, columns, top, bottom, ports, rail="B", full_straps=False):

@@ -38,10 +38,10 @@ def _on_grid(value):
     return abs(steps - round(steps)) < 1e-6
 
 
-def check_drawable(device, w, l):
+def check_drawable(device, w, l, names=("w", "l")):
     if device not in MOS_MODELS:
         raise SizeError("device", f"device: {device!r} is not one of {', '.join(MOS_MODELS)}")
-    for name, value, least in (("w", w, MIN_W), ("l", l, MIN_L)):
+    for name, value, least in ((names[0], w, MIN_W), (names[1], l, MIN_L)):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise SizeError(name, f"{name}: {value!r} is not a length in um")
         if value < least:
@@ -137,10 +137,13 @@ def model_currents(device, w, l):
     return currents
 
 
-def check_mos(device, w, l):
-    """Raise SizeError unless the kit draws the device and every model section simulates it."""
-    check_drawable(device, w, l)
+def check_mos(device, w, l, names=("w", "l")):
+    """Raise SizeError unless the kit draws the device and every model section simulates it.
+
+    names are the generator's own parameters for w and l, used in the error.
+    """
+    check_drawable(device, w, l, names)
     failed = [section for section, current in model_currents(device, w, l).items() if current is None]
     if failed:
-        raise SizeError("w", f"w, l: {device} W={w} L={l} um has no model that simulates in "
-                             f"section {', '.join(failed)} of the kit's library")
+        raise SizeError(names[0], f"{names[0]}, {names[1]}: {device} W={w} L={l} um has no model that "
+                                  f"simulates in section {', '.join(failed)} of the kit's library")
