@@ -2,12 +2,13 @@
 # instances.py  primitive instances signed off in prims
 # ----------------------------------------------------------------------------
 
-from . import clocked_tail, input_pair, latch_pair
+from . import clocked_tail, input_pair, latch_pair, threshold_gate
 
 GENERATORS = {
-    "clocked_tail": clocked_tail,
-    "input_pair":   input_pair,
-    "latch_pair":   latch_pair,
+    "clocked_tail":   clocked_tail,
+    "input_pair":     input_pair,
+    "latch_pair":     latch_pair,
+    "threshold_gate": threshold_gate,
 }
 
 # ----------------------------------------------------------------------------
@@ -31,4 +32,9 @@ INSTANCES = {
     "latch_n_typical":    ("latch_pair",   latch_pair.Params("n", 1.0, 0.15, 4)),
     "latch_p_typical":    ("latch_pair",   latch_pair.Params("p", 1.0, 0.15, 4)),
     "latch_n_large":      ("latch_pair",   latch_pair.Params("n", 2.0, 0.3, 8, 0.6, 0.4)),
+    "gate_inv":           ("threshold_gate", threshold_gate.Params("nor", 1, 0.42, 2.0, 1.0, 0.35, 1)),
+    "gate_nor2":          ("threshold_gate", threshold_gate.Params("nor", 2, 0.42, 2.0, 1.0, 0.35, 1)),
+    "gate_nor3":          ("threshold_gate", threshold_gate.Params("nor", 3, 0.42, 1.5, 1.0, 0.35, 1)),
+    "gate_nand2":         ("threshold_gate", threshold_gate.Params("nand", 2, 0.42, 2.0, 0.5, 0.25, 2)),
+    "gate_nand3":         ("threshold_gate", threshold_gate.Params("nand", 3, 0.42, 4.0, 2.0, 0.25, 2, 0.6, 0.4)),
 }
