@@ -185,20 +185,22 @@ def dummy_tie_faults(sides, rail):
     return faults
 
 
-def ring_faults(tap, diff):
-    """The tap must be one closed loop around every diffusion."""
+def ring_faults(tap, diff, rings=1):
+    """The tap must be that many closed loops, with every diffusion inside one and each holding some."""
     polygons = list(tap.each())
-    if len(polygons) != 1:
-        return [f"the tap is in {len(polygons)} pieces, not one ring"]
-    ring = polygons[0]
-    if ring.holes() != 1:
-        return [f"the tap has {ring.holes()} openings, not one closed hole"]
-    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
-    outside = diff - hole
+    if len(polygons) != rings:
+        return [f"the tap is in {len(polygons)} pieces, not {'one ring' if rings == 1 else f'{rings} rings'}"]
+    holes = db.Region()
+    for ring in polygons:
+        if ring.holes() != 1:
+            return [f"the tap has {ring.holes()} openings, not one closed hole"]
+        hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+        if (diff & hole).is_empty():
+            return ["no diffusion inside the ring"]
+        holes += hole
+    outside = diff - holes
     if not outside.is_empty():
         return [f"diffusion lies outside the ring at {outside.bbox()}"]
-    if diff.is_empty():
-        return ["no diffusion inside the ring"]
     return []
 
 

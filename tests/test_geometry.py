@@ -5,12 +5,14 @@
 import pytest
 import rows
 
-from mouse_ladder import geometry
+from mouse_ladder import geometry, threshold_gate
 from mouse_ladder.geometry import GeometryError
 from mouse_ladder.instances import INSTANCES
 
 PAIRS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "input_pair"]
 LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]
+GATES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "threshold_gate"]
+ROWS = [cell for cell in INSTANCES if cell not in GATES]
 
 
 # ----------------------------------------------------------------------------
@@ -42,19 +44,85 @@ def test_single_finger_tail_is_not_mirrored(extracted):
     assert geometry.mirror_faults(extracted["tail_n_small"], ["D", "S"]) != []
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_dummies_at_both_row_ends(extracted, cell):
     assert geometry.end_dummy_faults(extracted[cell].gates, "B") == []
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_dummy_gate_and_source_on_rail(extracted, cell):
     assert geometry.dummy_tie_faults(extracted[cell].sides, "B") == []
 
 
-@pytest.mark.parametrize("cell", list(INSTANCES))
+@pytest.mark.parametrize("cell", ROWS)
 def test_guard_ring_closed(extracted, cell):
     assert geometry.ring_faults(extracted[cell].tap, extracted[cell].diff) == []
+
+
+# ----------------------------------------------------------------------------
+# Threshold gates
+# ----------------------------------------------------------------------------
+# The nfet row lies below the pfet row, so the lower row of gates is on VSS
+# and the upper one on VDD.
+
+def gate_rows(extraction):
+    lower, upper = geometry.rows(extraction.gates)
+    return {"n": (lower, "VSS"), "p": (upper, "VDD")}
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_dummies_at_both_row_ends(extracted, cell):
+    for row, rail in gate_rows(extracted[cell]).values():
+        assert geometry.end_dummy_faults(row, rail) == []
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_dummies_on_rail(extracted, cell):
+    sides = extracted[cell].sides
+    for row, rail in gate_rows(extracted[cell]).values():
+        assert geometry.dummy_tie_faults([side for side in sides if side[0] in row], rail) == []
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_rings_closed(extracted, cell):
+    assert geometry.ring_faults(extracted[cell].tap, extracted[cell].diff, rings=2) == []
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_standby_finger_on_rail_side_of_stack(extracted, cell):
+    # The drawn series row runs from its rail through the standby fingers
+    # and the input fingers to OUT, with bare diffusion between fingers.
+    _, params = INSTANCES[cell]
+    series = "p" if threshold_gate.parallel_polarity(params) == "n" else "n"
+    row, rail = gate_rows(extracted[cell])[series]
+    sides = {gate: (left, right) for gate, left, right in extracted[cell].sides}
+    devices = row[1:-1]
+    assert [gate.net for gate in devices] == ["STBY"] * params.stack + ["VIN"] * (params.k * params.stack)
+    assert sides[devices[0]][0] == rail
+    assert sides[devices[-1]][1] == "OUT"
+    inner = [sides[gate][1] for gate in devices[:-1]]
+    assert all(net not in ("VDD", "VSS", "OUT", "VIN", "STBY") for net in inner)
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_parallel_row(extracted, cell):
+    _, params = INSTANCES[cell]
+    parallel = threshold_gate.parallel_polarity(params)
+    row, rail = gate_rows(extracted[cell])[parallel]
+    sides = {gate: (left, right) for gate, left, right in extracted[cell].sides}
+    devices = row[1:-1]
+    assert sorted(gate.net for gate in devices) == ["STBY"] + ["VIN"] * params.k
+    assert all(sorted(sides[gate]) == sorted(["OUT", rail]) for gate in devices)
+
+
+def test_gate_with_one_ring_opened_is_found(built, tmp_path):
+    source = built / "gds" / "gate_nor2.gds"
+    whole = geometry.extract(source)
+    box = whole.tap.bbox()
+    middle = (box.left + box.right) // 2
+    target = rows.damaged(source, tmp_path / "open.gds", "tap", (middle - 100, box.top - 500, middle + 100, box.top))
+    found = geometry.extract(target)
+    assert geometry.ring_faults(found.tap, found.diff, rings=2) != []
 
 
 def test_small_pair_centroid_by_hand(extracted):

@@ -97,6 +97,67 @@ def test_pair_polarity_rejected():
     assert error.value.parameter == "polarity"
 
 
+@pytest.mark.parametrize("kind", ["inv", "NOR", "", None])
+def test_gate_kind_rejected(kind):
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params(kind))
+    assert error.value.parameter == "kind"
+
+
+@pytest.mark.parametrize("k", [0, 5, 2.0, True, None])
+def test_gate_input_count_rejected(k):
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params("nand", k))
+    assert error.value.parameter == "k"
+
+
+@pytest.mark.parametrize("k, stack", [(1, 0), (1, -1), (1, 1.5), (1, True), (4, 7), (1, 17)])
+def test_gate_stack_rejected(k, stack):
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params("nor", k, stack=stack))
+    assert error.value.parameter == "stack"
+
+
+@pytest.mark.parametrize("k, stack", [(4, 6), (1, 16)])
+def test_gate_fullest_series_row_accepted(k, stack):
+    from mouse_ladder import threshold_gate
+
+    threshold_gate.check(threshold_gate.Params("nor", k, stack=stack))
+
+
+@pytest.mark.parametrize("sizes_given, parameter", [
+    ({"wn": 0.415}, "wn"),
+    ({"ln": 0.145}, "ln"),
+    ({"wp": 0.4225}, "wp"),
+    ({"lp": "long"}, "lp"),
+])
+def test_gate_undrawable_sizes_name_their_parameter(sizes_given, parameter):
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params("nand", 2, **sizes_given))
+    assert error.value.parameter == parameter
+    assert str(error.value).startswith(parameter)
+
+
+def test_gate_long_weak_nfet_fails_at_ss():
+    # Review case L5: W = 0.42 um at L = 20 um aborts at ss, so a long weak
+    # device must be drawn as a stack of shorter ones.
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params("nand", 2, wn=0.42, ln=20))
+    assert error.value.parameter == "wn"
+    assert "ss" in str(error.value)
+    threshold_gate.check(threshold_gate.Params("nand", 2, wn=0.42, ln=5, stack=4))
+
+
 def test_ring_width_below_tap_rejected():
     from mouse_ladder import guard_ring
 
