@@ -48,7 +48,7 @@ met1 is labelled as the body port. The ring has the parameters below.
 
 A ring holds no device, so LVS has nothing to compare in a ring alone. The
 ring is therefore signed off around the devices of every instance in
-section 5, in the three widths 0.41, 0.6 and 0.8 um.
+section 7, in the three widths 0.41, 0.6 and 0.8 um.
 
 3. Clocked tail
 ===============
@@ -136,7 +136,167 @@ below.
      - inout
      - body and dummy rail, the guard ring
 
-5. Size checks
+5. Threshold gate
+=================
+
+The threshold gate is an inverter, a NOR-type or a NAND-type gate whose k
+inputs are all tied to VIN, with one standby input STBY. Its switching
+threshold is set by k devices side by side against k devices in series. A
+NOR-type gate has k parallel nfets from OUT to VSS and k series pfets from
+OUT up to VDD, so it switches low in the input range. A NAND-type gate has
+k parallel pfets from VDD to OUT and k series nfets from OUT down to VSS,
+so it switches high. An inverter is a gate of either kind with k = 1.
+
+Each gate holds two standby devices. In a NOR-type gate, STBY = 1 turns on
+a standby nfet beside the parallel nfets, which pulls OUT to VSS, and turns
+off a standby pfet at the supply end of the series stack, between VDD and
+the first series pfet. In a NAND-type gate, STBY = 0 turns on a standby
+pfet beside the parallel pfets, which pulls OUT to VDD, and turns off a
+standby nfet at the ground end of the series stack. A standby pfet on the
+supply side of its stack leaks far less than one beside the output, as
+finding L2 of the design review of the architecture shows.
+
+The nfets stand in one row inside a ptap ring on VSS, and the pfets in a
+row above it inside an n-well with an ntap ring on VDD. Each row has a
+dummy at both ends, tied to its rail. The parallel row alternates OUT and
+rail columns, and the rail columns inside the row reach the ring in met1.
+The series row shares bare diffusion between its fingers, from the standby
+fingers at the rail column to the OUT column. VIN gates are strapped on
+the side of each row that faces the other row and STBY gates on the far
+side. OUT and VIN are joined between the rows in met2 on the left of the
+cell, and STBY runs round its right side.
+
+A weak device is long, and a long device at the narrowest width does not
+simulate in every model section, as finding L5 of the same review shows.
+Each device of the series stack, the standby device included, is
+therefore drawn as a number of devices in series, given by ``stack``. The
+series row then holds (k + 1) x stack fingers, at most 32. The gate has the
+parameters below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - kind
+     - nor
+     - ``nor`` forces OUT to 0 with STBY = 1, ``nand`` forces OUT to 1
+       with STBY = 0
+   * - k
+     - 1
+     - 1 to 4 inputs, all on VIN
+   * - wn, wp
+     - 0.42, 2.0 um
+     - width of every nfet and every pfet
+   * - ln, lp
+     - 1.0, 0.35 um
+     - gate length of one drawn nfet and one drawn pfet
+   * - stack
+     - 1
+     - drawn devices in series for each device of the series stack
+   * - ring_width, contact_pitch
+     - 0.41, 0.5 um
+     - both guard rings, as in section 2
+
+The gate has the ports below. VIN, STBY and OUT are labels on the met2
+buses of the nfet row, and VDD and VSS are the met1 straps of the rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - in
+     - input, the gates of all k input devices of both rows
+   * - STBY
+     - in
+     - standby, active high for a NOR-type and active low for a NAND-type
+       gate
+   * - OUT
+     - out
+     - output
+   * - VDD
+     - inout
+     - supply, pfet body and pfet dummies, the ntap ring
+   * - VSS
+     - inout
+     - ground, substrate and nfet dummies, the ptap ring
+
+The instances below are a first sizing for the levels of the architecture,
+section 2, with the NOR-types and the inverter below 0.875 V and the
+NAND-types above 0.9 V. The threshold V_GTH is where OUT crosses 0.9 V in
+an ngspice DC sweep of the schematic netlist at tt and 27 C. The areas and
+wiring capacitances are the figures of ``signoff run signoff/prims.toml``
+on commit a5342d9, where all five passed DRC, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 6 12 12 8 12 12 12
+
+   * - Instance
+     - Kind
+     - k
+     - wn/ln (um)
+     - wp/lp (um)
+     - Stack
+     - V_GTH (V)
+     - Area (um2)
+     - Wiring (fF)
+   * - gate_inv
+     - nor
+     - 1
+     - 0.42/1.0
+     - 2.0/0.35
+     - 1
+     - 0.791
+     - 81.56
+     - 10.68
+   * - gate_nor2
+     - nor
+     - 2
+     - 0.42/1.0
+     - 2.0/0.35
+     - 1
+     - 0.724
+     - 96.34
+     - 13.21
+   * - gate_nor3
+     - nor
+     - 3
+     - 0.42/1.0
+     - 1.5/0.35
+     - 1
+     - 0.677
+     - 106.26
+     - 13.86
+   * - gate_nand2
+     - nand
+     - 2
+     - 0.42/0.5
+     - 2.0/0.25
+     - 2
+     - 0.945
+     - 94.85
+     - 13.62
+   * - gate_nand3
+     - nand
+     - 3
+     - 0.42/2.0
+     - 4.0/0.25
+     - 2
+     - 1.054
+     - 358.79
+     - 25.80
+
+gate_nand3 is drawn with 0.6 um rings at a 0.4 um contact pitch, the others
+with the defaults.
+
+6. Size checks
 ==============
 
 A generator refuses a size that the kit cannot draw or that does not
@@ -146,9 +306,13 @@ operating point at VGS = VDS = 0.9 V in each of the model sections tt, ss,
 ff, sf and fs of the kit's combined library, and it is refused unless all
 five give a drain current. The results are kept in
 ``build/cache/model_check.json``, so each size is simulated once. The error
-names the parameter, for example W = 0.42 um at L = 20 um fails at ss.
+names the parameter, for example W = 0.42 um at L = 20 um fails at ss. The
+threshold gate names its own parameters, so the same size drawn as its
+nfets fails on ``wn``. It also refuses a kind other than ``nor`` or
+``nand``, a k outside 1 to 4, and a stack that is no whole number of at
+least 1 or that puts more than 32 fingers in the series row.
 
-6. Instances
+7. Instances
 ============
 
 The instances in ``signoff/prims.toml`` cover small, converter-typical and
@@ -158,6 +322,8 @@ the large pfet tail is a PD switch at L = 0.35 um. All eight pass DRC, LVS
 and extraction. The areas and wiring capacitances below are the figures of
 ``signoff run signoff/prims.toml`` in ``.ci/run`` on a clean clone of
 commit 22c5df8.
+
+The threshold-gate instances are listed with their figures in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -236,12 +402,21 @@ commit 22c5df8.
      - 261.94
      - 35.29
 
-7. Geometry tests
+8. Geometry tests
 =================
 
 The tests read each drawn layout back with KLayout, trace its nets from the
 port labels, and check the matching rules below. In the run of ``make test``
-by ``.ci/run`` on commit 22c5df8 no instance failed any of them.
+by ``.ci/run`` on commit 22c5df8 no instance failed any of them, and in the
+run of ``python -m pytest tests`` on commit 8a2a178 no threshold gate failed
+any of them.
+
+The schematic netlist of each threshold gate is also checked. Walked from
+its rail, the series stack must meet the standby devices first and reach
+OUT through the VIN devices, and a hand-made netlist with the standby pfet
+beside the output must read otherwise. An ngspice DC sweep of VIN from 0 to
+1.8 V at tt and 27 C must hold OUT within 50 mV of the forced level with
+STBY in standby, and must swing OUT from rail to rail with STBY released.
 
 .. list-table::
    :header-rows: 1
@@ -253,17 +428,25 @@ by ``.ci/run`` on commit 22c5df8 no instance failed any of them.
      - the area-weighted gate centroids of G1 and G2 agree within 5 nm in x
        and y
    * - end dummies
-     - the first and last gate of every row are on B
+     - the first and last gate of every row are on B, or on the row's rail
+       in a threshold gate
    * - dummy ties
-     - each dummy gate and the diffusion outside it are on B
+     - each dummy gate and the diffusion outside it are on B, or on the
+       row's rail
    * - closed ring
-     - the tap is one polygon with one hole, and all diffusion lies inside
-       it
+     - the tap is one polygon with one hole, two in a threshold gate, and
+       all diffusion lies inside a ring
+   * - standby at the rail
+     - the series row of a threshold gate runs from its rail through the
+       standby fingers and the VIN fingers to OUT, with bare diffusion
+       between the fingers
+   * - parallel row
+     - every device of the parallel row lies between OUT and the rail
 
-8. Faults
+9. Faults
 =========
 
 The patch ``tests/faults/no_guard_ring.patch`` removes the guard ring from
 the row generator. signoff plants it in a copy, rebuilds with ``make build``
 and requires LVS to fail, which it does because the body port loses its
-label.
+label. In a threshold gate the VDD and VSS ports lose theirs.

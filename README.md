@@ -12,9 +12,10 @@ into a 5-bit word. The input range is 0.625 V to 1.425 V, so one LSB is 25 mV.
 
 Python generators draw every layout as a Magic Tcl script and every schematic
 and symbol for xschem. ngspice runs every bench on the kit's combined model
-library. The primitives built so far are the guard ring, the clocked tail and
-the common-centroid input pair. doc/primitives.rst describes them and lists
-their signed-off instances.
+library. The primitives built so far are the guard ring, the clocked tail,
+the common-centroid input pair, the latch pair and the threshold gates with
+standby. doc/primitives.rst describes them and lists their signed-off
+instances.
 
 ## 2. Sign-off
 
