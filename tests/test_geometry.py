@@ -115,16 +115,6 @@ def test_gate_parallel_row(extracted, cell):
     assert all(sorted(sides[gate]) == sorted(["OUT", rail]) for gate in devices)
 
 
-def test_gate_with_one_ring_opened_is_found(built, tmp_path):
-    source = built / "gds" / "gate_nor2.gds"
-    whole = geometry.extract(source)
-    box = whole.tap.bbox()
-    middle = (box.left + box.right) // 2
-    target = rows.damaged(source, tmp_path / "open.gds", "tap", (middle - 100, box.top - 500, middle + 100, box.top))
-    found = geometry.extract(target)
-    assert geometry.ring_faults(found.tap, found.diff, rings=2) != []
-
-
 def test_small_pair_centroid_by_hand(extracted):
     # Dummy at 290 nm, then a 290 nm column before each 150 nm gate, so the
     # ABBA gates are centred at 805, 1245, 1685 and 2125 nm, and both devices
@@ -139,14 +129,16 @@ def test_small_pair_centroid_by_hand(extracted):
 # Damaged layouts
 # ----------------------------------------------------------------------------
 
-def test_opened_ring_is_found(built, tmp_path):
-    source = built / "gds" / "pair_n_small.gds"
+@pytest.mark.parametrize("cell, rings", [("pair_n_small", 1), ("gate_nor2", 2)])
+def test_opened_ring_is_found(built, tmp_path, cell, rings):
+    # The cut opens the top ring, which is the pfet row's in a gate.
+    source = built / "gds" / f"{cell}.gds"
     whole = geometry.extract(source)
     box = whole.tap.bbox()
     middle = (box.left + box.right) // 2
     target = rows.damaged(source, tmp_path / "open.gds", "tap", (middle - 100, box.top - 500, middle + 100, box.top))
     found = geometry.extract(target)
-    assert geometry.ring_faults(found.tap, found.diff) != []
+    assert geometry.ring_faults(found.tap, found.diff, rings) != []
 
 
 def test_missing_left_dummy_is_found(built, tmp_path):
