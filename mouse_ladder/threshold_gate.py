@@ -72,7 +72,7 @@ def parallel_polarity(params):
 # the right of the cell, all in met2.
 
 def row_plan(params, polarity):
-    """Fingers and columns of one row, and the side that faces the other row."""
+    """Fingers, columns and rail of one row, with its facing and far sides."""
     rail = "VSS" if polarity == "n" else "VDD"
     facing = "top" if polarity == "n" else "bottom"
     far = "bottom" if polarity == "n" else "top"
@@ -99,10 +99,10 @@ def layout(cell, params):
     rows, buses = {}, {}
     for polarity, w, l in (("n", params.wn, params.ln), ("p", params.wp, params.lp)):
         fingers, columns, rail, facing, far = row_plan(params, polarity)
-        sides = {facing: ["OUT", "VIN"], far: ["STBY"]}
+        nets = {facing: ["OUT", "VIN"], far: ["STBY"]}
         rows[polarity] = Canvas(cell)
-        drawn = mos_row.draw(rows[polarity], polarity, nm(w), nm(l), fingers, columns, sides["top"],
-                             sides["bottom"], rail, params.ring_width, params.contact_pitch, rail_side=far)
+        drawn = mos_row.draw(rows[polarity], polarity, nm(w), nm(l), fingers, columns, nets["top"],
+                             nets["bottom"], rail, params.ring_width, params.contact_pitch, rail_side=far)
         buses[polarity] = drawn.sides
 
     # Rows, the pfet row centred over the nfet row
@@ -116,6 +116,8 @@ def layout(cell, params):
     upper = {key: box.moved(dx, dy) for key, box in buses["p"].items()}
 
     # Links between the rows
+    # The OUT strip passes the VIN buses, which lie between the OUT buses,
+    # so it stands one spacing left of the VIN strip.
     vin = min(lower["VIN", "top"].left, upper["VIN", "bottom"].left)
     _link(canvas, lower["VIN", "top"], upper["VIN", "bottom"], vin)
     _link(canvas, lower["OUT", "top"], upper["OUT", "bottom"], vin - LINK_SPACE - rules.BUS)
