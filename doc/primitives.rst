@@ -52,7 +52,7 @@ met1 is labelled as the body port. The ring has the parameters below.
 
 A ring holds no device, so LVS has nothing to compare in a ring alone. The
 ring is therefore signed off around the devices of every instance in
-section 8, in the three widths 0.41, 0.6 and 0.8 um.
+section 9, in the three widths 0.41, 0.6 and 0.8 um.
 
 3. Clocked tail
 ===============
@@ -233,7 +233,167 @@ The segment has the ports below. Each tap port is a label on its met1 pad.
      - inout
      - substrate of every unit, dummy rail and guard ring
 
-7. Size checks
+7. Threshold gate
+=================
+
+The threshold gate is an inverter, a NOR-type or a NAND-type gate whose k
+inputs are all tied to VIN, with one standby input STBY. Its switching
+threshold is set by k devices side by side against k devices in series. A
+NOR-type gate has k parallel nfets from OUT to VSS and k series pfets from
+OUT up to VDD, so it switches low in the input range. A NAND-type gate has
+k parallel pfets from VDD to OUT and k series nfets from OUT down to VSS,
+so it switches high. An inverter is a gate of either kind with k = 1.
+
+Each gate holds two standby devices. In a NOR-type gate, STBY = 1 turns on
+a standby nfet beside the parallel nfets, which pulls OUT to VSS, and turns
+off a standby pfet at the supply end of the series stack, between VDD and
+the first series pfet. In a NAND-type gate, STBY = 0 turns on a standby
+pfet beside the parallel pfets, which pulls OUT to VDD, and turns off a
+standby nfet at the ground end of the series stack. A standby pfet on the
+supply side of its stack leaks far less than one beside the output, as
+finding L2 of the design review of the architecture shows.
+
+The nfets stand in one row inside a ptap ring on VSS, and the pfets in a
+row above it inside an n-well with an ntap ring on VDD. Each row has a
+dummy at both ends, tied to its rail. The parallel row alternates OUT and
+rail columns, and the rail columns inside the row reach the ring in met1.
+The series row shares bare diffusion between its fingers, from the standby
+fingers at the rail column to the OUT column. VIN gates are strapped on
+the side of each row that faces the other row and STBY gates on the far
+side. OUT and VIN are joined between the rows in met2 on the left of the
+cell, and STBY runs round its right side.
+
+A weak device is long, and a long device at the narrowest width does not
+simulate in every model section, as finding L5 of the same review shows.
+Each device of the series stack, the standby device included, is
+therefore drawn as a number of devices in series, given by ``stack``. The
+series row then holds (k + 1) x stack fingers, at most 32. The gate has the
+parameters below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - kind
+     - nor
+     - ``nor`` forces OUT to 0 with STBY = 1, ``nand`` forces OUT to 1
+       with STBY = 0
+   * - k
+     - 1
+     - 1 to 4 inputs, all on VIN
+   * - wn, wp
+     - 0.42, 2.0 um
+     - width of every nfet and every pfet
+   * - ln, lp
+     - 1.0, 0.35 um
+     - gate length of one drawn nfet and one drawn pfet
+   * - stack
+     - 1
+     - drawn devices in series for each device of the series stack
+   * - ring_width, contact_pitch
+     - 0.41, 0.5 um
+     - both guard rings, as in section 2
+
+The gate has the ports below. VIN, STBY and OUT are labels on the met2
+buses of the nfet row, and VDD and VSS are the met1 straps of the rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - in
+     - input, the gates of all k input devices of both rows
+   * - STBY
+     - in
+     - standby, active high for a NOR-type and active low for a NAND-type
+       gate
+   * - OUT
+     - out
+     - output
+   * - VDD
+     - inout
+     - supply, pfet body and pfet dummies, the ntap ring
+   * - VSS
+     - inout
+     - ground, substrate and nfet dummies, the ptap ring
+
+The instances below are a first sizing for the levels of the architecture,
+section 2, with the NOR-types and the inverter below 0.875 V and the
+NAND-types above 0.9 V. The threshold V_GTH is where OUT crosses 0.9 V in
+an ngspice DC sweep of the schematic netlist at tt and 27 C. The areas and
+wiring capacitances are the figures of ``signoff run signoff/prims.toml``
+on commit a5342d9, where all five passed DRC, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 6 12 12 8 12 12 12
+
+   * - Instance
+     - Kind
+     - k
+     - wn/ln (um)
+     - wp/lp (um)
+     - Stack
+     - V_GTH (V)
+     - Area (um2)
+     - Wiring (fF)
+   * - gate_inv
+     - nor
+     - 1
+     - 0.42/1.0
+     - 2.0/0.35
+     - 1
+     - 0.791
+     - 81.56
+     - 10.68
+   * - gate_nor2
+     - nor
+     - 2
+     - 0.42/1.0
+     - 2.0/0.35
+     - 1
+     - 0.724
+     - 96.34
+     - 13.21
+   * - gate_nor3
+     - nor
+     - 3
+     - 0.42/1.0
+     - 1.5/0.35
+     - 1
+     - 0.677
+     - 106.26
+     - 13.86
+   * - gate_nand2
+     - nand
+     - 2
+     - 0.42/0.5
+     - 2.0/0.25
+     - 2
+     - 0.945
+     - 94.85
+     - 13.62
+   * - gate_nand3
+     - nand
+     - 3
+     - 0.42/2.0
+     - 4.0/0.25
+     - 2
+     - 1.054
+     - 358.79
+     - 25.80
+
+gate_nand3 is drawn with 0.6 um rings at a 0.4 um contact pitch, the others
+with the defaults.
+
+8. Size checks
 ==============
 
 A generator refuses a size that the kit cannot draw or that does not
@@ -250,12 +410,18 @@ is no multiple of 4. The ladder segment refuses a width that is not one of
 the kit's five, a length below 0.5 um or off the grid, a unit count outside
 1 to 64, and a tap number outside 0 to the unit count.
 
-8. Instances
+The threshold gate names its own parameters, so a size drawn as its nfets
+fails on ``wn`` or ``ln``. It also refuses a kind other than ``nor`` or
+``nand``, a k outside 1 to 4, and a stack that is no whole number of at
+least 1 or that puts more than 32 fingers in the series row.
+
+9. Instances
 ============
 
 The instances in ``signoff/prims.toml`` cover small, converter-typical and
 large sizes of both polarities, with one and several finger pairs, and four
-ladder segments in four of the five widths. The typical pair is the
+ladder segments in four of the five widths. The threshold gates are listed
+with their figures in section 7. The typical pair is the
 8/0.5 um input device of the double-tail comparator, and the large pfet tail
 is a PD switch at L = 0.35 um. All sixteen pass DRC, LVS and extraction. The
 areas and wiring capacitances below are the figures of
@@ -403,8 +569,8 @@ commit 1d0b4ec.
      - 243.64
      - 5.71
 
-9. Geometry tests
-=================
+10. Geometry tests
+==================
 
 The tests read each drawn layout back with KLayout, trace its nets from the
 port labels, and check the matching rules below. In the run of ``make test``
@@ -423,22 +589,38 @@ by ``.ci/run`` on commit 1d0b4ec no instance failed any of them.
      - D1, D2 and S of every pair and latch map onto themselves about the
        vertical centre line of the row, on poly, li, met1 and met2
    * - end dummies
-     - the first and last gate of every row are on B, and the lowest and
-       highest resistor units have both heads on B
+     - the first and last gate of every row are on B, or on the row's rail
+       in a threshold gate, and the lowest and highest resistor units have
+       both heads on B
    * - dummy ties
-     - each dummy gate and the diffusion outside it are on B
+     - each dummy gate and the diffusion outside it are on B, or on the
+       row's rail
    * - taps on metal
      - every tap head of a ladder segment reaches met1, no two taps share
        a net, and each brought-out tap k is on the net Tk
    * - closed ring
-     - the tap is one polygon with one hole, and all diffusion, or all
-       poly of a ladder segment, lies inside it
+     - the tap is one polygon with one hole, two in a threshold gate, and
+       all diffusion, or all poly of a ladder segment, lies inside a ring
+   * - standby at the rail
+     - the series row of a threshold gate runs from its rail through the
+       standby fingers and the VIN fingers to OUT, with bare diffusion
+       between the fingers
+   * - parallel row
+     - every device of the parallel row of a threshold gate lies between
+       OUT and the rail
+
+The schematic netlist of each threshold gate is also checked. Walked from
+its rail, the series stack must meet the standby devices first and reach
+OUT through the VIN devices, and a hand-made netlist with the standby pfet
+beside the output must read otherwise. An ngspice DC sweep of VIN from 0 to
+1.8 V at tt and 27 C must hold OUT within 50 mV of the forced level with
+STBY in standby, and must swing OUT from rail to rail with STBY released.
 
 The ladder rules are also run on layouts drawn wrong on purpose by the
 tests. Floating dummy heads, two tap labels swapped and a tap pad removed are
 each found.
 
-10. Latch drain balance
+11. Latch drain balance
 =======================
 
 ``make balance`` reads the netlists that ``signoff extract`` writes for the
@@ -475,7 +657,7 @@ and the limit is 2 %. The figures below are from ``make balance`` in
 The sums were compared once with an ngspice AC simulation of the extracted
 capacitors of latch_n_typical in the balance tests, and agree within 0.1 %.
 
-11. Ladder tap ratio
+12. Ladder tap ratio
 ====================
 
 ``make taps`` holds each extracted ladder segment between 1.8 V on its top
@@ -533,7 +715,7 @@ check therefore proves the order and count of the units between the ports,
 not the model. The tests also run it on written segments with a unit
 missing, which fail.
 
-12. Faults
+13. Faults
 ==========
 
 signoff plants each patch of ``tests/faults/`` in a copy of the project and
@@ -549,7 +731,7 @@ on commit 1d0b4ec.
      - Caught by
    * - no_guard_ring
      - the row generator draws no guard ring, so the body port loses its
-       label
+       label, and in a threshold gate VDD and VSS lose theirs
      - LVS
    * - latch_short_straps
      - the latch straps and buses cover only their own fingers, so D1 and

@@ -2,13 +2,14 @@
 # instances.py  primitive instances signed off in prims
 # ----------------------------------------------------------------------------
 
-from . import clocked_tail, input_pair, ladder_segment, latch_pair
+from . import clocked_tail, input_pair, ladder_segment, latch_pair, threshold_gate
 
 GENERATORS = {
     "clocked_tail":   clocked_tail,
     "input_pair":     input_pair,
     "latch_pair":     latch_pair,
     "ladder_segment": ladder_segment,
+    "threshold_gate": threshold_gate,
 }
 
 # ----------------------------------------------------------------------------
@@ -38,4 +39,9 @@ INSTANCES = {
     "ladder_typical":     ("ladder_segment", ladder_segment.Params(1.41, 2.0, 16, tuple(range(1, 16)))),
     "ladder_long":        ("ladder_segment", ladder_segment.Params(0.69, 10.0, 8, (4,))),
     "ladder_wide":        ("ladder_segment", ladder_segment.Params(2.85, 4.0, 4, (1, 2, 3), 0.6, 0.4)),
+    "gate_inv":           ("threshold_gate", threshold_gate.Params("nor", 1, 0.42, 2.0, 1.0, 0.35, 1)),
+    "gate_nor2":          ("threshold_gate", threshold_gate.Params("nor", 2, 0.42, 2.0, 1.0, 0.35, 1)),
+    "gate_nor3":          ("threshold_gate", threshold_gate.Params("nor", 3, 0.42, 1.5, 1.0, 0.35, 1)),
+    "gate_nand2":         ("threshold_gate", threshold_gate.Params("nand", 2, 0.42, 2.0, 0.5, 0.25, 2)),
+    "gate_nand3":         ("threshold_gate", threshold_gate.Params("nand", 3, 0.42, 4.0, 2.0, 0.25, 2, 0.6, 0.4)),
 }

@@ -5,13 +5,14 @@
 import pytest
 import rows
 
-from mouse_ladder import geometry
+from mouse_ladder import geometry, threshold_gate
 from mouse_ladder.geometry import GeometryError
 from mouse_ladder.instances import INSTANCES
 
 PAIRS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "input_pair"]
 LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]
-ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator != "ladder_segment"]
+GATES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "threshold_gate"]
+ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator not in ("threshold_gate", "ladder_segment")]
 
 
 # ----------------------------------------------------------------------------
@@ -20,7 +21,7 @@ ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator != "ladd
 
 @pytest.fixture(scope="module")
 def extracted(built):
-    return {cell: geometry.extract(built / "gds" / f"{cell}.gds") for cell in ROWS}
+    return {cell: geometry.extract(built / "gds" / f"{cell}.gds") for cell in ROWS + GATES}
 
 
 @pytest.mark.parametrize("cell", PAIRS)
@@ -58,6 +59,62 @@ def test_guard_ring_closed(extracted, cell):
     assert geometry.ring_faults(extracted[cell].tap, extracted[cell].diff) == []
 
 
+# ----------------------------------------------------------------------------
+# Threshold gates
+# ----------------------------------------------------------------------------
+# The nfet row lies below the pfet row, so the lower row of gates is on VSS
+# and the upper one on VDD.
+
+def gate_rows(extraction):
+    lower, upper = geometry.rows(extraction.gates)
+    return {"n": (lower, "VSS"), "p": (upper, "VDD")}
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_dummies_at_both_row_ends(extracted, cell):
+    for row, rail in gate_rows(extracted[cell]).values():
+        assert geometry.end_dummy_faults(row, rail) == []
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_dummies_on_rail(extracted, cell):
+    sides = extracted[cell].sides
+    for row, rail in gate_rows(extracted[cell]).values():
+        assert geometry.dummy_tie_faults([side for side in sides if side[0] in row], rail) == []
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_rings_closed(extracted, cell):
+    assert geometry.ring_faults(extracted[cell].tap, extracted[cell].diff, rings=2) == []
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_standby_finger_on_rail_side_of_stack(extracted, cell):
+    # The drawn series row runs from its rail through the standby fingers
+    # and the input fingers to OUT, with bare diffusion between fingers.
+    _, params = INSTANCES[cell]
+    series = "p" if threshold_gate.parallel_polarity(params) == "n" else "n"
+    row, rail = gate_rows(extracted[cell])[series]
+    sides = {gate: (left, right) for gate, left, right in extracted[cell].sides}
+    devices = row[1:-1]
+    assert [gate.net for gate in devices] == ["STBY"] * params.stack + ["VIN"] * (params.k * params.stack)
+    assert sides[devices[0]][0] == rail
+    assert sides[devices[-1]][1] == "OUT"
+    inner = [sides[gate][1] for gate in devices[:-1]]
+    assert all(net not in ("VDD", "VSS", "OUT", "VIN", "STBY") for net in inner)
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_parallel_row(extracted, cell):
+    _, params = INSTANCES[cell]
+    parallel = threshold_gate.parallel_polarity(params)
+    row, rail = gate_rows(extracted[cell])[parallel]
+    sides = {gate: (left, right) for gate, left, right in extracted[cell].sides}
+    devices = row[1:-1]
+    assert sorted(gate.net for gate in devices) == ["STBY"] + ["VIN"] * params.k
+    assert all(sorted(sides[gate]) == sorted(["OUT", rail]) for gate in devices)
+
+
 def test_small_pair_centroid_by_hand(extracted):
     # Dummy at 290 nm, then a 290 nm column before each 150 nm gate, so the
     # ABBA gates are centred at 805, 1245, 1685 and 2125 nm, and both devices
@@ -72,14 +129,16 @@ def test_small_pair_centroid_by_hand(extracted):
 # Damaged layouts
 # ----------------------------------------------------------------------------
 
-def test_opened_ring_is_found(built, tmp_path):
-    source = built / "gds" / "pair_n_small.gds"
+@pytest.mark.parametrize("cell, rings", [("pair_n_small", 1), ("gate_nor2", 2)])
+def test_opened_ring_is_found(built, tmp_path, cell, rings):
+    # The cut opens the top ring, which is the pfet row's in a gate.
+    source = built / "gds" / f"{cell}.gds"
     whole = geometry.extract(source)
     box = whole.tap.bbox()
     middle = (box.left + box.right) // 2
     target = rows.damaged(source, tmp_path / "open.gds", "tap", (middle - 100, box.top - 500, middle + 100, box.top))
     found = geometry.extract(target)
-    assert geometry.ring_faults(found.tap, found.diff) != []
+    assert geometry.ring_faults(found.tap, found.diff, rings) != []
 
 
 def test_missing_left_dummy_is_found(built, tmp_path):

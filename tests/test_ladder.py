@@ -101,7 +101,7 @@ def test_every_tap_on_metal(strips, cell):
 
 @pytest.mark.parametrize("cell", LADDERS)
 def test_ring_closed(strips, cell):
-    assert geometry.ring_faults(strips[cell].tap, strips[cell].poly, "poly") == []
+    assert geometry.ring_faults(strips[cell].tap, strips[cell].poly, what="poly") == []
 
 
 # ----------------------------------------------------------------------------
