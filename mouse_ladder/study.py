@@ -22,6 +22,9 @@ TEMPERATURES  = (-40, 27, 85)
 WIDTHS        = (0.42, 1.0, 2.0, 4.0, 8.0)
 LENGTHS       = (0.15, 0.5, 1.0)
 KINDS         = ("inv", "nor2", "nor3", "nor4", "nand2", "nand3", "nand4")
+LVT_NFETS     = (0.42, 1.0, 2.0)
+LVT_PFETS     = (0.42, 1.0, 2.0, 4.0)
+LVT_LENGTH    = 0.35    # um, the shortest pfet_01v8_lvt
 LEVELS        = [round(0.65 + 0.025 * step, 4) for step in range(21)]
 WINDOW        = 0.0125  # V, half an LSB either side of a level
 STEP          = "2m"    # V, input sweep step
@@ -40,6 +43,7 @@ class Sizing:
     wp: float
     ln: float
     lp: float
+    lvt: bool = False   # VIN pfets drawn as pfet_01v8_lvt
 
     @property
     def family(self):
@@ -51,12 +55,19 @@ class Sizing:
 
     @property
     def name(self):
-        return f"{self.kind}_n{self.wn:g}x{self.ln:g}_p{self.wp:g}x{self.lp:g}"
+        low = "_lvt" if self.lvt else ""
+        return f"{self.kind}_n{self.wn:g}x{self.ln:g}_p{self.wp:g}x{self.lp:g}{low}"
 
 
 def candidates(kinds=KINDS, widths=WIDTHS, lengths=LENGTHS):
     return [Sizing(kind, wn, wp, ln, lp)
             for kind, wn, wp, ln, lp in itertools.product(kinds, widths, widths, lengths, lengths)]
+
+
+def low_threshold_candidates(kinds=KINDS, nfets=LVT_NFETS, pfets=LVT_PFETS, lengths=LENGTHS):
+    """Candidates whose VIN pfets are pfet_01v8_lvt, at its shortest length."""
+    return [Sizing(kind, wn, wp, ln, LVT_LENGTH, True)
+            for kind, wn, wp, ln in itertools.product(kinds, nfets, pfets, lengths)]
 
 
 # ----------------------------------------------------------------------------
@@ -68,6 +79,8 @@ def candidates(kinds=KINDS, widths=WIDTHS, lengths=LENGTHS):
 def params(sizing):
     from .threshold_gate import Params
 
+    # The generator checks pfet_01v8 at the drawn length; pfet_01v8_lvt is
+    # swapped in afterwards and is run only at its own shortest length.
     return Params(sizing.family, sizing.inputs, sizing.wn, sizing.wp, sizing.ln, sizing.lp, 1)
 
 
@@ -82,8 +95,11 @@ def gate_lines(index, sizing):
     for element in elements:
         nets = {pin: ports.get(net, f"{tag}_{net}") for pin, _, _, net in element.pins}
         values = dict(element.attributes)
+        model = values["model"]
+        if sizing.lvt and model == "pfet_01v8" and nets["G"] == "vin":
+            model = "pfet_01v8_lvt"
         lines.append(f"X{tag}_{element.name} {nets['D']} {nets['G']} {nets['S']} {nets['B']} "
-                     f"sky130_fd_pr__{values['model']} w={values['W']} l={values['L']}")
+                     f"sky130_fd_pr__{model} w={values['W']} l={values['L']}")
     return lines
 
 
@@ -176,13 +192,14 @@ def least_drift(sizings, table, level, window=WINDOW, families=None, nominal=27)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder.study")
-    parser.add_argument("--out", default="build/study/thresholds.csv")
+    parser.add_argument("--out", help="table of every sizing, build/study/ by default")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--lvt", action="store_true", help="VIN pfets as pfet_01v8_lvt")
     args = parser.parse_args(argv)
 
-    sizings = candidates()
+    sizings = low_threshold_candidates() if args.lvt else candidates()
     table = sweep(sizings, jobs=args.jobs)
-    out = Path(args.out)
+    out = Path(args.out or f"build/study/thresholds{'_lvt' if args.lvt else ''}.csv")
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w", newline="") as handle:
         writer = csv.writer(handle)
@@ -192,7 +209,7 @@ def main(argv=None):
             writer.writerow([sizing.name, sizing.kind, sizing.wn, sizing.ln, sizing.wp, sizing.lp]
                             + [f"{values[t]:.4f}" for t in TEMPERATURES] + [f"{drift(values) * 1000:.1f}"])
 
-    print(f"{'level (V)':>9}  {'sizing':<26} {'27 C (V)':>8} {'drift (mV)':>10}")
+    print(f"{'level (V)':>9}  {'sizing':<32} {'27 C (V)':>8} {'drift (mV)':>10}")
     for level in LEVELS:
         family = ("nor",) if level < 0.8875 else ("nand",)
         chosen = least_drift(sizings, table, level, families=family)
@@ -200,7 +217,7 @@ def main(argv=None):
             print(f"{level:9.3f}  none of the {family[0]}-type sizings lies within {WINDOW * 1000:g} mV")
             continue
         values = table[chosen.name]
-        print(f"{level:9.3f}  {chosen.name:<26} {values[27]:8.4f} {drift(values) * 1000:10.1f}")
+        print(f"{level:9.3f}  {chosen.name:<32} {values[27]:8.4f} {drift(values) * 1000:10.1f}")
     return 0
 
 

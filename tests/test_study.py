@@ -86,3 +86,10 @@ def test_inverter_by_second_simulation(tmp_path):
                          env=dict(os.environ, OMP_NUM_THREADS="1"))
     below, above = [float(found) for found in re.findall(r"^v\(out_c0\) = (\S+)", run.stdout, re.MULTILINE)]
     assert below > 0.9 > above
+
+
+def test_low_threshold_swaps_only_the_input_pfets():
+    lines = study.gate_lines(2, Sizing("nand2", 1.0, 2.0, 0.5, 0.35, True))
+    swapped = [line.split()[0] for line in lines if "pfet_01v8_lvt" in line]
+    assert swapped == ["Xc2_MP1", "Xc2_MP2"]
+    assert Sizing("nand2", 1.0, 2.0, 0.5, 0.35, True).name.endswith("_lvt")

@@ -53,20 +53,22 @@ on a fresh machine.
 |-----------------|------------------------------------------------------------------------|
 | `make`          | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
 | `make test`     | installs the Python packages, builds, and runs the tests               |
-| `make views`    | renews the committed xschem views in `xschem/` after a generator change |
+| `make views`    | renews the committed xschem views and bench decks after a generator change |
 | `make balance`  | checks the drain capacitance balance of the extracted latch pairs      |
 | `make taps`     | checks the tap ratio and current of the extracted ladder segments      |
 | `make clean`    | removes `build/`                                                       |
+| `python3 -m mouse_ladder.study` | runs the threshold-gate sizing sweep of the study, about ten minutes on two cores |
 
 ## 5. Repository
 
 The folders are listed below.
 
-| Folder          | Holds                                                   |
-|-----------------|---------------------------------------------------------|
-| `mouse_ladder/` | generators, size checks, layout and schematic writers   |
-| `xschem/`       | generated schematics and symbols, committed views       |
-| `signoff/`      | configurations, the locked specification and `pending`  |
-| `tests/`        | tests, own cases in `tests/cases/`, faults in `tests/faults/` |
-| `doc/`          | primitive guide and design review table                 |
-| `build/`        | everything built, never committed                        |
+| Folder          | Holds                                                          |
+|-----------------|----------------------------------------------------------------|
+| `mouse_ladder/` | generators, size checks, layout and schematic writers, own checks |
+| `xschem/`       | generated schematics and symbols, committed views              |
+| `benches/`      | gate bench decks, written from the instance table              |
+| `signoff/`      | configurations, the locked specification and `pending`         |
+| `tests/`        | tests, own cases in `tests/cases/`, faults in `tests/faults/`  |
+| `doc/`          | primitive guide, threshold-gate study and design review table  |
+| `build/`        | everything built, never committed                              |
