@@ -14,11 +14,12 @@ until the part that carries its test is built and that test has run.
 2. First review
 ===============
 
-Release 1 has so far built the guard ring, the clocked tail and the
-common-centroid input pair, and the latch pair, ladder segment and threshold
-gates come next. Every finding of the design review of the architecture except
-L5 concerns a part that is not built yet, so its last column names the bench
-that will cover it and the pending row that stays open for that part. Severity
+Release 1 has built the guard ring, the clocked tail, the common-centroid
+input pair, the latch pair, the ladder segment and the threshold gates. Every
+finding of the design review of the architecture except L2 and L5 concerns a
+part that is not built yet, so its last column names the bench that will
+cover it and the pending row that stays open for that part. L2 is covered at
+the gate and stays open for the converter. Severity
 is as the review gave it, and section numbers refer to the architecture.
 
 The findings on ordinary operation, limits and mode changes, and budgets are
@@ -92,9 +93,11 @@ listed below.
      - major
      - Standby pfets sit on the supply side of the stack, blocking pfets are
        long, and each block has a leakage budget (sections 4.3 and 4.7).
-     - ``pd`` bench at ff 85 C printing current per supply, with the
-       converter. Pending rows ``brief:prims:threshold_gates``,
-       ``brief:adc5:tgcomp``, ``brief:adc5:ctlgate`` and ``brief:adc5:top``.
+     - At the gate, the ``gate_standby`` bench of ``prims``, which read at
+       most 0.023 nA for any gate at ff 85 C (threshold-gate study,
+       section 6). For the converter, the ``pd`` bench at ff 85 C printing
+       current per supply. Pending rows ``brief:adc5:tgcomp``,
+       ``brief:adc5:ctlgate`` and ``brief:adc5:top``.
    * - L3
      - With PD falling 0.2 ns before an edge, D is correct only at the fourth
        edge, and a frozen output passes when VIN did not move during PD.
@@ -171,9 +174,9 @@ listed below.
 
 The second review of the architecture found five cases by reading the plan,
 and it gave them no severity. All five concern parts that are not built yet,
-namely the ladder, the converter benches and the track-and-hold. None of them
-was run or simulated here, so the figures in the table are the review's
-estimates. Each fix is written as a rule that the part's design will meet,
+namely the ladder, the converter benches and the track-and-hold. Only case 5
+has been measured here, in part, by the threshold-gate study, and the other
+figures in the table are the review's estimates. Each fix is written as a rule that the part's design will meet,
 and no limit of the specification changes.
 
 The five cases, the rules that answer them and the pending rows that carry
@@ -234,14 +237,22 @@ them are listed below.
      - The seam trim spans at least 300 mV plus the shift over 1.71 to
        1.89 V, and the ``seam`` bench runs on the extracted converter at
        ss -40 C and ff 85 C.
-     - Not run. Pending rows ``brief:adc5:crossings`` and
-       ``brief:adc5:bench_seam``.
+     - Measured for the gates only. From ss -40 C to ff 85 C gate_nand2
+       moved 203 mV and gate_nand3 287 mV (threshold-gate study, section 4),
+       so the case holds. The seam is not built. Pending rows
+       ``brief:adc5:crossings`` and ``brief:adc5:bench_seam``.
 
-4. Findings checked and dropped
-===============================
+4. Findings the review dropped
+==============================
 
 The design review of the architecture, section 4, found the drift between
 NOR-type, inverter and NAND-type gates to be 7 to 15 mV at ss 85 C and
 ff -40 C, under 1 LSB, so temperature alone does not put the standby boundary
-at code 10 at risk. The same boundary under a fast input step is the subject
-of case 3 of the second review.
+at code 10 at risk. The threshold-gate study does not bear this out. Its
+least-drift sizing moves 46 mV from -40 to 85 C at 0.875 V, a NOR-type level,
+and 74 mV at 0.9 V, a NAND-type level (section 7 of the study), so the gates
+on either side of the boundary part by 28 mV. CTL may move 37.5 mV against
+them before the DNL passes 1 LSB. The finding is therefore kept open as a
+rule for the control gate, which must hold CTL between T9 and T12 from -40
+to 85 C, in the pending row ``brief:adc5:ctlgate``. The same boundary under
+a fast input step is the subject of case 3 of the second review.

@@ -393,6 +393,9 @@ on commit a5342d9, where all five passed DRC, LVS and extraction.
 gate_nand3 is drawn with 0.6 um rings at a 0.4 um contact pitch, the others
 with the defaults.
 
+The threshold-gate study measures these instances against equation (1) of
+the paper over the corners and from -40 to 85 C, and sweeps their sizing.
+
 8. Size checks
 ==============
 

@@ -93,3 +93,19 @@ def test_low_threshold_swaps_only_the_input_pfets():
     swapped = [line.split()[0] for line in lines if "pfet_01v8_lvt" in line]
     assert swapped == ["Xc2_MP1", "Xc2_MP2"]
     assert Sizing("nand2", 1.0, 2.0, 0.5, 0.35, True).name.endswith("_lvt")
+
+
+def test_sweep_matches_the_gth_bench():
+    # The gth bench on the extracted gate_nor2 and the sweep of the same
+    # sizing written from the schematic must read one threshold.
+    from conftest import ROOT
+    from mouse_ladder import threshold
+    from mouse_ladder.instances import INSTANCES
+
+    run = subprocess.run(["signoff", "sim", "signoff/prims.toml", "gth", "--corner", "tt"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = threshold.read_figures(ROOT / "build/signoff/prims.sim.gth/spec/gth/tt/run.log")
+    _, params = INSTANCES["gate_nor2"]
+    sizing = Sizing("nor2", params.wn, params.wp, params.ln, params.lp)
+    assert study.run([sizing], 27)[0] == pytest.approx(figures["nor2_vgth"], abs=0.001)
