@@ -41,6 +41,16 @@ def _instance(gate, nets):
     return f"X{gate.kind} " + " ".join(nets[port] for port in gate.ports) + f" {gate.cell}"
 
 
+def _supplied(gates, grounded):
+    """Each gate on a supply source of its own, with STBY grounded in the family named."""
+    lines = []
+    for gate in gates:
+        stby = "0" if gate.family == grounded else f"vdd_{gate.kind}"
+        nets = {"VIN": "vin", "STBY": stby, "OUT": f"out_{gate.kind}", "VDD": f"vdd_{gate.kind}", "VSS": "0"}
+        lines += [f"VSUPPLY_{gate.kind} vdd_{gate.kind} 0 {{vdd}}", _instance(gate, nets)]
+    return lines
+
+
 def _banner(name, what):
     rule = "* " + "-" * 76
     return [rule, f"* {name}.sp  {what}", rule, "* Written by mouse_ladder.benches from the instance table, do not edit.", ""]
@@ -60,12 +70,7 @@ def gth(gates):
         "VIN   vin  0 0",
         "",
         "* Gates, standby released",
-    ]
-    for gate in gates:
-        release = "0" if gate.family == "nor" else f"vdd_{gate.kind}"
-        nets = {"VIN": "vin", "STBY": release, "OUT": f"out_{gate.kind}", "VDD": f"vdd_{gate.kind}", "VSS": "0"}
-        lines.append(f"VSUPPLY_{gate.kind} vdd_{gate.kind} 0 {{vdd}}")
-        lines.append(_instance(gate, nets))
+    ] + _supplied(gates, "nor")
     lines += ["", "* Reference devices"]
     for gate in gates:
         lines.append(f"XREFN_{gate.kind} half half 0 0 sky130_fd_pr__nfet_01v8 w={gate.wn:g} l={gate.ln:g}")
@@ -105,12 +110,7 @@ def standby(gates):
         "VIN   vin  0 0.625",
         "",
         "* Gates, standby held",
-    ]
-    for gate in gates:
-        hold = "0" if gate.family == "nand" else f"vdd_{gate.kind}"
-        nets = {"VIN": "vin", "STBY": hold, "OUT": f"out_{gate.kind}", "VDD": f"vdd_{gate.kind}", "VSS": "0"}
-        lines.append(f"VSUPPLY_{gate.kind} vdd_{gate.kind} 0 {{vdd}}")
-        lines.append(_instance(gate, nets))
+    ] + _supplied(gates, "nand")
     lines += ["", ".control", "dc vin 0.625 1.425 5m"]
     for gate in gates:
         kind = gate.kind

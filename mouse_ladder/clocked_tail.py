@@ -6,7 +6,6 @@ import dataclasses
 
 from . import mos_row, sizes
 from .mos_row import Finger
-from .sizes import SizeError
 
 PORTS = [("D", "inout"), ("G", "in"), ("S", "inout"), ("B", "inout")]
 
@@ -26,10 +25,8 @@ class Params:
 # ----------------------------------------------------------------------------
 
 def check(params):
-    if params.polarity not in ("n", "p"):
-        raise SizeError("polarity", f"polarity: {params.polarity!r} is neither 'n' nor 'p'")
-    if not isinstance(params.fingers, int) or isinstance(params.fingers, bool) or not 1 <= params.fingers <= 32:
-        raise SizeError("fingers", f"fingers: {params.fingers!r} is not a whole number from 1 to 32")
+    sizes.check_polarity(params.polarity)
+    sizes.check_count("fingers", params.fingers, 1, mos_row.ROW_FINGERS)
     sizes.check_mos(f"{params.polarity}fet_01v8", params.w, params.l)
 
 

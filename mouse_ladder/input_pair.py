@@ -26,14 +26,10 @@ class Params:
 # ----------------------------------------------------------------------------
 
 def check(params):
-    if params.polarity not in ("n", "p"):
-        raise SizeError("polarity", f"polarity: {params.polarity!r} is neither 'n' nor 'p'")
-    if not isinstance(params.fingers, int) or isinstance(params.fingers, bool) or params.fingers < 2:
-        raise SizeError("fingers", f"fingers: {params.fingers!r} is not a whole number of at least 2")
+    sizes.check_polarity(params.polarity)
+    sizes.check_count("fingers", params.fingers, 2, mos_row.ROW_FINGERS)
     if params.fingers % 2:
         raise SizeError("fingers", f"fingers: {params.fingers} is odd, and an ABBA row needs two fingers of each device per group")
-    if params.fingers > 32:
-        raise SizeError("fingers", f"fingers: {params.fingers} is more than the 32 that one row holds")
     sizes.check_mos(f"{params.polarity}fet_01v8", params.w, params.l)
 
 

@@ -4,7 +4,7 @@
 
 import dataclasses
 
-from . import guard_ring, rules
+from . import guard_ring, rules, sizes
 from .layout import Box, Canvas, nm
 from .sizes import SizeError
 
@@ -52,8 +52,7 @@ def check(params):
         nm(params.length)
     except ValueError as error:
         raise SizeError("length", f"length: {error}") from None
-    if not isinstance(params.units, int) or isinstance(params.units, bool) or not 1 <= params.units <= MAX_UNITS:
-        raise SizeError("units", f"units: {params.units!r} is not a whole number from 1 to {MAX_UNITS}")
+    sizes.check_count("units", params.units, 1, MAX_UNITS)
     if not isinstance(params.taps, tuple):
         raise SizeError("taps", f"taps: {params.taps!r} is not a tuple of tap numbers")
     for tap in params.taps:

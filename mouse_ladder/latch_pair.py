@@ -26,15 +26,11 @@ class Params:
 # ----------------------------------------------------------------------------
 
 def check(params):
-    if params.polarity not in ("n", "p"):
-        raise SizeError("polarity", f"polarity: {params.polarity!r} is neither 'n' nor 'p'")
-    if not isinstance(params.fingers, int) or isinstance(params.fingers, bool) or params.fingers < 4:
-        raise SizeError("fingers", f"fingers: {params.fingers!r} is not a whole number of at least 4")
+    sizes.check_polarity(params.polarity)
+    sizes.check_count("fingers", params.fingers, 4, mos_row.ROW_FINGERS)
     if params.fingers % 4:
         raise SizeError("fingers", f"fingers: {params.fingers} is no multiple of 4, and each group holds "
                                    "two drain-sharing finger pairs of each device in ABBA order")
-    if params.fingers > 32:
-        raise SizeError("fingers", f"fingers: {params.fingers} is more than the 32 that one row holds")
     sizes.check_mos(f"{params.polarity}fet_01v8", params.w, params.l)
 
 

@@ -7,6 +7,8 @@ import dataclasses
 from . import guard_ring, rules
 from .layout import Box, Canvas, nm
 
+ROW_FINGERS = 32   # bound on a generator's finger count
+
 
 @dataclasses.dataclass(frozen=True)
 class Finger:

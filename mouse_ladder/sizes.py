@@ -7,11 +7,9 @@ import json
 import math
 import os
 import re
-import subprocess
-import tempfile
 from pathlib import Path
 
-from . import kit
+from . import kit, spice
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 MOS_MODELS = ("nfet_01v8", "pfet_01v8")
@@ -36,6 +34,20 @@ class SizeError(ValueError):
 def _on_grid(value):
     steps = value / GRID
     return abs(steps - round(steps)) < 1e-6
+
+
+def check_polarity(polarity):
+    if polarity not in ("n", "p"):
+        raise SizeError("polarity", f"polarity: {polarity!r} is neither 'n' nor 'p'")
+
+
+def check_count(name, value, least, most=None):
+    """Raise SizeError unless value is a whole number from least to most."""
+    whole = isinstance(value, int) and not isinstance(value, bool)
+    if whole and value >= least and (most is None or value <= most):
+        return
+    span = f"of at least {least}" if most is None else f"from {least} to {most}"
+    raise SizeError(name, f"{name}: {value!r} is not a whole number {span}")
 
 
 def check_drawable(device, w, l, names=("w", "l")):
@@ -85,18 +97,8 @@ def simulate(device, w, l, section):
     """Drain current at |VGS| = |VDS| = 0.9 V, or None where no model takes the size."""
     bias = -0.9 if device.startswith("p") else 0.9
     deck = DECK.format(library=library(), section=section, device=device, w=w, l=l, bias=bias)
-    with tempfile.TemporaryDirectory(prefix="model-check-") as folder:
-        path = Path(folder) / "deck.cir"
-        path.write_text(deck)
-        try:
-            run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                 text=True, timeout=RUN_LIMIT, stdin=subprocess.DEVNULL,
-                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise RuntimeError("ngspice is not on PATH, so the device models cannot be checked") from None
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"ngspice ran past {RUN_LIMIT} s on {device} W={w} L={l} at {section}") from None
-    log = run.stdout + run.stderr
+    stdout, stderr, _ = spice.run(deck, RUN_LIMIT, f"{device} W={w} L={l} at {section}")
+    log = stdout + stderr
     found = _CURRENT.search(log)
     if "could not find a valid modelname" in log or "Fatal error" in log or not found:
         return None

@@ -7,14 +7,11 @@ import concurrent.futures
 import csv
 import dataclasses
 import itertools
-import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-from . import sizes
+from . import sizes, spice
 
 NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VDD           = 1.8
@@ -135,17 +132,11 @@ def parse(text, count):
 
 
 def run(sizings, temperature, section="tt"):
-    with tempfile.TemporaryDirectory(prefix="study-") as work:
-        path = Path(work) / "study.cir"
-        path.write_text(deck(sizings, temperature, section))
-        try:
-            done = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True,
-                                  timeout=RUN_LIMIT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"ngspice ran past {RUN_LIMIT} s at {temperature} C") from None
-    if done.returncode != 0:
-        raise StudyError(f"ngspice failed at {temperature} C:\n{(done.stdout + done.stderr)[-1500:]}")
-    return parse(done.stdout, len(sizings))
+    stdout, stderr, code = spice.run(deck(sizings, temperature, section), RUN_LIMIT,
+                                     f"the sweep at {temperature} C", StudyError)
+    if code != 0:
+        raise StudyError(f"ngspice failed at {temperature} C:\n{(stdout + stderr)[-1500:]}")
+    return parse(stdout, len(sizings))
 
 
 def sweep(sizings, temperatures=TEMPERATURES, jobs=2, section="tt", chunk=CHUNK):

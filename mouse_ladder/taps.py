@@ -2,13 +2,10 @@
 # taps.py  ladder tap ratio against a hand calculation
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
-import tempfile
 from pathlib import Path
 
-from . import kit, sizes
+from . import kit, sizes, spice
 
 SECTION       = "tt"
 TEMPERATURE   = 30      # C, the nominal temperature of the resistor models
@@ -101,18 +98,11 @@ def measure(netlist, cell, params, tap, high=HIGH, low=LOW):
         ".endc",
         ".end",
     ]) + "\n"
-    with tempfile.TemporaryDirectory(prefix="taps-") as work:
-        path = Path(work) / "taps.cir"
-        path.write_text(deck)
-        try:
-            run = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True,
-                                 timeout=RUN_LIMIT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except subprocess.TimeoutExpired:
-            raise TapError(f"ngspice ran past {RUN_LIMIT} s on {cell}") from None
-    log = run.stdout + run.stderr
-    voltage = re.search(rf"^v\({probe.lower()}\)\s*=\s*({NUMBER})", run.stdout, re.MULTILINE)
-    current = re.search(rf"^i\(vtop\)\s*=\s*({NUMBER})", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or not voltage or not current or re.search(r"^Error", log, re.MULTILINE):
+    stdout, stderr, code = spice.run(deck, RUN_LIMIT, cell, TapError)
+    log = stdout + stderr
+    voltage = re.search(rf"^v\({probe.lower()}\)\s*=\s*({NUMBER})", stdout, re.MULTILINE)
+    current = re.search(rf"^i\(vtop\)\s*=\s*({NUMBER})", stdout, re.MULTILINE)
+    if code != 0 or not voltage or not current or re.search(r"^Error", log, re.MULTILINE):
         raise TapError(f"ngspice gave no operating point for {cell}:\n{log[-1500:]}")
 
     # A supply that delivers current reads negative in ngspice.

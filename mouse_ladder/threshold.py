@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 KIND = re.compile(r"^(inv|nor(\d)|nand(\d))$")
 MAX_INPUTS = 4
 FORCED = 0.1   # of VDD, the most a forced output may stand off its rail

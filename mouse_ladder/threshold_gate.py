@@ -12,7 +12,6 @@ from .sizes import SizeError
 PORTS = [("VIN", "in"), ("STBY", "in"), ("OUT", "out"), ("VDD", "inout"), ("VSS", "inout")]
 KINDS = ("nor", "nand")
 MOST_INPUTS = 4
-ROW_FINGERS = 32
 ROW_GAP = 340                                # nm, ptap ring to the pfet row's n-well
 LINK_SPACE = rules.BUS_PITCH - rules.BUS     # nm, between m2 links and buses
 
@@ -34,10 +33,6 @@ class Params:
 # Checks
 # ----------------------------------------------------------------------------
 
-def _whole(value):
-    return isinstance(value, int) and not isinstance(value, bool)
-
-
 def series_fingers(params):
     """Drawn devices from the rail to OUT in the series stack, standby device included."""
     return (params.k + 1) * params.stack
@@ -46,13 +41,11 @@ def series_fingers(params):
 def check(params):
     if params.kind not in KINDS:
         raise SizeError("kind", f"kind: {params.kind!r} is neither 'nor' nor 'nand'")
-    if not _whole(params.k) or not 1 <= params.k <= MOST_INPUTS:
-        raise SizeError("k", f"k: {params.k!r} is not a whole number from 1 to {MOST_INPUTS}")
-    if not _whole(params.stack) or params.stack < 1:
-        raise SizeError("stack", f"stack: {params.stack!r} is not a whole number of at least 1")
-    if series_fingers(params) > ROW_FINGERS:
+    sizes.check_count("k", params.k, 1, MOST_INPUTS)
+    sizes.check_count("stack", params.stack, 1)
+    if series_fingers(params) > mos_row.ROW_FINGERS:
         raise SizeError("stack", f"stack: {params.stack} with k = {params.k} puts {series_fingers(params)} "
-                                 f"fingers in the series row, more than the {ROW_FINGERS} that one row holds")
+                                 f"fingers in the series row, more than the {mos_row.ROW_FINGERS} that one row holds")
     sizes.check_mos("nfet_01v8", params.wn, params.ln, ("wn", "ln"))
     sizes.check_mos("pfet_01v8", params.wp, params.lp, ("wp", "lp"))
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,3 +24,12 @@ def built(tmp_path_factory):
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         list(pool.map(lambda cell: build_one(cell, folder), INSTANCES))
     return folder
+
+
+def extract(cell):
+    """Extracted netlist of one instance, as signoff writes it into the project's build."""
+    run = subprocess.run(["signoff", "extract", "signoff/prims.toml", cell], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
+    return path

@@ -3,18 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from mouse_ladder import balance
+from conftest import extract
+from mouse_ladder import balance, spice
 from mouse_ladder.balance import BalanceError
 
 CASES = Path(__file__).resolve().parent / "cases"
-ROOT = CASES.parent.parent
 
 
 # ----------------------------------------------------------------------------
@@ -86,11 +84,7 @@ def test_values(text, farads):
 def extracted():
     """The typical latch as signoff extracts it, from the project's own build."""
     cell = "latch_n_typical"
-    run = subprocess.run(["signoff", "extract", "signoff/prims.toml", cell], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
-    return cell, path
+    return cell, extract(cell)
 
 
 def test_totals_match_an_ac_simulation(extracted, tmp_path):
@@ -106,10 +100,7 @@ def test_totals_match_an_ac_simulation(extracted, tmp_path):
         lines += [f"V{net} {net} 0 dc 0 ac {1 if net == driven else 0}" for net in nets]
         lines += [".control", f"ac lin 1 {frequency:g} {frequency:g}",
                   f"print abs(i(v{driven.lower()}))", "quit", ".endc", ".end"]
-        deck = tmp_path / f"{driven}.cir"
-        deck.write_text("\n".join(lines) + "\n")
-        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-        current = float(re.search(r"^abs\(i\(v\w+\)\)\s*=\s*(\S+)", run.stdout, re.MULTILINE).group(1))
+        stdout, _, _ = spice.run("\n".join(lines) + "\n", 120, f"the AC deck of {driven}")
+        current = float(re.search(r"^abs\(i\(v\w+\)\)\s*=\s*(\S+)", stdout, re.MULTILINE).group(1))
         simulated = current / (2 * math.pi * frequency)
         assert simulated == pytest.approx(balance.net_total(found, driven), rel=1e-3)

@@ -4,11 +4,10 @@
 
 import dataclasses
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import extract
 from mouse_ladder import geometry, ladder_segment, layout, taps
 from mouse_ladder.instances import INSTANCES
 from mouse_ladder.ladder_segment import Params
@@ -285,10 +284,7 @@ def test_missing_port_fails(tmp_path):
 
 def test_extracted_segment_matches_hand():
     cell = "ladder_typical"
-    run = subprocess.run(["signoff", "extract", "signoff/prims.toml", cell], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
+    path = extract(cell)
     _, params = INSTANCES[cell]
     assert params.units == 16
     measured = taps.measure(path, cell, params, 5)

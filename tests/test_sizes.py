@@ -68,6 +68,25 @@ def test_unknown_device_rejected():
 # Generator parameters
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("value, least, most, passed", [
+    (1,    1, 4,    True),
+    (0,    1, 4,    False),
+    (4,    1, 4,    True),
+    (5,    1, 4,    False),
+    (900,  1, None, True),
+    (2.0,  1, 4,    False),
+    (True, 1, 4,    False),
+    (None, 1, 4,    False),
+])
+def test_count_bounds(value, least, most, passed):
+    if passed:
+        sizes.check_count("units", value, least, most)
+    else:
+        with pytest.raises(SizeError) as error:
+            sizes.check_count("units", value, least, most)
+        assert error.value.parameter == "units"
+
+
 @pytest.mark.parametrize("fingers", [3, 1, 7])
 def test_odd_pair_fingers_rejected(fingers):
     with pytest.raises(SizeError) as error:

@@ -2,14 +2,12 @@
 # test_standby.py  STBY forcing the threshold gates in ngspice
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from mouse_ladder import sizes
+from mouse_ladder import sizes, spice
 from mouse_ladder.instances import INSTANCES
 
 GATES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "threshold_gate"]
@@ -22,17 +20,14 @@ RUN_LIMIT = 120  # s
 STANDBY = {"nor": (VDD, 0.0), "nand": (0.0, VDD)}
 
 
-def sweep(built, tmp_path, cell, stby):
+def sweep(built, cell, stby):
     """Lowest and highest OUT over a VIN sweep from 0 to 1.8 V, and OUT at both ends."""
     netlist = built / "netlist" / f"{cell}.spice"
     header = re.search(rf"^\.subckt {cell} (.*)$", netlist.read_text(), re.MULTILINE).group(1).split()
     deck = DECK.read_text().format(library=sizes.library(), netlist=netlist, cell=cell,
                                    pins=" ".join(pin.lower() for pin in header), stby=stby)
-    path = tmp_path / f"{cell}.cir"
-    path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=RUN_LIMIT, stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = run.stdout + run.stderr
+    stdout, stderr, _ = spice.run(deck, RUN_LIMIT, cell)
+    log = stdout + stderr
     found = {name: re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
              for name in ("out_low", "out_high", "out_first", "out_last")}
     missing = [name for name, match in found.items() if not match]
@@ -41,18 +36,18 @@ def sweep(built, tmp_path, cell, stby):
 
 
 @pytest.mark.parametrize("cell", GATES)
-def test_standby_forces_output(built, tmp_path, cell):
+def test_standby_forces_output(built, cell):
     _, params = INSTANCES[cell]
     stby, forced = STANDBY[params.kind]
-    out = sweep(built, tmp_path, cell, stby)
+    out = sweep(built, cell, stby)
     assert abs(out["out_low"] - forced) < MARGIN
     assert abs(out["out_high"] - forced) < MARGIN
 
 
 @pytest.mark.parametrize("cell", GATES)
-def test_released_gate_inverts(built, tmp_path, cell):
+def test_released_gate_inverts(built, cell):
     _, params = INSTANCES[cell]
     stby, _ = STANDBY[params.kind]
-    out = sweep(built, tmp_path, cell, VDD - stby)
+    out = sweep(built, cell, VDD - stby)
     assert out["out_first"] > VDD - MARGIN
     assert out["out_last"] < MARGIN

@@ -2,13 +2,12 @@
 # test_study.py  threshold-gate sizing sweep
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 
 import pytest
 
-from mouse_ladder import sizes, study
+from mouse_ladder import sizes, spice, study
 from mouse_ladder.study import Sizing, StudyError
 
 LOW  = Sizing("nor2", 1.0, 1.0, 0.5, 0.5)
@@ -71,20 +70,17 @@ def test_netlist_is_the_generators_with_standby_released():
     assert all("c1_" in line.split()[0] for line in nand)
 
 
-def test_inverter_by_second_simulation(tmp_path):
+def test_inverter_by_second_simulation():
     # Operating points 2 mV either side of the swept threshold must put the
     # output on either side of half the supply, high below and low above.
     sizing = Sizing("inv", 1.0, 1.0, 0.5, 0.5)
     value = study.run([sizing], 27)[0]
-    lines = [f"* inverter at two inputs", f".lib \"{sizes.library()}\" tt", ".temp 27", "VDD vdd 0 1.8",
+    lines = ["* inverter at two inputs", f".lib \"{sizes.library()}\" tt", ".temp 27", "VDD vdd 0 1.8",
              "VIN vin 0 0"] + study.gate_lines(0, sizing)
     lines += [".control", f"alter vin dc = {value - 0.002}", "op", "print v(out_c0)",
               f"alter vin dc = {value + 0.002}", "op", "print v(out_c0)", "quit", ".endc", ".end", ""]
-    deck = tmp_path / "inverter.cir"
-    deck.write_text("\n".join(lines))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    below, above = [float(found) for found in re.findall(r"^v\(out_c0\) = (\S+)", run.stdout, re.MULTILINE)]
+    stdout, _, _ = spice.run("\n".join(lines), 120, "the inverter deck")
+    below, above = [float(found) for found in re.findall(r"^v\(out_c0\) = (\S+)", stdout, re.MULTILINE)]
     assert below > 0.9 > above
 
 

@@ -141,25 +141,18 @@ def test_standby_worst_in_both_orders(tmp_path):
     assert (out["idd_na"], worst) == (3.1, "nor2")
 
 
-@pytest.mark.parametrize("line, passed", [("nor2_out_max = 0.179", True), ("nor2_out_max = 0.181", False)])
-def test_nor_output_just_past_its_bound(tmp_path, line, passed):
-    text = STANDBY.replace("nor2_out_max = 0.001", line)
-    figures = threshold.read_figures(log(tmp_path, text))
+@pytest.mark.parametrize("held, line, message, passed", [
+    ("nor2_out_max = 0.001",  "nor2_out_max = 0.179",  "nor2 output rises",  True),
+    ("nor2_out_max = 0.001",  "nor2_out_max = 0.181",  "nor2 output rises",  False),
+    ("nand2_out_min = 1.799", "nand2_out_min = 1.621", "nand2 output falls", True),
+    ("nand2_out_min = 1.799", "nand2_out_min = 1.619", "nand2 output falls", False),
+])
+def test_forced_output_just_past_its_bound(tmp_path, held, line, message, passed):
+    figures = threshold.read_figures(log(tmp_path, STANDBY.replace(held, line)))
     if passed:
         threshold.standby_figures(figures, 1.8)
     else:
-        with pytest.raises(ThresholdError, match="nor2 output rises"):
-            threshold.standby_figures(figures, 1.8)
-
-
-@pytest.mark.parametrize("line, passed", [("nand2_out_min = 1.621", True), ("nand2_out_min = 1.619", False)])
-def test_nand_output_just_past_its_bound(tmp_path, line, passed):
-    text = STANDBY.replace("nand2_out_min = 1.799", line)
-    figures = threshold.read_figures(log(tmp_path, text))
-    if passed:
-        threshold.standby_figures(figures, 1.8)
-    else:
-        with pytest.raises(ThresholdError, match="nand2 output falls"):
+        with pytest.raises(ThresholdError, match=message):
             threshold.standby_figures(figures, 1.8)
 
 
