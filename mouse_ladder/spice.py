@@ -7,6 +7,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"   # a value as ngspice prints it
+
 
 def run(deck, limit, what, error=RuntimeError):
     """Standard output, standard error and exit code of one batch run of a deck.

@@ -12,8 +12,8 @@ import sys
 from pathlib import Path
 
 from . import sizes, spice
+from .spice import NUMBER
 
-NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VDD           = 1.8
 TEMPERATURES  = (-40, 27, 85)
 WIDTHS        = (0.42, 1.0, 2.0, 4.0, 8.0)

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from . import kit, sizes, spice
+from .spice import NUMBER
 
 SECTION       = "tt"
 TEMPERATURE   = 30      # C, the nominal temperature of the resistor models
@@ -15,7 +16,6 @@ RATIO_LIMIT   = 0.5     # % of the span between the two ends
 CURRENT_LIMIT = 2.0     # % of the hand value
 RUN_LIMIT     = 120     # seconds for one operating point
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class TapError(RuntimeError):

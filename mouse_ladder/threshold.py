@@ -8,7 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from .spice import NUMBER
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 KIND = re.compile(r"^(inv|nor(\d)|nand(\d))$")
 MAX_INPUTS = 4
