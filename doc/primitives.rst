@@ -296,6 +296,10 @@ parameters below.
    * - ring_width, contact_pitch
      - 0.41, 0.5 um
      - both guard rings, as in section 2
+   * - lvt
+     - False
+     - True draws the VIN pfets as pfet_01v8_lvt, with lp of at least
+       0.35 um
 
 The gate has the ports below. VIN, STBY and OUT are labels on the met2
 buses of the nfet row, and VDD and VSS are the met1 straps of the rings.
@@ -324,12 +328,51 @@ buses of the nfet row, and VDD and VSS are the met1 straps of the rings.
      - inout
      - ground, substrate and nfet dummies, the ptap ring
 
-The instances below are a first sizing for the levels of the architecture,
-section 2, with the NOR-types and the inverter below 0.875 V and the
-NAND-types above 0.9 V. The threshold V_GTH is where OUT crosses 0.9 V in
-an ngspice DC sweep of the schematic netlist at tt and 27 C. The areas and
-wiring capacitances are the figures of ``signoff run signoff/prims.toml``
-on commit a5342d9, where all five passed DRC, LVS and extraction.
+With ``lvt`` set, the pfets whose gate is VIN are drawn as pfet_01v8_lvt.
+These are the parallel pfets of a NAND-type gate and the series VIN pfets of
+a NOR-type gate or inverter. The standby pfet and the pfet dummies stay
+pfet_01v8. The option serves the upper levels. Section 7 of the
+Threshold-gate study finds that from 0.825 V up the least drift of a gate in
+pfet_01v8 from -40 to 85 C is about 50 mV or more, and section 8 that a
+pfet_01v8_lvt pull-up cuts the drift of the NAND-type gates to between 15
+and 37 % of its value. In the gth bench at tt, the reference pfet_01v8_lvt
+of the two lvt instances below has a threshold of 0.24 V at 0.42/0.35 um and
+0.32 V at 4/0.35 um, against 0.88 to 0.93 V for the pfet_01v8 of the other
+gates.
+
+Magic paints the type pfetlvt over the gate of each VIN pfet, and writes
+the LVTN mask from it grown by 180 nm. Magic's rule lvtn.3a keeps an lvt
+gate 360 nm from any other gate, and lvtn.3b keeps it 415 nm from one
+across a source or drain. Where an lvt finger shares diffusion with a
+pfet_01v8 finger, the column between them is therefore drawn 415 nm wide
+instead of 290 nm, with its contacts and met1 centred in it. In a NAND-type
+gate these are the rail column beside the left dummy and the column between
+the last VIN pfet and the standby pfet. In a NOR-type gate or an inverter
+they are the bare diffusion between the standby pfets and the VIN pfets and
+the OUT column beside the right dummy. Every other column keeps 290 nm, so
+gates without the option and the other primitives are drawn as before.
+Drawn with 290 nm columns, an lvt NAND-type gate and an lvt inverter fail
+both rules in the Magic DRC of signoff, and with 410 nm columns they still
+fail lvtn.3b.
+
+Besides the two instances below, 56 lvt gates were drawn from a scratch
+configuration and passed the DRC and LVS of signoff. They cover NAND-type
+gates with k from 1 to 4 and NOR-type gates with k from 1 to 3, wp of 0.42,
+1, 2 and 4 um at lp of 0.35 and 0.5 um, wn of 0.42, 1 and 2 um, ln of 0.15,
+0.5 and 1 um, and stacks of 1 and 2.
+
+The first five instances below are a first sizing for the levels of the
+architecture, section 2, with the NOR-types and the inverter below 0.875 V
+and the NAND-types above 0.9 V. The two lvt instances hold provisional
+sizes near 1.15 V and 0.875 V until the sizing sweep of the Threshold-gate
+study gives theirs. The threshold V_GTH is where OUT crosses 0.9 V in an
+ngspice DC sweep of the schematic netlist at tt and 27 C. The areas and
+wiring capacitances of the first five are the figures of
+``signoff run signoff/prims.toml`` on commit a5342d9, where all five passed
+DRC, LVS and extraction. Those of the lvt instances are the figures of
+``signoff run signoff/prims.toml`` on the lvt changes over commit 82d8a10,
+which ended in SIGNOFF PASS with all 23 instances clean in DRC, LVS and
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -389,9 +432,35 @@ on commit a5342d9, where all five passed DRC, LVS and extraction.
      - 1.054
      - 358.79
      - 25.80
+   * - gate_nand3_lvt
+     - nand, lvt
+     - 3
+     - 0.42/0.15
+     - 0.42/0.35
+     - 1
+     - 1.151
+     - 60.83
+     - 11.46
+   * - gate_inv_lvt
+     - nor, lvt
+     - 1
+     - 2.0/0.15
+     - 4.0/0.35
+     - 1
+     - 0.876
+     - 73.37
+     - 13.40
 
 gate_nand3 is drawn with 0.6 um rings at a 0.4 um contact pitch, the others
 with the defaults.
+
+The gth and gate_standby benches name a gate by its kind, with the suffix
+``_lvt`` for an lvt gate, so that the figures of gate_nand3_lvt read
+nand3_lvt_vgth and nand3_lvt_idd_na. The reference pfet that feeds
+equation (1) for an lvt gate is pfet_01v8_lvt of the gate's size. In the
+run above, the least gain over all seven gates is 14.10 at ff, that of
+gate_inv_lvt, and the largest standby current is still that of gate_nand3.
+Neither lvt instance draws more than 0.011 nA in standby at any corner.
 
 The threshold-gate study measures these instances against equation (1) of
 the paper over the corners and from -40 to 85 C, and sweeps their sizing.
@@ -401,12 +470,14 @@ the paper over the corners and from -40 to 85 C, and sweeps their sizing.
 
 A generator refuses a size that the kit cannot draw or that does not
 simulate, and the error names the parameter. For transistors, a width below
-0.42 um, a length below 0.15 um and a value off the 5 nm grid are refused
-first. Every other size is run through a one-device operating point at
-VGS = VDS = 0.9 V in each of the model sections tt, ss, ff, sf and fs of the
-kit's combined library, and it is refused unless all five give a drain
-current. The results are kept in ``build/cache/model_check.json``, so each
-size is simulated once. W = 0.42 um at L = 20 um, for example, fails at ss.
+0.42 um, a length below 0.15 um, or below 0.35 um for pfet_01v8_lvt, and a
+value off the 5 nm grid are refused first. Every other size is run through a
+one-device operating point at VGS = VDS = 0.9 V in each of the model
+sections tt, ss, ff, sf and fs of the kit's combined library, and it is
+refused unless all five give a drain current. The results are kept in
+``build/cache/model_check.json``, so each size is simulated once. W = 0.42
+um at L = 20 um, for example, fails at ss, and pfet_01v8_lvt at W = 0.42 um
+and L = 30 um fails in all five sections.
 
 The input pair refuses an odd finger count and the latch pair a count that
 is no multiple of 4. The ladder segment refuses a width that is not one of
@@ -416,7 +487,10 @@ the kit's five, a length below 0.5 um or off the grid, a unit count outside
 The threshold gate names its own parameters, so a size drawn as its nfets
 fails on ``wn`` or ``ln``. It also refuses a kind other than ``nor`` or
 ``nand``, a k outside 1 to 4, and a stack that is no whole number of at
-least 1 or that puts more than 32 fingers in the series row.
+least 1 or that puts more than 32 fingers in the series row. With ``lvt``
+set, it checks pfet_01v8_lvt at wp and lp as well as pfet_01v8, which the
+standby and dummy pfets use, and it refuses an lp below 0.35 um on ``lp``
+before any model is run. An lvt that is neither True nor False is refused.
 
 9. Instances
 ============
@@ -611,11 +685,26 @@ by ``.ci/run`` on commit 1d0b4ec no instance failed any of them.
    * - parallel row
      - every device of the parallel row of a threshold gate lies between
        OUT and the rail
+   * - low-threshold gates
+     - LVTN covers every VIN pfet of an lvt gate whole and touches no other
+       gate, and a gate without the option has no LVTN
+   * - lvt columns
+     - a column is 415 nm wide where an lvt gate meets another gate and
+       290 nm everywhere else
+
+The low-threshold rules came with the lvt option and were not part of the
+run on commit 1d0b4ec. They passed, with the whole suite but the study's
+sweep comparison, in ``python3 -m pytest -q tests -x -k "not sweep_matches"``
+on the lvt changes over commit 82d8a10. The same run also reads the netlist
+that ``signoff extract`` writes for each lvt instance, which must hold
+pfet_01v8_lvt on every VIN pfet and pfet_01v8 on the standby and dummy
+pfets.
 
 The schematic netlist of each threshold gate is also checked. Walked from
-its rail, the series stack must meet the standby devices first and reach
-OUT through the VIN devices, and a hand-made netlist with the standby pfet
-beside the output must read otherwise. An ngspice DC sweep of VIN from 0 to
+its rail, the series stack must meet the standby devices first and reach OUT
+through the VIN devices, and a hand-made netlist with the standby pfet
+beside the output must read otherwise. Only the VIN pfets may take the model
+pfet_01v8_lvt, and only in an lvt gate. An ngspice DC sweep of VIN from 0 to
 1.8 V at tt and 27 C must hold OUT within 50 mV of the forced level with
 STBY in standby, and must swing OUT from rail to rail with STBY released.
 

@@ -11,14 +11,15 @@ SWEEP = "1.9"    # V, past the top of the supply range
 
 @dataclasses.dataclass(frozen=True)
 class Gate:
-    kind: str      # inv, nor2, nand3 and so on
+    kind: str                    # inv, nor2, nand3_lvt and so on
     cell: str
-    family: str    # nor or nand, the standby type
-    ports: tuple   # port names in subcircuit order
+    family: str                  # nor or nand, the standby type
+    ports: tuple                 # port names in subcircuit order
     wn: float
     ln: float
     wp: float
     lp: float
+    pull_up: str = "pfet_01v8"   # model of the VIN pfets
 
 
 def gates(instances, generators):
@@ -29,8 +30,10 @@ def gates(instances, generators):
             continue
         module = generators[generator]
         kind = "inv" if params.k == 1 else f"{params.kind}{params.k}"
+        if params.lvt:
+            kind += "_lvt"
         found.append(Gate(kind, cell, params.kind, tuple(name for name, _ in module.PORTS),
-                          params.wn, params.ln, params.wp, params.lp))
+                          params.wn, params.ln, params.wp, params.lp, module.pull_up(params)))
     kinds = [gate.kind for gate in found]
     if len(set(kinds)) != len(kinds):
         raise ValueError(f"two threshold-gate instances share a kind: {kinds}")
@@ -60,8 +63,8 @@ def _banner(name, what):
 # Switching threshold
 # ----------------------------------------------------------------------------
 # Each gate has its own supply source, so its crowbar current can be read.
-# Reference devices of the gate's own sizes at VGS = VDS = VDD/2 give the
-# model thresholds that equation (1) is fed with.
+# Reference devices of the gate's own sizes and VIN models at VGS = VDS =
+# VDD/2 give the model thresholds that equation (1) is fed with.
 
 def gth(gates):
     lines = _banner("gth", "switching threshold, gain and crowbar current") + [
@@ -74,14 +77,14 @@ def gth(gates):
     lines += ["", "* Reference devices"]
     for gate in gates:
         lines.append(f"XREFN_{gate.kind} half half 0 0 sky130_fd_pr__nfet_01v8 w={gate.wn:g} l={gate.ln:g}")
-        lines.append(f"XREFP_{gate.kind} half half vdd vdd sky130_fd_pr__pfet_01v8 w={gate.wp:g} l={gate.lp:g}")
+        lines.append(f"XREFP_{gate.kind} half half vdd vdd sky130_fd_pr__{gate.pull_up} w={gate.wp:g} l={gate.lp:g}")
     # Vectors of the operating point are gone once the sweep makes its own
     # plot, so half the supply is kept in a variable and the thresholds are
     # printed at once.
     lines += ["", ".control", "op", "let half = v(half)", "set half = \"$&half\""]
     for gate in gates:
         lines.append(f"let {gate.kind}_vtn = @m.xrefn_{gate.kind}.msky130_fd_pr__nfet_01v8[vth]")
-        lines.append(f"let {gate.kind}_vtp = @m.xrefp_{gate.kind}.msky130_fd_pr__pfet_01v8[vth]")
+        lines.append(f"let {gate.kind}_vtp = @m.xrefp_{gate.kind}.msky130_fd_pr__{gate.pull_up}[vth]")
         lines.append(f"echo \"{gate.kind}_vtn = $&{gate.kind}_vtn\"")
         lines.append(f"echo \"{gate.kind}_vtp = $&{gate.kind}_vtp\"")
     lines += [f"dc vin 0 {SWEEP} {STEP}"]

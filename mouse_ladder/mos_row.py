@@ -12,8 +12,9 @@ ROW_FINGERS = 32   # bound on a generator's finger count
 
 @dataclasses.dataclass(frozen=True)
 class Finger:
-    net: str       # gate net
-    side: str      # "top", "bottom" or "dummy"
+    net: str            # gate net
+    side: str           # "top", "bottom" or "dummy"
+    lvt: bool = False   # low-threshold device
 
 
 @dataclasses.dataclass
@@ -29,13 +30,22 @@ class Row:
 
 
 POLARITY = {
-    "n": {"diffusion": "ndiff", "contact": "ndc", "ring": "ptap", "well": None},
-    "p": {"diffusion": "pdiff", "contact": "pdc", "ring": "ntap", "well": "nwell"},
+    "n": {"diffusion": "ndiff", "contact": "ndc", "ring": "ptap", "well": None,    "lvt": "nfetlvt"},
+    "p": {"diffusion": "pdiff", "contact": "pdc", "ring": "ntap", "well": "nwell", "lvt": "pfetlvt"},
 }
 
 
 def _five(value):
     return int(value) - int(value) % 5
+
+
+def column_widths(fingers):
+    """Width of each source and drain column, wide where an lvt finger meets one that is not."""
+    widths = [rules.COLUMN] * (len(fingers) + 1)
+    for index in range(1, len(fingers)):
+        if fingers[index - 1].lvt != fingers[index].lvt:
+            widths[index] = rules.LVT_COLUMN
+    return widths
 
 
 def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
@@ -51,7 +61,9 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     ring on rail_side. A column named None is bare diffusion between two
     fingers in series. With full_straps both straps span every device
     finger and every bus spans the same length, so that mirrored nets see
-    the same wiring.
+    the same wiring. An lvt finger gets the low-threshold type over its
+    gate, and a column between an lvt finger and one that is not is drawn
+    rules.LVT_COLUMN wide.
     """
     kind = POLARITY[polarity]
     if len(columns) != len(fingers) + 1:
@@ -72,9 +84,9 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
 
     # Columns and gates along x
     column_boxes, gate_boxes, x = [], [], 0
-    for index, net in enumerate(columns):
-        column_boxes.append(Box(x, 0, x + rules.COLUMN, w))
-        x += rules.COLUMN
+    for index, (net, width) in enumerate(zip(columns, column_widths(fingers))):
+        column_boxes.append(Box(x, 0, x + width, w))
+        x += width
         if index < len(fingers):
             gate_boxes.append(Box(x, 0, x + l, w))
             x += l
@@ -85,8 +97,7 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     for box, net in zip(column_boxes, columns):
         if net is None:
             continue
-        cut = Box(box.left + rules.DIFF_ENCLOSURE, rules.DIFF_ENCLOSURE,
-                  box.left + rules.DIFF_ENCLOSURE + rules.CONTACT, w - rules.DIFF_ENCLOSURE)
+        cut = Box(_cut_left(box), rules.DIFF_ENCLOSURE, _cut_left(box) + rules.CONTACT, w - rules.DIFF_ENCLOSURE)
         canvas.paint(kind["contact"], cut)
         canvas.paint("li", Box(cut.left, -20, cut.right, w + 20))
         if net != rail or box in inner_rail:
@@ -155,7 +166,7 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         # Strap contacts sit over columns of its own net that pass through
         # it, or else over columns that leave on the far side
         within = [(box, column) for box, column in zip(column_boxes, columns)
-                  if poly_left - rules.COLUMN <= box.left and box.right <= poly_right + rules.COLUMN]
+                  if poly_left - box.width <= box.left and box.right <= poly_right + box.width]
         joined = side in sides(net) and any(column == net for _, column in within)
         if joined:
             free = [box for box, column in within if column == net]
@@ -168,8 +179,8 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
             raise ValueError(f"no column is free for the {side} gate strap")
         mcons = []
         for box in free:
-            centre = _five(box.centre_x - rules.CONTACT / 2)
-            mcons.append(Box(centre, low + rules.POLY_END, centre + rules.CONTACT, high - rules.POLY_END))
+            left = _cut_left(box)
+            mcons.append(Box(left, low + rules.POLY_END, left + rules.CONTACT, high - rules.POLY_END))
         left, right = min(cuts[0].left, mcons[0].left), max(cuts[-1].right, mcons[-1].right)
         if full_straps:
             left, right = min(left, poly_left), max(right, poly_right)
@@ -194,9 +205,14 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
                                      max(cut.right + rules.POLY_ENCLOSURE, gate.right), dummy_high))
             canvas.paint("pc", cut)
             rail_column = column_boxes[index] if index == 0 else column_boxes[index + 1]
-            rail_cut_left = rail_column.left + rules.DIFF_ENCLOSURE
+            rail_cut_left = _cut_left(rail_column)
             canvas.paint("li", Box(min(cut.left, rail_cut_left), dummy_low,
                                    max(cut.right, rail_cut_left + rules.CONTACT), dummy_high))
+
+    # Low-threshold gates
+    for finger, gate in zip(fingers, gate_boxes):
+        if finger.lvt:
+            canvas.paint(kind["lvt"], gate)
 
     # Buses in m2
     placed, drawn = {}, {}
@@ -215,7 +231,7 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     ring = guard_ring.draw(canvas, kind["ring"], inner, rail, ring_width, contact_pitch, kind["well"])
     reach_ring = ring.li[1].bottom + rules.CONTACT
     for box in (column_boxes[0], column_boxes[-1]):
-        left = box.left + rules.DIFF_ENCLOSURE
+        left = _cut_left(box)
         canvas.paint("li", Box(left, w, left + rules.CONTACT, reach_ring))
     for box in inner_rail:
         if rail_side == "top":
@@ -236,6 +252,11 @@ def cell(name, params, fingers, columns, top, bottom, ports, rail="B", full_stra
     return canvas
 
 
+def _cut_left(box):
+    """Left edge of a column's contacts, centred in the column on the grid."""
+    return box.left + _five((box.width - rules.CONTACT) // 2)
+
+
 def _column_metal(box, low, high):
-    centre = box.left + rules.COLUMN // 2
+    centre = _cut_left(box) + rules.CONTACT // 2
     return Box(centre - rules.M1_COLUMN // 2, low, centre + rules.M1_COLUMN // 2, high)

@@ -13,6 +13,7 @@ CONTACT          = 170   # licon and mcon cut
 DIFF_ENCLOSURE   = 60    # diffusion around a licon
 GATE_TO_CONTACT  = 60    # gate edge to licon edge
 COLUMN           = DIFF_ENCLOSURE + CONTACT + GATE_TO_CONTACT  # 290, one source or drain
+LVT_COLUMN       = 415   # column between lvt and non-lvt gates, lvtn.3b
 GATE_EXTENSION   = 130   # poly past the diffusion
 POLY_SPACE       = 210
 POLY_ENCLOSURE   = 50    # poly around a licon, 80 on the other axis

@@ -12,11 +12,16 @@ from pathlib import Path
 from . import kit, spice
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
-MOS_MODELS = ("nfet_01v8", "pfet_01v8")
+MOS_MODELS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 MIN_W = 0.42   # um, the kit's narrowest 1.8 V diffusion
 MIN_L = 0.15   # um
 GRID = 0.005   # um
 RUN_LIMIT = 120  # seconds for one model section
+
+# Shortest drawn length by device, where it is not MIN_L
+LEAST_L = {
+    "pfet_01v8_lvt": 0.35,   # um, the kit's least lvt gate length
+}
 
 
 class SizeError(ValueError):
@@ -53,7 +58,7 @@ def check_count(name, value, least, most=None):
 def check_drawable(device, w, l, names=("w", "l")):
     if device not in MOS_MODELS:
         raise SizeError("device", f"device: {device!r} is not one of {', '.join(MOS_MODELS)}")
-    for name, value, least in ((names[0], w, MIN_W), (names[1], l, MIN_L)):
+    for name, value, least in ((names[0], w, MIN_W), (names[1], l, LEAST_L.get(device, MIN_L))):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise SizeError(name, f"{name}: {value!r} is not a length in um")
         if value < least:

@@ -11,7 +11,7 @@ from pathlib import Path
 from .spice import NUMBER
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-KIND = re.compile(r"^(inv|nor(\d)|nand(\d))$")
+KIND = re.compile(r"^(inv|nor(\d)|nand(\d))(_lvt)?$")
 MAX_INPUTS = 4
 FORCED = 0.1   # of VDD, the most a forced output may stand off its rail
 
@@ -28,11 +28,11 @@ class ThresholdError(RuntimeError):
 # counted, so the drop across it shows up as deviation.
 
 def parse_kind(kind):
-    """Gate kind to (family, inputs), as inv, nor2 or nand3."""
-    found = KIND.match(kind)
+    """Gate kind to (family, inputs), as inv, nor2 or nand3, with or without _lvt."""
+    found = KIND.fullmatch(kind)
     if not found:
-        raise ThresholdError(f"{kind!r} is not a gate kind such as inv, nor2 or nand3")
-    if kind == "inv":
+        raise ThresholdError(f"{kind!r} is not a gate kind such as inv, nor2, nand3 or nand3_lvt")
+    if found.group(1) == "inv":
         return "inv", 1
     family = "nor" if found.group(2) else "nand"
     inputs = int(found.group(2) or found.group(3))

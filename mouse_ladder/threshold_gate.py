@@ -27,6 +27,7 @@ class Params:
     stack: int = 1             # drawn devices in series for each device of the series stack
     ring_width: float = 0.41
     contact_pitch: float = 0.5
+    lvt: bool = False          # VIN pfets as pfet_01v8_lvt
 
 
 # ----------------------------------------------------------------------------
@@ -46,8 +47,21 @@ def check(params):
     if series_fingers(params) > mos_row.ROW_FINGERS:
         raise SizeError("stack", f"stack: {params.stack} with k = {params.k} puts {series_fingers(params)} "
                                  f"fingers in the series row, more than the {mos_row.ROW_FINGERS} that one row holds")
+    if not isinstance(params.lvt, bool):
+        raise SizeError("lvt", f"lvt: {params.lvt!r} is neither True nor False")
+
+    # The drawing limit of the lvt pfet comes before any model run.
+    if params.lvt:
+        sizes.check_drawable("pfet_01v8_lvt", params.wp, params.lp, ("wp", "lp"))
     sizes.check_mos("nfet_01v8", params.wn, params.ln, ("wn", "ln"))
     sizes.check_mos("pfet_01v8", params.wp, params.lp, ("wp", "lp"))
+    if params.lvt:
+        sizes.check_mos("pfet_01v8_lvt", params.wp, params.lp, ("wp", "lp"))
+
+
+def pull_up(params):
+    """Model of the pfets whose gate is VIN; standby and dummy pfets stay pfet_01v8."""
+    return "pfet_01v8_lvt" if params.lvt else "pfet_01v8"
 
 
 def parallel_polarity(params):
@@ -70,12 +84,13 @@ def row_plan(params, polarity):
     facing = "top" if polarity == "n" else "bottom"
     far = "bottom" if polarity == "n" else "top"
     dummy = Finger(rail, "dummy")
+    vin = Finger("VIN", facing, lvt=polarity == "p" and params.lvt)
     if polarity == parallel_polarity(params):
-        devices = [Finger("VIN", facing)] * params.k + [Finger("STBY", far)]
+        devices = [vin] * params.k + [Finger("STBY", far)]
         inner = [("OUT", rail)[index % 2] for index in range(params.k + 1)]
         columns = [rail, rail] + inner + [rail]
     else:
-        devices = [Finger("STBY", far)] * params.stack + [Finger("VIN", facing)] * (params.k * params.stack)
+        devices = [Finger("STBY", far)] * params.stack + [vin] * (params.k * params.stack)
         columns = [rail, rail] + [None] * (series_fingers(params) - 1) + ["OUT", rail]
     return [dummy] + devices + [dummy], columns, rail, facing, far
 
@@ -132,24 +147,34 @@ def layout(cell, params):
 
 def schematic(params):
     """Ports and devices, written from the parameters alone."""
-    from .xschem import Port, mos
+    from .xschem import Port
 
     check(params)
+    return [Port(name, direction) for name, direction in PORTS], elements(params)
+
+
+def elements(params):
+    """Devices of the schematic, without the size check that schematic makes first."""
+    from .xschem import mos
+
     devices = {"n": ("nfet_01v8", params.wn, params.ln, "VSS"),
                "p": ("pfet_01v8", params.wp, params.lp, "VDD")}
     parallel = parallel_polarity(params)
     series = "p" if parallel == "n" else "n"
     elements = []
 
+    def model_of(polarity, gate):
+        return pull_up(params) if polarity == "p" and gate == "VIN" else devices[polarity][0]
+
     # Parallel devices, OUT to the rail
-    model, w, l, rail = devices[parallel]
+    _, w, l, rail = devices[parallel]
     tag = parallel.upper()
     for index in range(1, params.k + 1):
-        elements.append(mos(f"M{tag}{index}", model, "OUT", "VIN", rail, rail, w, l))
-    elements.append(mos(f"M{tag}STBY", model, "OUT", "STBY", rail, rail, w, l))
+        elements.append(mos(f"M{tag}{index}", model_of(parallel, "VIN"), "OUT", "VIN", rail, rail, w, l))
+    elements.append(mos(f"M{tag}STBY", model_of(parallel, "STBY"), "OUT", "STBY", rail, rail, w, l))
 
     # Series stack, the standby device on the rail
-    model, w, l, rail = devices[series]
+    _, w, l, rail = devices[series]
     tag = series.upper()
     chain = [(f"M{tag}STBY{segment}", "STBY") for segment in range(1, params.stack + 1)]
     chain += [(f"M{tag}{index}_{segment}", "VIN")
@@ -157,7 +182,7 @@ def schematic(params):
     node = rail
     for position, (name, gate) in enumerate(chain, 1):
         drain = "OUT" if position == len(chain) else f"{tag}{position}"
-        elements.append(mos(name, model, drain, gate, node, rail, w, l))
+        elements.append(mos(name, model_of(series, gate), drain, gate, node, rail, w, l))
         node = drain
 
     # Dummies, the right one beside the last column of its row
@@ -167,4 +192,4 @@ def schematic(params):
         tag = polarity.upper()
         elements.append(mos(f"MDUMMY{tag}1", model, rail, rail, rail, rail, w, l))
         elements.append(mos(f"MDUMMY{tag}2", model, right, rail, rail, rail, w, l))
-    return [Port(name, direction) for name, direction in PORTS], elements
+    return elements

@@ -2,16 +2,22 @@
 # test_geometry.py  matching rules read from the drawn layouts
 # ----------------------------------------------------------------------------
 
+import re
+
+import klayout.db as db
 import pytest
 import rows
+from conftest import extract
 
-from mouse_ladder import geometry, threshold_gate
+from mouse_ladder import geometry, mos_row, rules, threshold_gate
 from mouse_ladder.geometry import GeometryError
 from mouse_ladder.instances import INSTANCES
 
 PAIRS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "input_pair"]
 LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]
 GATES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "threshold_gate"]
+LOW_GATES = [cell for cell in GATES if INSTANCES[cell][1].lvt]
+LVTN = (125, 44)
 ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator not in ("threshold_gate", "ladder_segment")]
 
 
@@ -113,6 +119,73 @@ def test_gate_parallel_row(extracted, cell):
     devices = row[1:-1]
     assert sorted(gate.net for gate in devices) == ["STBY"] + ["VIN"] * params.k
     assert all(sorted(sides[gate]) == sorted(["OUT", rail]) for gate in devices)
+
+
+# ----------------------------------------------------------------------------
+# Low-threshold pull-ups
+# ----------------------------------------------------------------------------
+
+def lvt_cover(path, gates):
+    """Share of each gate's area under the written LVTN layer."""
+    layout, top = geometry.read(path)
+    lvtn = db.Region(top.begin_shapes_rec(layout.layer(*LVTN))).merged()
+    return {gate: (db.Region(db.Box(gate.left, gate.bottom, gate.right, gate.top)) & lvtn).area() / gate.area
+            for gate in gates}
+
+
+def test_lvt_instances_present():
+    assert {"gate_inv_lvt", "gate_nand3_lvt"} <= set(LOW_GATES)
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_lvt_implant_on_vin_pull_ups_only(built, extracted, cell):
+    _, params = INSTANCES[cell]
+    nfets, pfets = geometry.rows(extracted[cell].gates)
+    cover = lvt_cover(built / "gds" / f"{cell}.gds", nfets + pfets)
+    expected = {gate for gate in pfets if gate.net == "VIN"} if params.lvt else set()
+    assert {gate: share for gate, share in cover.items() if share} == {gate: 1.0 for gate in expected}
+    assert not params.lvt or len(expected) == params.k * (params.stack if params.kind == "nor" else 1)
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_columns_wide_only_between_lvt_and_other_gates(built, extracted, cell):
+    nfets, pfets = geometry.rows(extracted[cell].gates)
+    cover = lvt_cover(built / "gds" / f"{cell}.gds", pfets)
+    covered = {gate for gate, share in cover.items() if share}
+    for row in (nfets, pfets):
+        for left, right in zip(row, row[1:]):
+            wide = (left in covered) != (right in covered)
+            assert right.left - left.right == (rules.LVT_COLUMN if wide else rules.COLUMN)
+
+
+@pytest.mark.parametrize("cell", LOW_GATES)
+def test_extracted_lvt_devices_on_vin_pull_ups(cell):
+    # Magic's extraction from the project's build, as signoff judges it
+    device = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) ", re.MULTILINE)
+    found = device.findall(extract(cell).read_text())
+    assert found
+    _, params = INSTANCES[cell]
+    pull_ups = 0
+    for drain, gate, source, body, model in found:
+        if body == "VSS":
+            assert model == "nfet_01v8"
+        elif gate == "VIN":
+            assert model == "pfet_01v8_lvt"
+            pull_ups += 1
+        else:
+            assert model == "pfet_01v8" and gate in ("STBY", "VDD")
+    assert pull_ups == params.k * (params.stack if params.kind == "nor" else 1)
+
+
+@pytest.mark.parametrize("lvt, widths", [
+    ((False, False, False, False), [290, 290, 290, 290, 290]),
+    ((False, True, True, False),   [290, 415, 290, 415, 290]),
+    ((False, False, True, False),  [290, 290, 415, 415, 290]),
+    ((False, True, False, False),  [290, 415, 415, 290, 290]),
+])
+def test_column_widths(lvt, widths):
+    fingers = [mos_row.Finger("G", "top", low) for low in lvt]
+    assert mos_row.column_widths(fingers) == widths
 
 
 def test_small_pair_centroid_by_hand(extracted):

@@ -2,6 +2,8 @@
 # test_sizes.py  size rejection by the kit and its models
 # ----------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from mouse_ladder import clocked_tail, input_pair, sizes
@@ -27,6 +29,20 @@ def test_narrow_device_rejected():
 
 def test_slightly_wider_long_device_accepted():
     sizes.check_mos("nfet_01v8", 0.45, 19)
+
+
+def test_long_lvt_pfet_has_no_model_in_any_section():
+    with pytest.raises(SizeError) as error:
+        sizes.check_mos("pfet_01v8_lvt", 0.42, 30)
+    assert error.value.parameter == "w"
+    message = str(error.value)
+    assert "pfet_01v8_lvt" in message
+    failed = re.search(r"in section ([a-z, ]+) of", message)
+    assert failed and set(failed.group(1).split(", ")) == set(sizes.SECTIONS)
+
+
+def test_shortest_lvt_pfet_accepted():
+    sizes.check_mos("pfet_01v8_lvt", 0.42, 0.35)
 
 
 def test_every_section_simulates_a_typical_pfet():
@@ -56,6 +72,19 @@ def test_undrawable_sizes(w, l, parameter):
 
 def test_smallest_drawable_size_accepted():
     sizes.check_drawable("nfet_01v8", 0.42, 0.15)
+
+
+@pytest.mark.parametrize("l", [0.3, 0.345])
+def test_lvt_pfet_below_its_least_length_refused(l):
+    with pytest.raises(SizeError) as error:
+        sizes.check_mos("pfet_01v8_lvt", 0.42, l)
+    assert error.value.parameter == "l"
+    assert "0.35 um" in str(error.value) and "pfet_01v8_lvt" in str(error.value)
+
+
+def test_lvt_least_length_leaves_the_other_pfet_alone():
+    sizes.check_drawable("pfet_01v8", 0.42, 0.3)
+    sizes.check_drawable("pfet_01v8_lvt", 0.42, 0.35)
 
 
 def test_unknown_device_rejected():
@@ -175,6 +204,32 @@ def test_gate_long_weak_nfet_fails_at_ss():
     assert error.value.parameter == "wn"
     assert "ss" in str(error.value)
     threshold_gate.check(threshold_gate.Params("nand", 2, wn=0.42, ln=5, stack=4))
+
+
+@pytest.mark.parametrize("kind, lp", [("nand", 0.3), ("nor", 0.345), ("nand", 0.25)])
+def test_lvt_gate_below_the_lvt_length_names_lp(kind, lp):
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params(kind, 2, wp=1.0, lp=lp, lvt=True))
+    assert error.value.parameter == "lp"
+    assert str(error.value).startswith("lp") and "pfet_01v8_lvt" in str(error.value)
+
+
+@pytest.mark.parametrize("lvt", [1, "yes", None])
+def test_gate_lvt_flag_must_be_true_or_false(lvt):
+    from mouse_ladder import threshold_gate
+
+    with pytest.raises(SizeError) as error:
+        threshold_gate.check(threshold_gate.Params("nand", 2, lvt=lvt))
+    assert error.value.parameter == "lvt"
+
+
+def test_lvt_gate_at_the_lvt_length_accepted():
+    from mouse_ladder import threshold_gate
+
+    threshold_gate.check(threshold_gate.Params("nand", 2, wp=1.0, lp=0.35, lvt=True))
+    threshold_gate.check(threshold_gate.Params("nand", 2, wp=1.0, lp=0.3))
 
 
 def test_ring_width_below_tap_rejected():

@@ -12,12 +12,14 @@ from mouse_ladder.threshold import ThresholdError
 # Equation (1)
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind, m", [("inv", 1.0), ("nor2", 2.0), ("nor4", 4.0), ("nand2", 0.5), ("nand3", 1 / 3)])
+@pytest.mark.parametrize("kind, m", [("inv", 1.0), ("nor2", 2.0), ("nor4", 4.0), ("nand2", 0.5), ("nand3", 1 / 3),
+                                     ("inv_lvt", 1.0), ("nor2_lvt", 2.0), ("nand3_lvt", 1 / 3)])
 def test_m_as_the_paper_counts_it(kind, m):
     assert threshold.count_m(kind) == pytest.approx(m)
 
 
-@pytest.mark.parametrize("kind", ["nor5", "nand0", "xor2", "inv2", "", "NOR2"])
+@pytest.mark.parametrize("kind", ["nor5", "nand0", "xor2", "inv2", "", "NOR2", "nand3_hvt", "lvt", "_lvt",
+                                  "inv_lvt_lvt", "nand5_lvt", "nand3lvt", "nand3_LVT", "nand3_lvt\n"])
 def test_unknown_kind_refused(kind):
     with pytest.raises(ThresholdError):
         threshold.count_m(kind)
@@ -87,6 +89,28 @@ def test_gth_figures(tmp_path):
     assert out["nor2_eq1"] == pytest.approx((1.8 + 0.775) / 3)
     assert out["inv_split"] == pytest.approx(0.73)
     assert (out["gain_min"], least) == (11.5, "nor2")
+
+
+LVT = """\
+nand3_lvt_vgth = 1.15
+nand3_lvt_vtn = 0.70
+nand3_lvt_vtp = -0.58
+nand3_lvt_gain = 12.0
+"""
+
+
+def test_lvt_gate_figures_carry_its_name(tmp_path):
+    out, _ = threshold.gth_figures(threshold.read_figures(log(tmp_path, GTH + LVT)), 1.8)
+    assert out["nand3_lvt_eq1"] == pytest.approx(threshold.equation_one(1.8, 0.64, 1 / 3))
+    assert out["nand3_lvt_dev_mv"] == pytest.approx((1.15 - out["nand3_lvt_eq1"]) * 1000)
+
+
+@pytest.mark.parametrize("lvt_gain, least", [("12.0", "nor2"), ("11.4", "nand3_lvt")])
+def test_gain_min_over_lvt_gates_in_both_orders(tmp_path, lvt_gain, least):
+    text = GTH + LVT.replace("12.0", lvt_gain)
+    out, found = threshold.gth_figures(threshold.read_figures(log(tmp_path, text)), 1.8)
+    assert found == least
+    assert out["gain_min"] == min(11.5, float(lvt_gain))
 
 
 def test_gain_min_in_both_orders(tmp_path):
@@ -159,6 +183,20 @@ def test_forced_output_just_past_its_bound(tmp_path, held, line, message, passed
 def test_standby_without_forced_level_fails(tmp_path):
     with pytest.raises(ThresholdError, match="nand2_out_min"):
         threshold.standby_figures(threshold.read_figures(log(tmp_path, STANDBY.replace("nand2_out_min", "nand2_level"))), 1.8)
+
+
+@pytest.mark.parametrize("current, worst", [("2.4", "nand2"), ("2.6", "inv_lvt")])
+def test_standby_worst_over_lvt_gates_in_both_orders(tmp_path, current, worst):
+    text = STANDBY + f"inv_lvt_idd_na = {current}\ninv_lvt_out_max = 0.0004\n"
+    out, found = threshold.standby_figures(threshold.read_figures(log(tmp_path, text)), 1.8)
+    assert found == worst
+    assert out["idd_na"] == max(2.5, float(current))
+
+
+def test_lvt_gate_without_forced_level_fails(tmp_path):
+    text = STANDBY + "nand3_lvt_idd_na = 1.0\n"
+    with pytest.raises(ThresholdError, match="nand3_lvt_out_min"):
+        threshold.standby_figures(threshold.read_figures(log(tmp_path, text)), 1.8)
 
 
 def test_reverse_current_fails(tmp_path):

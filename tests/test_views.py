@@ -93,6 +93,20 @@ def test_gate_devices(built, cell):
 
 
 @pytest.mark.parametrize("cell", GATES)
+def test_gate_models(built, cell):
+    # Only the pfets on VIN take the pull-up model; standby and dummy pfets
+    # stay pfet_01v8 whatever it is.
+    _, params = INSTANCES[cell]
+    for name, drain, gate, source, body, model, length, width in devices(built, cell):
+        if body == "VSS":
+            assert model == "nfet_01v8", name
+        elif gate == "VIN":
+            assert model == threshold_gate.pull_up(params), name
+        else:
+            assert model == "pfet_01v8", name
+
+
+@pytest.mark.parametrize("cell", GATES)
 def test_gate_parallel_devices(built, cell):
     _, params = INSTANCES[cell]
     parallel = threshold_gate.parallel_polarity(params)
