@@ -5,7 +5,7 @@ Design review findings
 1. Scope
 ========
 
-This document lists the findings of two reviews of the mouse-ladder
+This document lists the findings of three reviews of the mouse-ladder
 architecture and states how the project answers each one. For every finding
 it gives the failing case, its severity, the fix that the plan now carries
 and the test or run that must cover it. A finding stays open as a pending row
@@ -256,3 +256,92 @@ them before the DNL passes 1 LSB. The finding is therefore kept open as a
 rule for the control gate, which must hold CTL between T9 and T12 from -40
 to 85 C, in the pending row ``brief:adc5:ctlgate``. The same boundary under
 a fast input step is the subject of case 3 of the second review.
+
+5. Seam scheme review
+=====================
+
+The seam scheme of the architecture, section 4.4, was reviewed once more
+after the threshold-gate study had measured the gate drift (design review of
+the architecture, section 5). In that scheme a replica of the C21 comparator
+and a 6-bit trim code move the bottom of the double-tail ladder while its top
+stays at T31. The plan already carries every fix, so each one below is a
+rule for the part that will be built to it. Section numbers refer to the
+architecture.
+
+The five findings and the pending rows that carry their rules are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, as a rule for the part
+     - Covered by
+   * - S1
+     - A 64-way transmission-gate tree fed node B from a trim string near
+       1.1 V and carried the sub-ladder current. At ss -40 C each switch had
+       under 0.1 V of overdrive, B rose to 1.15 or 1.2 V against a gate near
+       1.055 V, and code 21 read about 4.5 LSB wide.
+     - critical
+     - The ladder is one string with a trim part at each end. One tap of
+       each part is switched to its own rail with full gate drive, the two
+       parts are scaled so that A holds by ratio while B moves, and no
+       ladder switch sits at mid-rail (section 4.3).
+     - The seam study, part 2, with B, both switch drops and the trim margin
+       at every corner and at the crossings ss -40 C and ff 85 C at 1.71 V.
+       Not run yet. Pending rows ``brief:adc5:seam_study``,
+       ``brief:adc5:trim`` and ``brief:adc5:ladder``.
+   * - S2
+     - A 24 fC kick held to 0.5 LSB needs about 1.9 pF a tap, and the
+       slowest mode of drained taps then needs R_seg of about 105 Ohm,
+       0.43 mW in the sub-ladder alone. With 80 uA the middle taps were still
+       0.3 V low at the first sample after PD.
+     - major
+     - The double-tail input pairs carry cross-coupled neutralisation
+       devices, the string is sized for its slowest mode from drained taps
+       at ss with high passives, the ladder takes at most 1 mW, and the wake
+       bench starts from drained taps (sections 4.3 and 6.1).
+     - The kick charge printed by the ``dt_offset`` and ``dt_delay`` benches
+       with and without neutralisation, the ladder sizing of the seam study,
+       part 2, and the ``wake`` bench from drained taps at ss. Not run yet.
+       Pending rows ``brief:adc5:dtcomp``, ``brief:adc5:ladder``,
+       ``brief:adc5:seam_study`` and ``brief:adc5:top``.
+   * - S3
+     - The digital block stays on VDDD through PD to keep the trim code.
+       Some 60 flops and 200 gates at L = 0.15 um take 0.5 to 0.7 uA of the
+       1 uA PD row at ff 85 C, which the budget left out.
+     - major
+     - The PD row is split at ff 85 C into 0.6 uA for the digital block,
+       0.2 uA for the analog part and 0.2 uA of margin. The block is planned
+       at 500 cells, and if its Liberty estimate passes its share, every
+       register but the trim code moves to a switched VDDD branch
+       (section 4.7).
+     - The Liberty leakage estimate of the digital block's sign-off and the
+       ``pd`` bench at ff 85 C on the extracted block. Not run yet. Pending
+       rows ``brief:adc5:digital`` and ``brief:adc5:top``.
+   * - S4
+     - At the probe's cost, 424 cycles of transistor-level ramp with CAL
+       and start-up took about 57 CPU minutes a corner, 85 minutes of wall
+       time on two cores, before any other adc5 bench.
+     - major
+     - The digital block is kept to 500 cells, the extracted converter is
+       timed at its real size on two cores before any adc5 bench is
+       written, and the CI ramp drops to 4 samples per LSB with the design
+       aim at 0.75 LSB where it does not fit (section 6.5).
+     - The recorded wall time of each adc5 bench in a two-core run. Not run
+       yet. Pending rows ``brief:adc5:digital`` and ``brief:adc5:top``.
+   * - S5
+     - The alternate bench used fixed levels. 1.12 V is code 19, and with
+       the trim at ff -40 C, B is near 1.185 V and T25 near 1.271 V, so
+       1.27 V reads code 24 and the row fails on every sample.
+     - minor
+     - Each level of the alternate bench is placed at the middle of its
+       code as measured at the same corner in the same run, and wrong codes
+       are counted against those transitions (section 6.1).
+     - The ``alternate`` bench at every corner, with its levels printed. Not
+       written yet. The seam study, part 1, section 5, shows how far the
+       gate levels themselves move between the corners. Pending row
+       ``brief:adc5:bench_alternate``.
