@@ -17,8 +17,8 @@ VSUPPLY_nand2 vdd_nand2 0 {vdd}
 Xnand2 vin 0 out_nand2 vdd_nand2 0 gate_nand2
 VSUPPLY_nand3 vdd_nand3 0 {vdd}
 Xnand3 vin 0 out_nand3 vdd_nand3 0 gate_nand3
-VSUPPLY_nand3_lvt vdd_nand3_lvt 0 {vdd}
-Xnand3_lvt vin 0 out_nand3_lvt vdd_nand3_lvt 0 gate_nand3_lvt
+VSUPPLY_nand2_lvt vdd_nand2_lvt 0 {vdd}
+Xnand2_lvt vin 0 out_nand2_lvt vdd_nand2_lvt 0 gate_nand2_lvt
 VSUPPLY_inv_lvt vdd_inv_lvt 0 {vdd}
 Xinv_lvt vin vdd_inv_lvt out_inv_lvt vdd_inv_lvt 0 gate_inv_lvt
 
@@ -44,10 +44,10 @@ let current_nand3 = -i(vsupply_nand3)
 meas dc nand3_idd max current_nand3
 meas dc nand3_out_min min v(out_nand3)
 let nand3_idd_na = nand3_idd * 1e9
-let current_nand3_lvt = -i(vsupply_nand3_lvt)
-meas dc nand3_lvt_idd max current_nand3_lvt
-meas dc nand3_lvt_out_min min v(out_nand3_lvt)
-let nand3_lvt_idd_na = nand3_lvt_idd * 1e9
+let current_nand2_lvt = -i(vsupply_nand2_lvt)
+meas dc nand2_lvt_idd max current_nand2_lvt
+meas dc nand2_lvt_out_min min v(out_nand2_lvt)
+let nand2_lvt_idd_na = nand2_lvt_idd * 1e9
 let current_inv_lvt = -i(vsupply_inv_lvt)
 meas dc inv_lvt_idd max current_inv_lvt
 meas dc inv_lvt_out_max max v(out_inv_lvt)
@@ -62,8 +62,8 @@ echo "nand2_idd_na = $&nand2_idd_na"
 echo "nand2_out_min = $&nand2_out_min"
 echo "nand3_idd_na = $&nand3_idd_na"
 echo "nand3_out_min = $&nand3_out_min"
-echo "nand3_lvt_idd_na = $&nand3_lvt_idd_na"
-echo "nand3_lvt_out_min = $&nand3_lvt_out_min"
+echo "nand2_lvt_idd_na = $&nand2_lvt_idd_na"
+echo "nand2_lvt_out_min = $&nand2_lvt_out_min"
 echo "inv_lvt_idd_na = $&inv_lvt_idd_na"
 echo "inv_lvt_out_max = $&inv_lvt_out_max"
 quit

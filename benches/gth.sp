@@ -18,8 +18,8 @@ VSUPPLY_nand2 vdd_nand2 0 {vdd}
 Xnand2 vin vdd_nand2 out_nand2 vdd_nand2 0 gate_nand2
 VSUPPLY_nand3 vdd_nand3 0 {vdd}
 Xnand3 vin vdd_nand3 out_nand3 vdd_nand3 0 gate_nand3
-VSUPPLY_nand3_lvt vdd_nand3_lvt 0 {vdd}
-Xnand3_lvt vin vdd_nand3_lvt out_nand3_lvt vdd_nand3_lvt 0 gate_nand3_lvt
+VSUPPLY_nand2_lvt vdd_nand2_lvt 0 {vdd}
+Xnand2_lvt vin vdd_nand2_lvt out_nand2_lvt vdd_nand2_lvt 0 gate_nand2_lvt
 VSUPPLY_inv_lvt vdd_inv_lvt 0 {vdd}
 Xinv_lvt vin 0 out_inv_lvt vdd_inv_lvt 0 gate_inv_lvt
 
@@ -34,10 +34,10 @@ XREFN_nand2 half half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XREFP_nand2 half half vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
 XREFN_nand3 half half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XREFP_nand3 half half vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
-XREFN_nand3_lvt half half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XREFP_nand3_lvt half half vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-XREFN_inv_lvt half half 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XREFP_inv_lvt half half vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XREFN_nand2_lvt half half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XREFP_nand2_lvt half half vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.43 l=0.35
+XREFN_inv_lvt half half 0 0 sky130_fd_pr__nfet_01v8 w=4.59 l=1
+XREFP_inv_lvt half half vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 
 .control
 op
@@ -63,10 +63,10 @@ let nand3_vtn = @m.xrefn_nand3.msky130_fd_pr__nfet_01v8[vth]
 let nand3_vtp = @m.xrefp_nand3.msky130_fd_pr__pfet_01v8[vth]
 echo "nand3_vtn = $&nand3_vtn"
 echo "nand3_vtp = $&nand3_vtp"
-let nand3_lvt_vtn = @m.xrefn_nand3_lvt.msky130_fd_pr__nfet_01v8[vth]
-let nand3_lvt_vtp = @m.xrefp_nand3_lvt.msky130_fd_pr__pfet_01v8_lvt[vth]
-echo "nand3_lvt_vtn = $&nand3_lvt_vtn"
-echo "nand3_lvt_vtp = $&nand3_lvt_vtp"
+let nand2_lvt_vtn = @m.xrefn_nand2_lvt.msky130_fd_pr__nfet_01v8[vth]
+let nand2_lvt_vtp = @m.xrefp_nand2_lvt.msky130_fd_pr__pfet_01v8_lvt[vth]
+echo "nand2_lvt_vtn = $&nand2_lvt_vtn"
+echo "nand2_lvt_vtp = $&nand2_lvt_vtp"
 let inv_lvt_vtn = @m.xrefn_inv_lvt.msky130_fd_pr__nfet_01v8[vth]
 let inv_lvt_vtp = @m.xrefp_inv_lvt.msky130_fd_pr__pfet_01v8_lvt[vth]
 echo "inv_lvt_vtn = $&inv_lvt_vtn"
@@ -102,12 +102,12 @@ meas dc nand3_vgth when v(out_nand3)=$half fall=1
 meas dc nand3_gain find slope_nand3 when v(out_nand3)=$half fall=1
 meas dc nand3_crowbar find current_nand3 when v(out_nand3)=$half fall=1
 let nand3_crowbar_ua = nand3_crowbar * 1e6
-let slope_nand3_lvt = abs(deriv(v(out_nand3_lvt)))
-let current_nand3_lvt = -i(vsupply_nand3_lvt)
-meas dc nand3_lvt_vgth when v(out_nand3_lvt)=$half fall=1
-meas dc nand3_lvt_gain find slope_nand3_lvt when v(out_nand3_lvt)=$half fall=1
-meas dc nand3_lvt_crowbar find current_nand3_lvt when v(out_nand3_lvt)=$half fall=1
-let nand3_lvt_crowbar_ua = nand3_lvt_crowbar * 1e6
+let slope_nand2_lvt = abs(deriv(v(out_nand2_lvt)))
+let current_nand2_lvt = -i(vsupply_nand2_lvt)
+meas dc nand2_lvt_vgth when v(out_nand2_lvt)=$half fall=1
+meas dc nand2_lvt_gain find slope_nand2_lvt when v(out_nand2_lvt)=$half fall=1
+meas dc nand2_lvt_crowbar find current_nand2_lvt when v(out_nand2_lvt)=$half fall=1
+let nand2_lvt_crowbar_ua = nand2_lvt_crowbar * 1e6
 let slope_inv_lvt = abs(deriv(v(out_inv_lvt)))
 let current_inv_lvt = -i(vsupply_inv_lvt)
 meas dc inv_lvt_vgth when v(out_inv_lvt)=$half fall=1
@@ -129,9 +129,9 @@ echo "nand2_crowbar_ua = $&nand2_crowbar_ua"
 echo "nand3_vgth = $&nand3_vgth"
 echo "nand3_gain = $&nand3_gain"
 echo "nand3_crowbar_ua = $&nand3_crowbar_ua"
-echo "nand3_lvt_vgth = $&nand3_lvt_vgth"
-echo "nand3_lvt_gain = $&nand3_lvt_gain"
-echo "nand3_lvt_crowbar_ua = $&nand3_lvt_crowbar_ua"
+echo "nand2_lvt_vgth = $&nand2_lvt_vgth"
+echo "nand2_lvt_gain = $&nand2_lvt_gain"
+echo "nand2_lvt_crowbar_ua = $&nand2_lvt_crowbar_ua"
 echo "inv_lvt_vgth = $&inv_lvt_vgth"
 echo "inv_lvt_gain = $&inv_lvt_gain"
 echo "inv_lvt_crowbar_ua = $&inv_lvt_crowbar_ua"

@@ -21,8 +21,7 @@ GENERATORS = {
 # around its devices instead, in three widths and contact pitches. The
 # typical ladder segment brings out all 16 taps and is the one whose tap
 # ratio and current are held to the hand calculation. The two lvt gates
-# take provisional sizes near 1.15 V and 0.875 V until the sizing sweep
-# gives theirs.
+# are tgcomp_21 and tgcomp_9 of the gate size table.
 
 INSTANCES = {
     "tail_n_small":       ("clocked_tail",   clocked_tail.Params("n", 0.42, 0.15, 1)),
@@ -46,6 +45,6 @@ INSTANCES = {
     "gate_nor3":          ("threshold_gate", threshold_gate.Params("nor", 3, 0.42, 1.5, 1.0, 0.35, 1)),
     "gate_nand2":         ("threshold_gate", threshold_gate.Params("nand", 2, 0.42, 2.0, 0.5, 0.25, 2)),
     "gate_nand3":         ("threshold_gate", threshold_gate.Params("nand", 3, 0.42, 4.0, 2.0, 0.25, 2, 0.6, 0.4)),
-    "gate_nand3_lvt":     ("threshold_gate", threshold_gate.Params("nand", 3, 0.42, 0.42, 0.15, 0.35, 1, lvt=True)),
-    "gate_inv_lvt":       ("threshold_gate", threshold_gate.Params("nor", 1, 2.0, 4.0, 0.15, 0.35, 1, lvt=True)),
+    "gate_nand2_lvt":     ("threshold_gate", threshold_gate.Params("nand", 2, 0.42, 0.43, 0.5, 0.35, 1, lvt=True)),
+    "gate_inv_lvt":       ("threshold_gate", threshold_gate.Params("nor", 1, 4.59, 4.0, 1.0, 0.5, 1, lvt=True)),
 }

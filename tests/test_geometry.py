@@ -134,7 +134,7 @@ def lvt_cover(path, gates):
 
 
 def test_lvt_instances_present():
-    assert {"gate_inv_lvt", "gate_nand3_lvt"} <= set(LOW_GATES)
+    assert {"gate_inv_lvt", "gate_nand2_lvt"} <= set(LOW_GATES)
 
 
 @pytest.mark.parametrize("cell", GATES)
