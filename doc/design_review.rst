@@ -342,6 +342,6 @@ below.
        code as measured at the same corner in the same run, and wrong codes
        are counted against those transitions (section 6.1).
      - The ``alternate`` bench at every corner, with its levels printed. Not
-       written yet. The seam study, part 1, section 5, shows how far the
+       written yet. The seam study, section 3, shows how far the
        gate levels themselves move between the corners. Pending row
        ``brief:adc5:bench_alternate``.

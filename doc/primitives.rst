@@ -336,8 +336,8 @@ Threshold-gate study finds that from 0.825 V up the least drift of a gate in
 pfet_01v8 from -40 to 85 C is about 50 mV or more, and section 8 that a
 pfet_01v8_lvt pull-up cuts the drift of the NAND-type gates to between 15
 and 37 % of its value. In the gth bench at tt, the reference pfet_01v8_lvt
-of the two lvt instances below has a threshold of 0.24 V at 0.42/0.35 um and
-0.32 V at 4/0.35 um, against 0.88 to 0.93 V for the pfet_01v8 of the other
+of the two lvt instances below has a threshold of 0.25 V at 0.43/0.35 um and
+0.40 V at 4/0.5 um, against 0.88 to 0.93 V for the pfet_01v8 of the other
 gates.
 
 Magic paints the type pfetlvt over the gate of each VIN pfet, and writes
@@ -355,24 +355,23 @@ Drawn with 290 nm columns, an lvt NAND-type gate and an lvt inverter fail
 both rules in the Magic DRC of signoff, and with 410 nm columns they still
 fail lvtn.3b.
 
-Besides the two instances below, 56 lvt gates were drawn from a scratch
-configuration and passed the DRC and LVS of signoff. They cover NAND-type
+Besides the two instances below, 56 lvt gates were drawn in a scratch
+configuration that is not kept in the repository, and they passed the DRC
+and LVS of signoff. They cover NAND-type
 gates with k from 1 to 4 and NOR-type gates with k from 1 to 3, wp of 0.42,
 1, 2 and 4 um at lp of 0.35 and 0.5 um, wn of 0.42, 1 and 2 um, ln of 0.15,
 0.5 and 1 um, and stacks of 1 and 2.
 
 The first five instances below are a first sizing for the levels of the
 architecture, section 2, with the NOR-types and the inverter below 0.875 V
-and the NAND-types above 0.9 V. The two lvt instances hold provisional
-sizes near 1.15 V and 0.875 V until the sizing sweep of the Threshold-gate
-study gives theirs. The threshold V_GTH is where OUT crosses 0.9 V in an
+and the NAND-types above 0.9 V. The two lvt instances are the gates C21 and C9
+of the size table of the seam study, section 2.3. The threshold V_GTH is where OUT crosses 0.9 V in an
 ngspice DC sweep of the schematic netlist at tt and 27 C. The areas and
 wiring capacitances of the first five are the figures of
 ``signoff run signoff/prims.toml`` on commit a5342d9, where all five passed
 DRC, LVS and extraction. Those of the lvt instances are the figures of
-``signoff run signoff/prims.toml`` on the lvt changes over commit 82d8a10,
-which ended in SIGNOFF PASS with all 23 instances clean in DRC, LVS and
-extraction.
+``signoff run signoff/prims.toml`` on commit cee40ab, which ended in
+SIGNOFF PASS with all 23 instances clean in DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -432,35 +431,35 @@ extraction.
      - 1.054
      - 358.79
      - 25.80
-   * - gate_nand3_lvt
+   * - gate_nand2_lvt
      - nand, lvt
-     - 3
-     - 0.42/0.15
-     - 0.42/0.35
+     - 2
+     - 0.42/0.5
+     - 0.43/0.35
      - 1
-     - 1.151
-     - 60.83
-     - 11.46
+     - 1.149
+     - 58.42
+     - 10.75
    * - gate_inv_lvt
      - nor, lvt
      - 1
-     - 2.0/0.15
-     - 4.0/0.35
+     - 4.59/1.0
+     - 4.0/0.5
      - 1
-     - 0.876
-     - 73.37
-     - 13.40
+     - 0.850
+     - 125.49
+     - 15.47
 
 gate_nand3 is drawn with 0.6 um rings at a 0.4 um contact pitch, the others
 with the defaults.
 
 The gth and gate_standby benches name a gate by its kind, with the suffix
-``_lvt`` for an lvt gate, so that the figures of gate_nand3_lvt read
-nand3_lvt_vgth and nand3_lvt_idd_na. The reference pfet that feeds
+``_lvt`` for an lvt gate, so that the figures of gate_nand2_lvt read
+nand2_lvt_vgth and nand2_lvt_idd_na. The reference pfet that feeds
 equation (1) for an lvt gate is pfet_01v8_lvt of the gate's size. In the
-run above, the least gain over all seven gates is 14.10 at ff, that of
-gate_inv_lvt, and the largest standby current is still that of gate_nand3.
-Neither lvt instance draws more than 0.011 nA in standby at any corner.
+run above, the least gain over all seven gates is 16.5 at ff, that of
+gate_nand2_lvt, and the largest standby current is still that of gate_nand3.
+Neither lvt instance draws more than 0.012 nA in standby at any corner.
 
 The threshold-gate study measures these instances against equation (1) of
 the paper over the corners and from -40 to 85 C, and sweeps their sizing.
@@ -693,12 +692,11 @@ by ``.ci/run`` on commit 1d0b4ec no instance failed any of them.
        290 nm everywhere else
 
 The low-threshold rules came with the lvt option and were not part of the
-run on commit 1d0b4ec. They passed, with the whole suite but the study's
-sweep comparison, in ``python3 -m pytest -q tests -x -k "not sweep_matches"``
-on the lvt changes over commit 82d8a10. The same run also reads the netlist
-that ``signoff extract`` writes for each lvt instance, which must hold
-pfet_01v8_lvt on every VIN pfet and pfet_01v8 on the standby and dummy
-pfets.
+run on commit 1d0b4ec. They passed, with the whole suite of 491 tests, in
+``python3 -m pytest -q tests`` on commit cee40ab. The same run also reads
+the netlist that ``signoff extract`` writes for each lvt instance, which
+must hold pfet_01v8_lvt on every VIN pfet and pfet_01v8 on the standby and
+dummy pfets.
 
 The schematic netlist of each threshold gate is also checked. Walked from
 its rail, the series stack must meet the standby devices first and reach OUT

@@ -639,9 +639,15 @@ still, 287 mV for gate_nand3, which is why case 5 of the second review asks
 for a trim range of at least 300 mV.
 
 Two ways follow from these runs. The NAND-type gates above 0.9 V can take
-pfet_01v8_lvt in their pull-up, which the threshold-gate generator does not
-draw yet, to cut the drift to between 15 and 37 % of its value. Whatever device they use, the seam
+pfet_01v8_lvt in their pull-up, which the threshold-gate generator did not
+draw when these runs were made, to cut the drift to between 15 and 37 % of
+its value. Whatever device they use, the seam
 still needs a trim of the gates to the ladder over temperature, because
 82 mV at 1.125 V remains 3 LSB. The sizing tables above are the starting
 point for the gate bank of the converter. The sizes of the five library
 instances were a first cut and were not chosen by this sweep.
+
+The generator has since gained the pfet_01v8_lvt pull-up (primitive guide,
+section 7), and the sweep command has grown into the sizing of the seam
+study, whose section 2 describes it. The figures of sections 7 and 8 are
+those of the command as it stood on the commits named there.

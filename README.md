@@ -14,7 +14,8 @@ Python generators draw every layout as a Magic Tcl script and every schematic
 and symbol for xschem. ngspice runs every bench on the kit's combined model
 library. The primitives built so far are the guard ring, the clocked tail,
 the common-centroid input pair, the cross-coupled latch pair, the
-res_high_po ladder segment and the threshold gates with standby.
+res_high_po ladder segment and the threshold gates with standby, whose VIN
+pull-ups may be drawn in pfet_01v8_lvt.
 doc/primitives.rst describes them and lists their signed-off instances.
 
 ## 2. Sign-off
@@ -30,16 +31,16 @@ and each of them stands in `signoff/pending` with its reason.
 The flow uses the tools below. Magic, netgen, xschem, ngspice, KLayout and
 the kit are expected on the machine, and the Python packages come from PyPI.
 
-| Tool                   | Used for                                           |
-|------------------------|----------------------------------------------------|
-| sky130A in `$PDK_ROOT` | models, Magic and xschem set-up                    |
-| Magic                  | drawing the generated layout scripts               |
-| xschem                 | netlisting the generated schematics                |
-| ngspice                | the model check of every device size, tap ratios   |
-| netgen, KLayout        | run by `signoff` for LVS and DRC                   |
-| Python 3.11            | generators and tests                               |
-| klayout (PyPI)         | reading layouts in the geometry tests              |
-| numpy, pytest (PyPI)   | tests                                              |
+| Tool                   | Used for                                         |
+|------------------------|--------------------------------------------------|
+| sky130A in `$PDK_ROOT` | models, Magic and xschem set-up                  |
+| Magic                  | drawing the generated layout scripts             |
+| xschem                 | netlisting the generated schematics              |
+| ngspice                | the model check of every device size, tap ratios |
+| netgen, KLayout        | run by `signoff` for LVS and DRC                 |
+| Python 3.11            | generators and tests                             |
+| klayout (PyPI)         | reading layouts in the geometry tests            |
+| numpy, pytest (PyPI)   | tests                                            |
 
 The plan also names scipy and spicelib. No code of the project imports them
 yet, so they are not installed until the benches that use them arrive.
@@ -49,26 +50,28 @@ yet, so they are not installed until the benches that use them arrive.
 The commands are listed below. `make` and `make test` do all their own set-up
 on a fresh machine.
 
-| Command         | Does                                                                   |
-|-----------------|------------------------------------------------------------------------|
-| `make`          | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
-| `make test`     | installs the Python packages, builds, and runs the tests               |
-| `make views`    | renews the committed xschem views and bench decks after a generator change |
-| `make balance`  | checks the drain capacitance balance of the extracted latch pairs      |
-| `make taps`     | checks the tap ratio and current of the extracted ladder segments      |
-| `make clean`    | removes `build/`                                                       |
-| `python3 -m mouse_ladder.study` | runs the threshold-gate sizing sweep of the study, about ten minutes on two cores |
+| Command                                 | Does                                                                                                                                                     |
+|-----------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `make`                                  | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
+| `make test`                             | installs the Python packages, builds, and runs the tests                                                                                                 |
+| `make views`                            | renews the committed xschem views and bench decks after a generator change                                                                               |
+| `make balance`                          | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
+| `make taps`                             | checks the tap ratio and current of the extracted ladder segments                                                                                        |
+| `make clean`                            | removes `build/`                                                                                                                                         |
+| `python3 -m mouse_ladder.study`         | sizes the 21 gate levels and the control gate and writes `mouse_ladder/gate_sizes.toml` (seam study, section 2)                                          |
+| `python3 -m mouse_ladder.seam levels`   | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
+| `python3 -m mouse_ladder.seam mismatch` | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
 
 ## 5. Repository
 
 The folders are listed below.
 
-| Folder          | Holds                                                          |
-|-----------------|----------------------------------------------------------------|
-| `mouse_ladder/` | generators, size checks, layout and schematic writers, own checks |
-| `xschem/`       | generated schematics and symbols, committed views              |
-| `benches/`      | gate bench decks, written from the instance table              |
-| `signoff/`      | configurations, the locked specification and `pending`         |
-| `tests/`        | tests, own cases in `tests/cases/`, faults in `tests/faults/`  |
-| `doc/`          | primitive guide, threshold-gate study and design review table  |
-| `build/`        | everything built, never committed                              |
+| Folder          | Holds                                                                                              |
+|-----------------|----------------------------------------------------------------------------------------------------|
+| `mouse_ladder/` | generators, size checks, layout and schematic writers, own checks, studies and the gate size table |
+| `xschem/`       | generated schematics and symbols, committed views                                                  |
+| `benches/`      | gate bench decks, written from the instance table                                                  |
+| `signoff/`      | configurations, the locked specification and `pending`                                             |
+| `tests/`        | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                      |
+| `doc/`          | primitive guide, threshold-gate study, seam study and design review table                          |
+| `build/`        | everything built, never committed                                                                  |
