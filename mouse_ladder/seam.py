@@ -13,15 +13,15 @@ import sys
 from . import sizes, spice, study
 from .spice import NUMBER
 
-LSB          = 0.025   # V
-FIRST        = 0.625   # V, T(0), the bottom of the input range
-AIM          = 0.4     # LSB, the most that neighbouring levels may part by
-SWEEP        = (0.55, 1.30)
-STEP         = "0.2m"  # V, input sweep step
+LSB          = study.LSB
+AIM          = study.AIM
+CONTROL      = study.CONTROL
+FIRST        = 0.625          # V, T(0), the bottom of the input range
+SWEEP        = (0.55, 1.30)   # V, input sweep
+STEP         = "0.2m"         # V, input sweep step
 SAMPLES      = 40
-SEED         = 1       # ngspice's seed of the mismatch run
-RUN_LIMIT    = 600     # seconds for one run
-CONTROL      = "ctlgate"
+SEED         = 1              # ngspice's seed of the mismatch run
+RUN_LIMIT    = 600            # seconds for one run
 SEAM_GATE    = "tgcomp_21"
 
 # Booster inverter of every comparator, a first cut for the tgcomp cell
@@ -324,8 +324,7 @@ def main(argv=None):
     try:
         gates = study.load_table(args.table)
         if args.command == "levels":
-            points = POINTS if REFERENCE in POINTS else POINTS + (REFERENCE,)
-            found = run_points(gates, points, args.jobs)
+            found = run_points(gates, POINTS, args.jobs)
             print(report(gates, found))
         else:
             seam = dict((name, sizing) for name, _, sizing in gates).get(SEAM_GATE)

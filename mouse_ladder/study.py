@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# study.py  threshold-gate sizing sweep over temperature
+# study.py  threshold-gate sizing over temperature and corners
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -24,24 +24,24 @@ LENGTHS       = (0.15, 0.5, 1.0)
 KINDS         = ("inv", "nor2", "nor3", "nor4", "nand2", "nand3", "nand4")
 LVT_NFETS     = (0.42, 1.0, 2.0, 4.0)
 LVT_PFETS     = (0.42, 1.0, 2.0, 4.0, 8.0)
-LVT_LENGTHS   = (0.35, 0.5, 1.0)   # um, pfet_01v8_lvt from its shortest
-LSB           = 0.025
+LVT_LENGTHS   = (0.35, 0.5, 1.0)    # um, pfet_01v8_lvt from its shortest
+LSB           = 0.025               # V
 LEVELS        = [round(0.65 + LSB * step, 4) for step in range(21)]
-CONTROL_LEVEL = 0.8875  # V, the middle of code 10
-BOUNDARY      = 0.8875  # V, NOR-type and inverter below, NAND-type above
-LOW_FROM      = 0.8     # V, levels from here pull up through pfet_01v8_lvt
-WINDOW        = LSB / 4  # V, the most a chosen gate may miss its level by at 27 C
-REACH         = 3 * LSB  # V, how far from a level a coarse sizing may start its tuning
-SHAPES        = 10      # shapes tuned for each level
+CONTROL_LEVEL = 0.8875              # V, the middle of code 10
+BOUNDARY      = 0.8875              # V, NOR-type and inverter below, NAND-type above
+LOW_FROM      = 0.8                 # V, levels from here pull up through pfet_01v8_lvt
+WINDOW        = LSB / 4             # V, the most a chosen gate may miss its level by at 27 C
+REACH         = 3 * LSB             # V, how far from a level a coarse sizing may start its tuning
+SHAPES        = 10                  # shapes tuned for each level
 CORNERS       = tuple((section, temperature) for section in ("tt", "ss", "ff") for temperature in TEMPERATURES)
-AIM           = 0.4     # LSB, the most that neighbouring levels should part by
-WIDEST        = 8.0     # um, the widest tuned device
-WIDTH_STEP    = 0.01    # um, grid of the tuned widths
-SPAN          = (0.0, VDD)   # V, input sweep
-STEP          = "1m"    # V, input sweep step
-COARSE_STEP   = "2m"    # V, input sweep step of the coarse grids
-CHUNK         = 48      # gates in one ngspice run
-RUN_LIMIT     = 600     # seconds for one run
+AIM           = 0.4                 # LSB, the most that neighbouring levels should part by
+WIDEST        = 8.0                 # um, the widest tuned device
+WIDTH_STEP    = 0.01                # um, grid of the tuned widths
+SPAN          = (0.0, VDD)          # V, input sweep
+STEP          = "1m"                # V, input sweep step
+COARSE_STEP   = "2m"                # V, input sweep step of the coarse grids
+CHUNK         = 48                  # gates in one ngspice run
+RUN_LIMIT     = 600                 # seconds for one run
 TABLE         = Path(__file__).resolve().parent / "gate_sizes.toml"
 CONTROL       = "ctlgate"
 
