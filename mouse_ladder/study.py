@@ -116,12 +116,12 @@ def device_lines(tag, elements, ports):
     return lines
 
 
-def gate_lines(index, sizing, output=None):
+def gate_lines(index, sizing):
     from .threshold_gate import elements
 
     tag = f"c{index}"
     release = "0" if sizing.family == "nor" else "vdd"
-    ports = {"VIN": "vin", "STBY": release, "OUT": output or f"out_{tag}", "VDD": "vdd", "VSS": "0"}
+    ports = {"VIN": "vin", "STBY": release, "OUT": f"out_{tag}", "VDD": "vdd", "VSS": "0"}
     return device_lines(tag, elements(params(sizing)), ports)
 
 
@@ -165,31 +165,24 @@ def run(sizings, temperature, section="tt", step=STEP):
     return parse(stdout, len(sizings))
 
 
-def sweep(sizings, temperatures=TEMPERATURES, jobs=2, section="tt", chunk=CHUNK, step=STEP):
-    """Threshold of every sizing at every temperature, as {name: {temperature: volts}}."""
-    parts = [(temperature, start) for temperature in temperatures for start in range(0, len(sizings), chunk)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = pool.map(lambda part: run(sizings[part[1]:part[1] + chunk], part[0], section, step), parts)
-        results = dict(zip(parts, done))
-    table = {}
-    for (temperature, start), values in results.items():
-        for offset, value in enumerate(values):
-            table.setdefault(sizings[start + offset].name, {})[temperature] = value
-    return table
-
-
-def corner_sweep(sizings, jobs=2, chunk=CHUNK):
+def corner_sweep(sizings, jobs=2, corners=CORNERS, chunk=CHUNK, step=STEP):
     """Threshold of every sizing at every corner and temperature, as {name: {(section, temperature): volts}}."""
-    parts = [(section, temperature, start) for section, temperature in CORNERS
+    parts = [(section, temperature, start) for section, temperature in corners
              for start in range(0, len(sizings), chunk)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = pool.map(lambda part: run(sizings[part[2]:part[2] + chunk], part[1], part[0]), parts)
+        done = pool.map(lambda part: run(sizings[part[2]:part[2] + chunk], part[1], part[0], step), parts)
         results = dict(zip(parts, done))
     table = {}
     for (section, temperature, start), values in results.items():
         for offset, value in enumerate(values):
             table.setdefault(sizings[start + offset].name, {})[section, temperature] = value
     return table
+
+
+def sweep(sizings, temperatures=TEMPERATURES, jobs=2, section="tt", chunk=CHUNK, step=STEP):
+    """Threshold of every sizing at every temperature of one section, as {name: {temperature: volts}}."""
+    found = corner_sweep(sizings, jobs, [(section, temperature) for temperature in temperatures], chunk, step)
+    return {name: {temperature: value for (_, temperature), value in values.items()} for name, values in found.items()}
 
 
 def typical(values):
