@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * gate_standby.sp  supply current of every gate in standby
 * ----------------------------------------------------------------------------
-* Written by mouse_ladder.benches from the instance table, do not edit.
+* Written by mouse_ladder.measure.benches from the instance table, do not edit.
 
 VDD   vdd  0 {vdd}
 VIN   vin  0 0.625

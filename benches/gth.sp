@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * gth.sp  switching threshold, gain and crowbar current
 * ----------------------------------------------------------------------------
-* Written by mouse_ladder.benches from the instance table, do not edit.
+* Written by mouse_ladder.measure.benches from the instance table, do not edit.
 
 VDD   vdd  0 {vdd}
 VHALF half 0 {vdd/2}

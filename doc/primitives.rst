@@ -6,7 +6,7 @@ Primitive library
 =========
 
 The primitive library ``prims`` holds the matched devices that the converter
-is drawn from. Each primitive is a Python generator in ``mouse_ladder/``. It
+is drawn from. Each primitive is a Python generator in ``mouse_ladder/primitives/``. It
 takes sizes as arguments, checks them, and writes a Magic Tcl script for the
 layout and an xschem schematic and symbol, which xschem netlists for LVS.
 Devices are painted directly in Magic, with diffusion, poly, local

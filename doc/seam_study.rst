@@ -47,7 +47,11 @@ standby and dummy devices stay pfet_01v8. NOR-types and inverters serve the
 levels below the standby boundary at 0.8875 V and NAND-types those above it.
 The control gate may be of either family.
 
-``python3 -m mouse_ladder.study`` sizes them in four steps.
+``python3 -m mouse_ladder.measure.study`` sizes them in four steps. The runs
+of this study were made on commit cee40ab, where the study and seam modules
+still stood at the top of the package as ``mouse_ladder.study`` and
+``mouse_ladder.seam``. They have since moved, unchanged, to
+``mouse_ladder/measure/``.
 
 1. A coarse grid at tt, -40, 27 and 85 C. In pfet_01v8 it runs the
    inverter and nor2 to nor4 with wn and wp of 0.42, 1, 2, 4 and 8 um and
@@ -81,7 +85,7 @@ before the choice is made again.
 2.2 Choice
 ----------
 
-The two choices are compared below, from ``python3 -m mouse_ladder.study
+The two choices are compared below, from ``python3 -m mouse_ladder.measure.study
 --jobs 8`` on commit cee40ab, which took 15 minutes on eight cores. The
 parting in row k is that of the pair k and k + 1 over the nine corner and
 temperature points, from the gate outputs of the sweep.
@@ -127,7 +131,7 @@ row, so the bank is chosen for its partings.
 2.3 Size table
 --------------
 
-The committed size table, ``mouse_ladder/gate_sizes.toml``, is written by
+The committed size table, ``mouse_ladder/measure/gate_sizes.toml``, is written by
 the run of section 2.2 and is listed below. C1 to C21 are the comparators
 of the levels T1 to T21 and CTL is the control gate. The pull-up column
 names the device of the VIN pfets, and the 27 C column is the threshold at
@@ -186,7 +190,7 @@ the booster output rises through half the supply. All 21 comparators and the
 control gate share one supply in one deck, whose DC sweep runs VIN from 0.55
 to 1.30 V in 0.2 mV steps. The points are tt, ss and ff, each at -40, 27 and
 85 C at 1.8 V, and the two crossings ss -40 C and ff 85 C at 1.71 V. Every
-figure of sections 3 to 6 is from ``python3 -m mouse_ladder.seam levels
+figure of sections 3 to 6 is from ``python3 -m mouse_ladder.measure.seam levels
 --jobs 6`` on commit cee40ab.
 
 The levels at every point are listed below.
@@ -364,7 +368,7 @@ ln = 0.15 um. It stands up to 0.82 LSB off the middle of code 10.
 ===========
 
 C21 and the replica are two instances of one cell, the comparator of
-section 3 with the sizes of C21. ``python3 -m mouse_ladder.seam mismatch``
+section 3 with the sizes of C21. ``python3 -m mouse_ladder.measure.seam mismatch``
 on commit cee40ab runs 40 such pairs in one deck on the kit's tt_mm
 section, with ngspice's seed 1, at 27 C. The kit draws mismatch for every
 instance, so each pair is one sample. The spread of the difference, C21

@@ -7,9 +7,10 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
-from . import balance, benches, layout, taps, xschem
-from .instances import GENERATORS, INSTANCES
-from .sizes import SizeError
+from .flow import layout, xschem
+from .flow.sizes import SizeError
+from .measure import balance, benches, taps
+from .primitives.instances import GENERATORS, INSTANCES
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def build_one(cell, build):
     generator, params = INSTANCES[cell]
     module = GENERATORS[generator]
-    name = f"mouse_ladder.{generator}"
+    name = f"mouse_ladder.primitives.{generator}"
 
     # Layout
     canvas = module.layout(cell, params)

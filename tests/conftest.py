@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 def built(tmp_path_factory):
     """Every instance drawn and netlisted once into a scratch build folder."""
     from mouse_ladder.__main__ import build_one
-    from mouse_ladder.instances import INSTANCES
+    from mouse_ladder.primitives.instances import INSTANCES
 
     folder = tmp_path_factory.mktemp("build")
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:

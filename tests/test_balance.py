@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 
 from conftest import extract
-from mouse_ladder import balance, spice
-from mouse_ladder.balance import BalanceError
+from mouse_ladder.flow import spice
+from mouse_ladder.measure import balance
+from mouse_ladder.measure.balance import BalanceError
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -6,9 +6,11 @@ import re
 
 import pytest
 
-from mouse_ladder import benches, sizes, spice, threshold, threshold_gate
-from mouse_ladder.instances import GENERATORS, INSTANCES
-from mouse_ladder.spice import NUMBER
+from mouse_ladder.flow import sizes, spice
+from mouse_ladder.flow.spice import NUMBER
+from mouse_ladder.measure import benches, threshold
+from mouse_ladder.primitives import threshold_gate
+from mouse_ladder.primitives.instances import GENERATORS, INSTANCES
 
 RUN_LIMIT = 120  # s
 

@@ -9,9 +9,11 @@ import pytest
 import rows
 from conftest import extract
 
-from mouse_ladder import geometry, mos_row, rules, threshold_gate
-from mouse_ladder.geometry import GeometryError
-from mouse_ladder.instances import INSTANCES
+from mouse_ladder.flow import rules
+from mouse_ladder.measure import geometry
+from mouse_ladder.measure.geometry import GeometryError
+from mouse_ladder.primitives import mos_row, threshold_gate
+from mouse_ladder.primitives.instances import INSTANCES
 
 PAIRS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "input_pair"]
 LATCHES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "latch_pair"]

@@ -8,11 +8,13 @@ import re
 import pytest
 
 from conftest import extract
-from mouse_ladder import geometry, ladder_segment, layout, taps
-from mouse_ladder.instances import INSTANCES
-from mouse_ladder.ladder_segment import Params
-from mouse_ladder.sizes import SizeError
-from mouse_ladder.taps import TapError
+from mouse_ladder.flow import layout
+from mouse_ladder.flow.sizes import SizeError
+from mouse_ladder.measure import geometry, taps
+from mouse_ladder.measure.taps import TapError
+from mouse_ladder.primitives import ladder_segment
+from mouse_ladder.primitives.instances import INSTANCES
+from mouse_ladder.primitives.ladder_segment import Params
 
 LADDERS = [cell for cell, (generator, _) in INSTANCES.items() if generator == "ladder_segment"]
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=(\S+) mult=1 m=1$", re.MULTILINE)

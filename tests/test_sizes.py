@@ -6,8 +6,9 @@ import re
 
 import pytest
 
-from mouse_ladder import clocked_tail, input_pair, sizes
-from mouse_ladder.sizes import SizeError
+from mouse_ladder.flow import sizes
+from mouse_ladder.flow.sizes import SizeError
+from mouse_ladder.primitives import clocked_tail, input_pair
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +133,7 @@ def test_tail_finger_count_bounds(fingers):
 
 @pytest.mark.parametrize("fingers", [2, 6, 36])
 def test_latch_finger_count_rejected(fingers):
-    from mouse_ladder import latch_pair
+    from mouse_ladder.primitives import latch_pair
 
     with pytest.raises(SizeError) as error:
         latch_pair.check(latch_pair.Params("n", 1.0, 0.15, fingers))
@@ -147,7 +148,7 @@ def test_pair_polarity_rejected():
 
 @pytest.mark.parametrize("kind", ["inv", "NOR", "", None])
 def test_gate_kind_rejected(kind):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params(kind))
@@ -156,7 +157,7 @@ def test_gate_kind_rejected(kind):
 
 @pytest.mark.parametrize("k", [0, 5, 2.0, True, None])
 def test_gate_input_count_rejected(k):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params("nand", k))
@@ -165,7 +166,7 @@ def test_gate_input_count_rejected(k):
 
 @pytest.mark.parametrize("k, stack", [(1, 0), (1, -1), (1, 1.5), (1, True), (4, 7), (1, 17)])
 def test_gate_stack_rejected(k, stack):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params("nor", k, stack=stack))
@@ -174,7 +175,7 @@ def test_gate_stack_rejected(k, stack):
 
 @pytest.mark.parametrize("k, stack", [(4, 6), (1, 16)])
 def test_gate_fullest_series_row_accepted(k, stack):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     threshold_gate.check(threshold_gate.Params("nor", k, stack=stack))
 
@@ -186,7 +187,7 @@ def test_gate_fullest_series_row_accepted(k, stack):
     ({"lp": "long"}, "lp"),
 ])
 def test_gate_undrawable_sizes_name_their_parameter(sizes_given, parameter):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params("nand", 2, **sizes_given))
@@ -197,7 +198,7 @@ def test_gate_undrawable_sizes_name_their_parameter(sizes_given, parameter):
 def test_gate_long_weak_nfet_fails_at_ss():
     # Review case L5: W = 0.42 um at L = 20 um aborts at ss, so a long weak
     # device must be drawn as a stack of shorter ones.
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params("nand", 2, wn=0.42, ln=20))
@@ -208,7 +209,7 @@ def test_gate_long_weak_nfet_fails_at_ss():
 
 @pytest.mark.parametrize("kind, lp", [("nand", 0.3), ("nor", 0.345), ("nand", 0.25)])
 def test_lvt_gate_below_the_lvt_length_names_lp(kind, lp):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params(kind, 2, wp=1.0, lp=lp, lvt=True))
@@ -218,7 +219,7 @@ def test_lvt_gate_below_the_lvt_length_names_lp(kind, lp):
 
 @pytest.mark.parametrize("lvt", [1, "yes", None])
 def test_gate_lvt_flag_must_be_true_or_false(lvt):
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     with pytest.raises(SizeError) as error:
         threshold_gate.check(threshold_gate.Params("nand", 2, lvt=lvt))
@@ -226,14 +227,14 @@ def test_gate_lvt_flag_must_be_true_or_false(lvt):
 
 
 def test_lvt_gate_at_the_lvt_length_accepted():
-    from mouse_ladder import threshold_gate
+    from mouse_ladder.primitives import threshold_gate
 
     threshold_gate.check(threshold_gate.Params("nand", 2, wp=1.0, lp=0.35, lvt=True))
     threshold_gate.check(threshold_gate.Params("nand", 2, wp=1.0, lp=0.3))
 
 
 def test_ring_width_below_tap_rejected():
-    from mouse_ladder import guard_ring
+    from mouse_ladder.primitives import guard_ring
 
     with pytest.raises(SizeError) as error:
         guard_ring.check("ptap", 0.405, 0.5)

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from mouse_ladder import sizes, spice
-from mouse_ladder.instances import INSTANCES
+from mouse_ladder.flow import sizes, spice
+from mouse_ladder.primitives.instances import INSTANCES
 
 GATES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "threshold_gate"]
 DECK = Path(__file__).resolve().parent / "cases" / "gate_dc.spice"

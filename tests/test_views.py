@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from mouse_ladder import threshold_gate
-from mouse_ladder.instances import INSTANCES
+from mouse_ladder.primitives import threshold_gate
+from mouse_ladder.primitives.instances import INSTANCES
 
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=(\S+) W=(\S+) nf=1 m=1$", re.MULTILINE)
 ROWS = [cell for cell, (generator, _) in INSTANCES.items() if generator not in ("threshold_gate", "ladder_segment")]

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from mouse_ladder.geometry import LAYERS, Gate
+from mouse_ladder.measure.geometry import LAYERS, Gate
 
 
 def row(nets, length=150, column=290, width=2000, shift=None):

@@ -56,7 +56,7 @@ def _supplied(gates, grounded):
 
 def _banner(name, what):
     rule = "* " + "-" * 76
-    return [rule, f"* {name}.sp  {what}", rule, "* Written by mouse_ladder.benches from the instance table, do not edit.", ""]
+    return [rule, f"* {name}.sp  {what}", rule, "* Written by mouse_ladder.measure.benches from the instance table, do not edit.", ""]
 
 
 # ----------------------------------------------------------------------------

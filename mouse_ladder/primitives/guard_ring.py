@@ -4,9 +4,9 @@
 
 import dataclasses
 
-from . import rules
-from .layout import Box, nm
-from .sizes import SizeError
+from ..flow import rules
+from ..flow.layout import Box, nm
+from ..flow.sizes import SizeError
 
 
 @dataclasses.dataclass(frozen=True)

@@ -4,10 +4,11 @@
 
 import dataclasses
 
-from . import mos_row, rules, sizes
-from .layout import GRID, Box, Canvas, nm
+from ..flow import rules, sizes
+from ..flow.layout import GRID, Box, Canvas, nm
+from ..flow.sizes import SizeError
+from . import mos_row
 from .mos_row import Finger
-from .sizes import SizeError
 
 PORTS = [("VIN", "in"), ("STBY", "in"), ("OUT", "out"), ("VDD", "inout"), ("VSS", "inout")]
 KINDS = ("nor", "nand")
@@ -147,7 +148,7 @@ def layout(cell, params):
 
 def schematic(params):
     """Ports and devices, written from the parameters alone."""
-    from .xschem import Port
+    from ..flow.xschem import Port
 
     check(params)
     return [Port(name, direction) for name, direction in PORTS], elements(params)
@@ -155,7 +156,7 @@ def schematic(params):
 
 def elements(params):
     """Devices of the schematic, without the size check that schematic makes first."""
-    from .xschem import mos
+    from ..flow.xschem import mos
 
     devices = {"n": ("nfet_01v8", params.wn, params.ln, "VSS"),
                "p": ("pfet_01v8", params.wp, params.lp, "VDD")}

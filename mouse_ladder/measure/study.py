@@ -13,8 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import sizes, spice
-from .spice import NUMBER
+from ..flow import sizes, spice
+from ..flow.spice import NUMBER
 
 VDD           = 1.8
 TEMPERATURES  = (-40, 27, 85)
@@ -101,7 +101,7 @@ def low_threshold_candidates(kinds=KINDS, nfets=LVT_NFETS, pfets=LVT_PFETS, leng
 # every tuned width would otherwise cost five more ngspice runs.
 
 def params(sizing):
-    from .threshold_gate import Params
+    from ..primitives.threshold_gate import Params
 
     return Params(sizing.family, sizing.inputs, sizing.wn, sizing.wp, sizing.ln, sizing.lp, 1, lvt=sizing.lvt)
 
@@ -117,7 +117,7 @@ def device_lines(tag, elements, ports):
 
 
 def gate_lines(index, sizing):
-    from .threshold_gate import elements
+    from ..primitives.threshold_gate import elements
 
     tag = f"c{index}"
     release = "0" if sizing.family == "nor" else "vdd"
@@ -518,7 +518,7 @@ def _write_corner_csv(path, sizings, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.study")
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.study")
     parser.add_argument("--out", default="build/study", help="folder for the tables of every sizing")
     parser.add_argument("--table", default=str(TABLE), help="size table written from the choice")
     parser.add_argument("--jobs", type=int, default=2)
@@ -576,7 +576,7 @@ def main(argv=None):
 
     chosen = [(name, level, sizing, nominal[sizing.name])
               for (name, level, _, _), sizing in zip(targets(), bank + [control])]
-    write_table(Path(args.table), chosen, "python3 -m mouse_ladder.study")
+    write_table(Path(args.table), chosen, "python3 -m mouse_ladder.measure.study")
     print(f"wrote {args.table}")
     return 0
 

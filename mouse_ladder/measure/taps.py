@@ -5,8 +5,8 @@
 import re
 from pathlib import Path
 
-from . import kit, sizes, spice
-from .spice import NUMBER
+from ..flow import kit, sizes, spice
+from ..flow.spice import NUMBER
 
 SECTION       = "tt"
 TEMPERATURE   = 30      # C, the nominal temperature of the resistor models

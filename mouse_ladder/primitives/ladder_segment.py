@@ -4,9 +4,10 @@
 
 import dataclasses
 
-from . import guard_ring, rules, sizes
-from .layout import Box, Canvas, nm
-from .sizes import SizeError
+from ..flow import rules, sizes
+from ..flow.layout import Box, Canvas, nm
+from ..flow.sizes import SizeError
+from . import guard_ring
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 MIN_LENGTH = 0.5      # um, the kit's shortest res_high_po
@@ -141,7 +142,7 @@ def layout(cell, params):
 
 def schematic(params):
     """Ports and devices, written from the parameters alone."""
-    from .xschem import Port, resistor
+    from ..flow.xschem import Port, resistor
 
     check(params)
     nets = tap_nets(params)

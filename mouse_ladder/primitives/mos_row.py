@@ -4,8 +4,9 @@
 
 import dataclasses
 
-from . import guard_ring, rules
-from .layout import Box, Canvas, nm
+from ..flow import rules
+from ..flow.layout import Box, Canvas, nm
+from . import guard_ring
 
 ROW_FINGERS = 32   # bound on a generator's finger count
 

@@ -4,7 +4,8 @@
 
 import dataclasses
 
-from . import mos_row, sizes
+from ..flow import sizes
+from . import mos_row
 from .mos_row import Finger
 
 PORTS = [("D", "inout"), ("G", "in"), ("S", "inout"), ("B", "inout")]
@@ -52,7 +53,7 @@ def layout(cell, params):
 
 def schematic(params):
     """Ports and devices, written from the parameters alone."""
-    from .xschem import Port, mos
+    from ..flow.xschem import Port, mos
 
     check(params)
     model = f"{params.polarity}fet_01v8"

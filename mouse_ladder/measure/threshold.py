@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from .spice import NUMBER
+from ..flow.spice import NUMBER
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 KIND = re.compile(r"^(inv|nor(\d)|nand(\d))(_lvt)?$")
@@ -164,7 +164,7 @@ def standby_figures(figures, vdd):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ("gth", "standby"):
-        print("usage: python -m mouse_ladder.threshold gth|standby", file=sys.stderr)
+        print("usage: python -m mouse_ladder.measure.threshold gth|standby", file=sys.stderr)
         return 2
     try:
         folder = os.environ.get("SIGNOFF_DIR")

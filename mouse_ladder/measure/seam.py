@@ -10,8 +10,9 @@ import re
 import statistics
 import sys
 
-from . import sizes, spice, study
-from .spice import NUMBER
+from ..flow import sizes, spice
+from ..flow.spice import NUMBER
+from . import study
 
 LSB          = study.LSB
 AIM          = study.AIM
@@ -71,7 +72,7 @@ def _tag(name):
 
 
 def comparator_lines(tag, sizing, vin="vin", vdd="vdd", vss="0", output=None):
-    from .threshold_gate import elements
+    from ..primitives.threshold_gate import elements
 
     release = vss if sizing.family == "nor" else vdd
     gate = f"{tag}_gate"
@@ -315,7 +316,7 @@ def report(gates, found, reference=REFERENCE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.seam")
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.seam")
     parser.add_argument("command", choices=["levels", "mismatch"])
     parser.add_argument("--table", default=str(study.TABLE))
     parser.add_argument("--jobs", type=int, default=2)

@@ -4,9 +4,10 @@
 
 import dataclasses
 
-from . import mos_row, sizes
+from ..flow import sizes
+from ..flow.sizes import SizeError
+from . import mos_row
 from .mos_row import Finger
-from .sizes import SizeError
 
 PORTS = [("D1", "inout"), ("D2", "inout"), ("S", "inout"), ("B", "inout")]
 
@@ -65,7 +66,7 @@ def layout(cell, params):
 
 def schematic(params):
     """Ports and devices, written from the parameters alone."""
-    from .xschem import Port, mos
+    from ..flow.xschem import Port, mos
 
     check(params)
     model = f"{params.polarity}fet_01v8"

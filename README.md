@@ -50,28 +50,30 @@ yet, so they are not installed until the benches that use them arrive.
 The commands are listed below. `make` and `make test` do all their own set-up
 on a fresh machine.
 
-| Command                                 | Does                                                                                                                                                     |
-|-----------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make`                                  | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
-| `make test`                             | installs the Python packages, builds, and runs the tests                                                                                                 |
-| `make views`                            | renews the committed xschem views and bench decks after a generator change                                                                               |
-| `make balance`                          | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
-| `make taps`                             | checks the tap ratio and current of the extracted ladder segments                                                                                        |
-| `make clean`                            | removes `build/`                                                                                                                                         |
-| `python3 -m mouse_ladder.study`         | sizes the 21 gate levels and the control gate and writes `mouse_ladder/gate_sizes.toml` (seam study, section 2)                                          |
-| `python3 -m mouse_ladder.seam levels`   | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
-| `python3 -m mouse_ladder.seam mismatch` | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
+| Command                                         | Does                                                                                                                                                     |
+|-------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `make`                                          | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
+| `make test`                                     | installs the Python packages, builds, and runs the tests                                                                                                 |
+| `make views`                                    | renews the committed xschem views and bench decks after a generator change                                                                               |
+| `make balance`                                  | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
+| `make taps`                                     | checks the tap ratio and current of the extracted ladder segments                                                                                        |
+| `make clean`                                    | removes `build/`                                                                                                                                         |
+| `python3 -m mouse_ladder.measure.study`         | sizes the 21 gate levels and the control gate and writes `mouse_ladder/measure/gate_sizes.toml` (seam study, section 2)                                  |
+| `python3 -m mouse_ladder.measure.seam levels`   | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
+| `python3 -m mouse_ladder.measure.seam mismatch` | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
 
 ## 5. Repository
 
 The folders are listed below.
 
-| Folder          | Holds                                                                                              |
-|-----------------|----------------------------------------------------------------------------------------------------|
-| `mouse_ladder/` | generators, size checks, layout and schematic writers, own checks, studies and the gate size table |
-| `xschem/`       | generated schematics and symbols, committed views                                                  |
-| `benches/`      | gate bench decks, written from the instance table                                                  |
-| `signoff/`      | configurations, the locked specification and `pending`                                             |
-| `tests/`        | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                      |
-| `doc/`          | primitive guide, threshold-gate study, seam study and design review table                          |
-| `build/`        | everything built, never committed                                                                  |
+| Folder                     | Holds                                                                                  |
+|----------------------------|----------------------------------------------------------------------------------------|
+| `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                   |
+| `mouse_ladder/measure/`    | own checks, bench writers, studies and the gate size table                             |
+| `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share |
+| `xschem/`                  | generated schematics and symbols, committed views                                      |
+| `benches/`                 | gate bench decks, written from the instance table                                      |
+| `signoff/`                 | configurations, the locked specification and `pending`                                 |
+| `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                          |
+| `doc/`                     | primitive guide, threshold-gate study, seam study and design review table              |
+| `build/`                   | everything built, never committed                                                      |
