@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 JOBS    ?= 4
-CONFIGS := signoff/prims.toml
+CONFIGS := signoff/prims.toml signoff/adc5.toml
 
 LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
 LADDERS  = $(shell $(PYTHON) -m mouse_ladder list | grep '^ladder_')

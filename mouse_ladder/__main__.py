@@ -7,18 +7,21 @@ import concurrent.futures
 import sys
 from pathlib import Path
 
+from .cells import instances as cell_instances
 from .flow import layout, xschem
 from .flow.sizes import SizeError
-from .measure import balance, benches, taps
-from .primitives.instances import GENERATORS, INSTANCES
+from .measure import balance, benches, decision, taps
+from .primitives import instances as primitive_instances
 
 ROOT = Path(__file__).resolve().parent.parent
+GENERATORS = {**primitive_instances.GENERATORS, **cell_instances.GENERATORS}
+INSTANCES = {**primitive_instances.INSTANCES, **cell_instances.INSTANCES}
 
 
 def build_one(cell, build):
     generator, params = INSTANCES[cell]
     module = GENERATORS[generator]
-    name = f"mouse_ladder.primitives.{generator}"
+    name = module.__name__
 
     # Layout
     canvas = module.layout(cell, params)
@@ -107,7 +110,10 @@ def main(argv=None):
     if args.command == "taps":
         return report_taps(Path(args.netlists), args.cells)
     if args.command == "benches":
-        for path in benches.write(Path(args.build) / "benches", INSTANCES, GENERATORS):
+        folder = Path(args.build) / "benches"
+        for path in benches.write(folder, primitive_instances.INSTANCES, primitive_instances.GENERATORS):
+            print(f"wrote {path}")
+        for path in decision.write(folder):
             print(f"wrote {path}")
         return 0
     cells = args.cells or list(INSTANCES)

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -20 -60 80 {}
+L 4 60 -20 60 80 {}
+T {@symname} -55 85 0 0 0.3 0.3 {}
+T {@name} -55 -35 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
+L 7 -80 0 -60 0 {}
+T {INP} -55 -5 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=INN dir=in}
+L 7 -80 20 -60 20 {}
+T {INN} -55 15 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=CLK dir=in}
+L 7 -80 40 -60 40 {}
+T {CLK} -55 35 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
+L 7 80 0 60 0 {}
+T {OUT} 55 -5 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=OUTB dir=out}
+L 7 80 20 60 20 {}
+T {OUTB} 55 15 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
+L 7 80 40 60 40 {}
+T {VDD} 55 35 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+L 7 80 60 60 60 {}
+T {VSS} 55 55 0 1 0.2 0.2 {}
