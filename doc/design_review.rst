@@ -112,9 +112,10 @@ listed below.
      - major
      - The search brackets over 0.6 V first and prints the bound as the
        figure when no crossing exists (section 6.1).
-     - The fault on a copy under ``signoff sim`` on ``dt_offset`` showing
-       offset_mv above 18, and a unit test of the search at 0.5 V offset.
-       Pending rows ``brief:adc5:dtcomp`` and ``brief:adc5:fault_half_width``.
+     - The fault ``dtcomp_half_width`` is caught by the offset row of
+       ``signoff run signoff/adc5.toml``, and unit tests run the search in
+       ngspice against a behavioural comparator tripping just past each end
+       of the 0.3 V bracket (double-tail comparator, section 7).
    * - L5
      - The generators accept nfet_01v8 at W = 0.42 um and L = 20 um, which
        aborts at ss, and W = 0.36 or 0.39 um, which has no model.
@@ -165,9 +166,10 @@ listed below.
        L >= 0.35 um, and the clock stopped in its least-leaking state
        (sections 4.3 and 4.7).
      - ``pd`` bench at ff 85 C in CI and a crossing run at ff 85 C and 1.89 V,
-       with the PD-open fault showing that the row can fail. Pending rows
-       ``brief:adc5:dtcomp``, ``brief:adc5:top``, ``brief:adc5:crossings``
-       and ``brief:adc5:fault_pd_open``.
+       with the PD-open fault showing that the row can fail. The double-tail
+       comparator as built leaks 262 nA at ff 85 C with CLK stopped low.
+       Pending rows ``brief:adc5:top``, ``brief:adc5:crossings`` and
+       ``brief:adc5:fault_pd_open``.
 
 3. Second review
 ================
@@ -304,11 +306,14 @@ below.
        devices, the string is sized for its slowest mode from drained taps
        at ss with high passives, the ladder takes at most 1 mW, and the wake
        bench starts from drained taps (sections 4.3 and 6.1).
-     - The kick charge printed by the ``dt_offset`` and ``dt_delay`` benches
-       with and without neutralisation, the ladder sizing of the seam study,
-       part 2, and the ``wake`` bench from drained taps at ss. Not run yet.
-       Pending rows ``brief:adc5:dtcomp``, ``brief:adc5:ladder``,
-       ``brief:adc5:seam_study`` and ``brief:adc5:top``.
+     - The kick charge printed by the ``dt_offset`` and ``dt_delay`` benches,
+       with and without neutralisation, has run. The crossed devices raise
+       the kick from 39 to 47 fC behind the tap, because FN and FP both fall
+       in every decision, so the taps still need about 3.8 pF (double-tail
+       comparator, section 4.3). The ladder sizing of the seam study, part 2,
+       and the ``wake`` bench from drained taps at ss have not run. Pending
+       rows ``brief:adc5:ladder``, ``brief:adc5:seam_study`` and
+       ``brief:adc5:top``.
    * - S3
      - The digital block stays on VDDD through PD to keep the trim code.
        Some 60 flops and 200 gates at L = 0.15 um take 0.5 to 0.7 uA of the

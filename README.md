@@ -16,14 +16,18 @@ library. The primitives built so far are the guard ring, the clocked tail,
 the common-centroid input pair, the cross-coupled latch pair, the
 res_high_po ladder segment and the threshold gates with standby, whose VIN
 pull-ups may be drawn in pfet_01v8_lvt.
-doc/primitives.rst describes them and lists their signed-off instances.
+doc/primitives.rst describes them and lists their signed-off instances. The
+first converter cell is the double-tail comparator `dtcomp`, which
+doc/dtcomp.rst describes.
 
 ## 2. Sign-off
 
 The project needs the `signoff` command of this machine. It judges each
 configuration in `signoff/` against its specification, `signoff/*.limits.toml`,
-with DRC, LVS, extraction, benches and planted faults. Only a run that ends in
-SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items,
+with DRC, LVS, extraction, benches and planted faults. `signoff/prims.toml`
+signs off the primitive instances and `signoff/adc5.toml` the converter's
+cells, which so far are the double-tail comparator alone. Only a run that
+ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items,
 and each of them stands in `signoff/pending` with its reason.
 
 ## 3. Tools
@@ -61,19 +65,21 @@ on a fresh machine.
 | `python3 -m mouse_ladder.measure.study`         | sizes the 21 gate levels and the control gate and writes `mouse_ladder/measure/gate_sizes.toml` (seam study, section 2)                                  |
 | `python3 -m mouse_ladder.measure.seam levels`   | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
 | `python3 -m mouse_ladder.measure.seam mismatch` | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
+| `python3 -m mouse_ladder.measure.kick`          | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
 
 ## 5. Repository
 
 The folders are listed below.
 
-| Folder                     | Holds                                                                                  |
-|----------------------------|----------------------------------------------------------------------------------------|
-| `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                   |
-| `mouse_ladder/measure/`    | own checks, bench writers, studies and the gate size table                             |
-| `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share |
-| `xschem/`                  | generated schematics and symbols, committed views                                      |
-| `benches/`                 | gate bench decks, written from the instance table                                      |
-| `signoff/`                 | configurations, the locked specification and `pending`                                 |
-| `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                          |
-| `doc/`                     | primitive guide, threshold-gate study, seam study and design review table              |
-| `build/`                   | everything built, never committed                                                      |
+| Folder                     | Holds                                                                                           |
+|----------------------------|-------------------------------------------------------------------------------------------------|
+| `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                            |
+| `mouse_ladder/cells/`      | converter cells, their instance table and the floorplan that places and wires their blocks      |
+| `mouse_ladder/measure/`    | own checks, bench writers, studies and the gate size table                                      |
+| `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share          |
+| `xschem/`                  | generated schematics and symbols, committed views                                               |
+| `benches/`                 | bench decks, written from the instance table and the comparator's bench writer                  |
+| `signoff/`                 | configurations, the locked specification and `pending`                                          |
+| `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                   |
+| `doc/`                     | primitive guide, comparator datasheet, threshold-gate study, seam study and design review table |
+| `build/`                   | everything built, never committed                                                               |
