@@ -8,8 +8,9 @@ CONFIGS := signoff/prims.toml signoff/adc5.toml
 
 LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
 LADDERS  = $(shell $(PYTHON) -m mouse_ladder list | grep '^ladder_')
+PRIMS    = $(shell $(PYTHON) -m mouse_ladder list --layer primitives)
 
-.PHONY: all deps build views signoff balance taps test clean
+.PHONY: all deps build prims views signoff balance taps test clean
 
 all: deps build signoff balance taps
 
@@ -18,6 +19,11 @@ deps:
 
 build:
 	$(PYTHON) -m mouse_ladder build --jobs $(JOBS)
+	$(PYTHON) -m mouse_ladder benches
+
+# Primitive instances alone, for the faults of prims that the cells cannot be drawn with
+prims:
+	$(PYTHON) -m mouse_ladder build $(PRIMS) --jobs $(JOBS)
 	$(PYTHON) -m mouse_ladder benches
 
 # Committed schematic views and bench decks, renewed after a generator change

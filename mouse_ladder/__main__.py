@@ -98,12 +98,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="instances to build, all by default")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--layer", choices=["primitives", "cells"], help="list the instances of one layer only")
     parser.add_argument("--netlists", default=str(ROOT / "build/extracted"),
                         help="extracted netlists for balance and taps")
     args = parser.parse_args(argv)
 
     if args.command == "list":
-        print("\n".join(INSTANCES))
+        layers = {"primitives": primitive_instances.INSTANCES, "cells": cell_instances.INSTANCES}
+        print("\n".join(layers[args.layer] if args.layer else INSTANCES))
         return 0
     if args.command == "balance":
         return report_balance(Path(args.netlists), args.cells)

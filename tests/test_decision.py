@@ -77,12 +77,16 @@ def netlist(tmp_path_factory):
 # holds DP and DN in reset, so a read outside the evaluation phase shows up
 # as an undecided trial.
 
-# Its supply load and input capacitor give the charge figures a hand
-# value: 1.8 V over 18 kOhm for 10 ns is 1.0 pC, 1.8 pJ a cycle, and the
-# capacitor is the whole input capacitance.
+# Its supply load and capacitors give the charge figures a hand value.
+# 1.8 V over 18 kOhm for 10 ns is 1.0 pC, 1.8 pJ a cycle. The rising edge
+# pushes 10 fF x 1.8 V = 18 fC into INN through the clock capacitor, a kick
+# of -18 fC, and with CLK held the two capacitors are the whole input
+# capacitance. The integral of the edge reads 2 % low, so the kick is held
+# to 5 %, which still catches a factor of 2 or a swapped sign.
 
 LOAD_RESISTANCE = 18e3    # ohm, VDD to VSS
 INPUT_CAPACITOR = 10e-15  # F, INN to VSS
+CLOCK_CAPACITOR = 10e-15  # F, INN to CLK
 
 
 def stand_in(trip, sense=1):
@@ -93,6 +97,7 @@ def stand_in(trip, sense=1):
                       f"BOUTB OUTB VSS v = v(VDD,VSS)*{clocked}*(1 - {decide})",
                       f"RLOAD VDD VSS {LOAD_RESISTANCE:g}",
                       f"CIN   INN VSS {INPUT_CAPACITOR:g}",
+                      f"CCLK  INN CLK {CLOCK_CAPACITOR:g}",
                       ".ends"])
 
 
@@ -112,8 +117,8 @@ def test_search_finds_the_trip(trip, tmp_path, monkeypatch, capsys):
     assert abs(printed(output.out, "offset_mv") - trip * 1e3) < decision.RESOLUTION * 1e3
     energy = VDD * VDD / LOAD_RESISTANCE * decision.PERIOD * 1e-9
     assert printed(output.out, "energy_fj") == pytest.approx(energy * 1e15, rel=0.01)
-    assert printed(output.out, "cin_ff") == pytest.approx(INPUT_CAPACITOR * 1e15, rel=0.01)
-    assert abs(printed(output.out, "kick_fc")) < 0.01
+    assert printed(output.out, "cin_ff") == pytest.approx((INPUT_CAPACITOR + CLOCK_CAPACITOR) * 1e15, rel=0.01)
+    assert printed(output.out, "kick_fc") == pytest.approx(-CLOCK_CAPACITOR * VDD * 1e15, rel=0.05)
 
 
 @pytest.mark.parametrize("trip, bound", [(0.3005, BRACKET), (-0.3005, -BRACKET)],

@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from ..flow.spice import NUMBER
+from . import post
 
 PERIOD       = 10.0                  # ns, 100 MHz
 EDGE         = 0.1                   # ns, clock rise and fall
@@ -46,6 +46,16 @@ def _banner(name, what):
             "* Written by mouse_ladder.measure.decision, do not edit.", ""]
 
 
+def _comparator():
+    """The comparator with its output loads, and the control block's operating point."""
+    return ["XDUT inp inn clk out outb vdd 0 dtcomp",
+            f"COUT  out  0 {LOAD}",
+            f"COUTB outb 0 {LOAD}",
+            "",
+            ".control",
+            "op"]
+
+
 def _clock(start):
     high = PERIOD / 2 - EDGE
     return f"VCLK clk 0 pulse(0 {{vdd}} {start}n {EDGE}n {EDGE}n {high:g}n {PERIOD:g}n)"
@@ -67,12 +77,7 @@ def offset_deck():
         "VCM  cm  0 {vcm}",
         "VINP inp 0 {vcm}",
         "VINN inn 0 dc {vcm} ac 1",
-        "XDUT inp inn clk out outb vdd 0 dtcomp",
-        f"COUT  out  0 {LOAD}",
-        f"COUTB outb 0 {LOAD}",
-        "",
-        ".control",
-        "op",
+        *_comparator(),
         "let cm = v(cm)",
         "set cm = \"$&cm\"",
         f"set low = -{BRACKET}",
@@ -84,9 +89,7 @@ def offset_deck():
                 f"let vn = $cm - {value}/2",
                 "alter vinp dc = $&vp",
                 "alter vinn dc = $&vn",
-                "tran 20p 5.5n",
-                "let q = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]",
-                f"echo \"trial {value} $&q\""]
+                *_decision("5.5n", f"trial {value}")]
 
     lines += search(trial, STEPS)
 
@@ -106,6 +109,13 @@ def offset_deck():
               "echo \"input $cm $&input\"",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _decision(stop, label):
+    """A run to stop and the printed OUT - OUTB at its end, as the vector q."""
+    return [f"tran 20p {stop}",
+            "let q = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]",
+            f"echo \"{label} $&q\""]
 
 
 def search(trial, steps):
@@ -232,12 +242,7 @@ def delay_deck():
         "VSTEP step 0 pwl(0 {vcm - overdrive} 19n {vcm - overdrive} 19.1n {vcm + overdrive} "
         "29n {vcm + overdrive} 29.1n {vcm - overdrive})",
         "VSHIFT inp step 0",
-        "XDUT inp inn clk out outb vdd 0 dtcomp",
-        f"COUT  out  0 {LOAD}",
-        f"COUTB outb 0 {LOAD}",
-        "",
-        ".control",
-        "op",
+        *_comparator(),
         "let half = v(vdd)/2",
         f"let settled_high = v(vdd)*{1 - SETTLED}",
         f"let settled_low = v(vdd)*{SETTLED}",
@@ -249,9 +254,7 @@ def delay_deck():
     def trial(value):
         return [f"let shift = {value} + {OVERDRIVE}",
                 "alter vshift dc = $&shift",
-                "tran 20p 16.5n",
-                "let q = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]",
-                f"echo \"search $cm {value} $&q\""]
+                *_decision("16.5n", f"search $cm {value}")]
 
     for mode in COMMON_MODES:
         lines += [f"alterparam vcm = {mode}",
@@ -404,15 +407,8 @@ def main(argv=None):
         print("usage: python -m mouse_ladder.measure.decision offset|delay", file=sys.stderr)
         return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        supply = os.environ.get("SIGNOFF_VDD")
-        if not folder or not supply:
-            raise DecisionError("SIGNOFF_DIR and SIGNOFF_VDD must be set by the bench run")
-        try:
-            vdd = float(supply)
-        except ValueError:
-            raise DecisionError(f"SIGNOFF_VDD = {supply!r} is not a voltage") from None
-        lines = read_log(Path(folder) / "run.log")
+        log, vdd = post.run_log(DecisionError)
+        lines = read_log(log)
         if argv[0] == "offset":
             trip = offset(read_trials(lines), vdd)
             print(f"offset_mv = {trip * 1e3:.4f}")

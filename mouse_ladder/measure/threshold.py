@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from ..flow.spice import NUMBER
+from . import post
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 KIND = re.compile(r"^(inv|nor(\d)|nand(\d))(_lvt)?$")
@@ -167,15 +167,8 @@ def main(argv=None):
         print("usage: python -m mouse_ladder.measure.threshold gth|standby", file=sys.stderr)
         return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        supply = os.environ.get("SIGNOFF_VDD")
-        if not folder or not supply:
-            raise ThresholdError("SIGNOFF_DIR and SIGNOFF_VDD must be set by the bench run")
-        try:
-            vdd = float(supply)
-        except ValueError:
-            raise ThresholdError(f"SIGNOFF_VDD = {supply!r} is not a voltage") from None
-        figures = read_figures(Path(folder) / "run.log")
+        log, vdd = post.run_log(ThresholdError)
+        figures = read_figures(log)
         if argv[0] == "gth":
             out, worst = gth_figures(figures, vdd)
         else:

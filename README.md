@@ -58,6 +58,7 @@ on a fresh machine.
 |-------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make`                                          | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
 | `make test`                                     | installs the Python packages, builds, and runs the tests                                                                                                 |
+| `make prims`                                    | builds the primitive instances alone, as the faults of prims need                                                                                        |
 | `make views`                                    | renews the committed xschem views and bench decks after a generator change                                                                               |
 | `make balance`                                  | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
 | `make taps`                                     | checks the tap ratio and current of the extracted ladder segments                                                                                        |
