@@ -26,7 +26,6 @@ TAP_CAPACITANCE = "2p"               # tap capacitance
 LOAD         = "5f"                  # each hold-latch output
 SETTLED      = 0.1                   # of VDD, an output settles within this of its rail
 DECIDED      = 0.5                   # of VDD, least |OUT - OUTB| read as a decision
-PORTS        = ("INP", "INN", "CLK", "OUT", "OUTB", "VDD", "VSS")
 
 TRIAL = re.compile(rf"^trial\s+({NUMBER})\s+({NUMBER})\s*$")
 CHARGE = re.compile(rf"^charge\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
