@@ -130,6 +130,25 @@ def test_worst_dnl_in_both_orders():
     assert linearity.worst_dnl([0.3, 0.7, -0.2]) == (2, 0.7)
 
 
+def test_inl_by_hand():
+    values = linearity.inl(ideal((21, -0.050)))
+    assert values[20] == pytest.approx(-2.0)
+    assert max(abs(value) for index, value in enumerate(values) if index != 20) < 1e-9
+
+
+def test_worst_inl_in_both_orders():
+    assert linearity.worst_inl([0.2, -1.5, 1.4]) == (2, -1.5)
+    assert linearity.worst_inl([1.4, -1.5, 0.2]) == (2, -1.5)
+    assert linearity.worst_inl([-1.5, 1.6, 0.2]) == (2, 1.6)
+
+
+def test_inl_refuses_a_short_or_garbled_list():
+    with pytest.raises(LinearityError, match="29 transitions"):
+        linearity.inl(ideal()[:29])
+    with pytest.raises(LinearityError):
+        linearity.worst_inl([0.1, "x"])
+
+
 def test_transitions_join_gates_taps_and_a():
     levels = ideal()
     joined = linearity.transitions(levels[:21], levels[21:30], levels[30])

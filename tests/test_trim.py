@@ -281,3 +281,4 @@ def test_seam_at_the_settled_code():
     width = (1.4 - readings[29]["b"]) / 10
     assert figures["code21"] == pytest.approx(width / 0.025 - 1)
     assert figures["dnl"][1][0] == 30
+    assert figures["inl"][0] == 21

@@ -93,13 +93,29 @@ def dnl(levels, lsb=LSB):
     return [(values[code] - values[code - 1]) / lsb - 1 for code in range(1, 31)]
 
 
-def worst_dnl(values):
-    """(code, DNL) of the largest magnitude; the lower code where two are equal."""
+def _worst(values, what):
     if not values:
-        raise LinearityError("no DNL to judge")
-    numbers = [_number(value, f"DNL of code {code}") for code, value in enumerate(values, 1)]
+        raise LinearityError(f"no {what} to judge")
+    numbers = [_number(value, f"{what} {index}") for index, value in enumerate(values, 1)]
     index = max(range(len(numbers)), key=lambda position: (abs(numbers[position]), -position))
     return index + 1, numbers[index]
+
+
+def worst_dnl(values):
+    """(code, DNL) of the largest magnitude; the lower code where two are equal."""
+    return _worst(values, "DNL of code")
+
+
+def inl(levels, lsb=LSB, first=0.625):
+    """Each of T1 to T31 less its ideal place, in LSB."""
+    if len(levels) != 31:
+        raise LinearityError(f"{len(levels)} transitions, not T1 to T31")
+    return [(_number(value, f"T{k}") - (first + k * lsb)) / lsb for k, value in enumerate(levels, 1)]
+
+
+def worst_inl(values):
+    """(k, INL) of the largest magnitude; the lower k where two are equal."""
+    return _worst(values, "INL of T")
 
 
 def dnl_misses(values, aim=DNL_AIM):

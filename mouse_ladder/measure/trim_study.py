@@ -82,8 +82,11 @@ def seam_figures(readings, levels, vdd):
     for held in (code, min(code + 1, trim.CODES - 1)):
         reading = readings[held]
         taps = [reading[f"t{index}"] for index in range(22, 31)]
-        values = linearity.dnl(linearity.transitions(gates, taps, reading["a"]))
+        levels_here = linearity.transitions(gates, taps, reading["a"])
+        values = linearity.dnl(levels_here)
         worst.append((held, values, linearity.worst_dnl(values)))
+        if held == code:
+            out["inl"] = linearity.worst_inl(linearity.inl(levels_here))
     reading = readings[code]
     b_values = [readings[c]["b"] for c in range(trim.CODES)]
     out.update({"b": reading["b"], "a": reading["a"], "t22": reading["t22"],
@@ -174,6 +177,7 @@ def report(ladder, found, settles, kick, hand):
                      f"{seam_at['margin_low'] * 1000:.0f} ({seam_at['codes_low']})",
                      f"{seam_at['margin_high'] * 1000:.0f} ({seam_at['codes_high']})",
                      f"{seam_at['code21']:+.2f}", f"{value:+.2f} ({code})", f"{value_up:+.2f} ({code_up})",
+                     f"{seam_at['inl'][1]:+.2f} (T{seam_at['inl'][0]})",
                      f"{seam_at['power'] * 1000:.3f}", f"{seam_at['replica_current'] * 1e6:.1f}"])
         for held_code, values, _ in seam_at["dnl"]:
             for miss_code, miss in linearity.dnl_misses(values):
@@ -182,7 +186,7 @@ def report(ladder, found, settles, kick, hand):
     out += ["Seam at the settled code",
             _table(["point", "code", "B (V)", "A (V)", "T22 (V)", "top drop (mV)", "bottom drop (mV)",
                     "low margin (mV, codes)", "high margin (mV, codes)", "DNL 21", "worst DNL (code)",
-                    "one code up", "ladder (mW)", "replica (uA)"], rows), ""]
+                    "one code up", "worst INL (at)", "ladder (mW)", "replica (uA)"], rows), ""]
 
     # DNL of every code
     header = ["code"] + labels
