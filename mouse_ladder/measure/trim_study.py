@@ -35,7 +35,9 @@ class Case:
         return self.label.replace(" ", "_")
 
 
-CASES = tuple(Case(point) for point in POINTS) + (Case(SETTLE_POINT, "high"),)
+SLOW  = Case(SETTLE_POINT, "high")
+FAST  = Case(Point("ff", 85), "low")
+CASES = tuple(Case(point) for point in POINTS) + (SLOW, FAST)
 
 
 # ----------------------------------------------------------------------------
@@ -145,7 +147,7 @@ def _shape(resistor):
     return f"{resistor.series} x {resistor.parallel} of {resistor.length:g} um"
 
 
-def report(ladder, found, settles, kick, hand):
+def report(ladder, found, settles, fast, kick, hand):
     out = [sizes_report(ladder), ""]
     labels = [case.label for case in found]
 
@@ -200,13 +202,16 @@ def report(ladder, found, settles, kick, hand):
     for code, settle in settles.items():
         name, time = linearity.slowest(settle)
         rows.append([str(code), name, f"{time * 1e9:.2f}"])
-    out += [f"Recovery after PD at {CASES[-1].label}, from drained taps",
+    out += [f"Recovery after PD at {SLOW.label}, from drained taps",
             _table(["code", "slowest tap", "to half an LSB (ns)"], rows)]
+    code, settle = fast
+    name, time = linearity.slowest(settle)
+    out += [f"At {FAST.label}, code {code}: {name} after {time * 1e9:.2f} ns"]
     for code, settle in settles.items():
-        if code != settled_at(found[CASES[-1]][0], CASES[-1]):
+        if code != settled_at(found[SLOW][0], SLOW):
             continue
         for name, time in linearity.late(settle):
-            misses.append(f"MISS {CASES[-1].label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
+            misses.append(f"MISS {SLOW.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
                           f"past {linearity.SETTLE_AIM * 1e9:g} ns")
     code, settle = kick
     name, time = linearity.slowest(settle)
@@ -252,13 +257,13 @@ def main(argv=None):
         ladder = trim.load_sizes(args.sizes)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             found = dict(zip(CASES, pool.map(lambda case: run_case(ladder, gates, case, work), CASES)))
-            settle_case = CASES[-1]
-            readings, _ = found[settle_case]
-            settled = linearity.settled_code({c: readings[c]["replica"] for c in range(trim.CODES)},
-                                             settle_case.point.vdd / 2)
+            settle_case = SLOW
+            settled = settled_at(found[SLOW][0], SLOW)
             codes = sorted(set(SETTLE_CODES) | {settled})
             settles = dict(zip(codes, pool.map(lambda code: run_settle(ladder, gates, settle_case, code, work),
                                                codes)))
+            fast_code = settled_at(found[FAST][0], FAST)
+            fast = (fast_code, run_settle(ladder, gates, FAST, fast_code, work))
         loaded = dataclasses.replace(ladder, params=dataclasses.replace(ladder.params, tap_load=KICK_LOAD))
         kick = (settled, run_settle(loaded, gates, settle_case, settled, work, "_kick", stop=3e-6))
         for section in MODEL_CHECK:
@@ -270,7 +275,7 @@ def main(argv=None):
         name, time = linearity.slowest(run_settle(ladder, gates, Case(seam.REFERENCE), code, work))
         hand.append(f"HAND tt 27 C code {code}: recovery {settle_hand['time'] * 1e9:.2f} ns by hand "
                     f"(tau {settle_hand['tau'] * 1e9:.2f} ns), {time * 1e9:.2f} ns run at {name}")
-        print(report(ladder, found, settles, kick, hand))
+        print(report(ladder, found, settles, fast, kick, hand))
     except (TrimError, LinearityError, seam.SeamError, study.StudyError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
