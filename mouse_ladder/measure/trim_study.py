@@ -20,6 +20,21 @@ SETTLE_CODES = (0, 16, 32, 48, 63)
 MODEL_CHECK  = ("sf", "fs")   # the kit's other sections, run at the two ends of the trim range
 KICK_LOAD    = 3.8e-12    # F a tap, the double-tail comparator's droop budget without a better neutralisation
 
+# Switch sizes tried before the chosen ones, as changes to the chosen Params
+CANDIDATES = {
+    "short top switch": {"top_switch": 40.0, "top_length": 0.15, "top_fingers": 4, "bottom_switch": 4.0,
+                         "bottom_fingers": 2, "top_pd": 100.0, "top_pd_fingers": 10, "bottom_pd": 10.0,
+                         "bottom_pd_fingers": 5},
+    "narrow bottom switch": {"bottom_switch": 2.0, "bottom_fingers": 1, "top_pd": 100.0, "top_pd_fingers": 10,
+                             "bottom_pd": 5.0, "bottom_pd_fingers": 2},
+    "wide bottom switch": {"top_pd": 100.0, "top_pd_fingers": 10},
+    "chosen": {},
+    "chosen at 150 Ohm": {"segment": 150.0},
+}
+CANDIDATE_POINTS = (Point("tt", 27), Point("ss", -40), Point("ss", 85), Point("ff", -40), Point("ff", 85),
+                    Point("ss", -40, 1.71))
+CANDIDATE_CODES  = (32, 48)
+
 
 @dataclasses.dataclass(frozen=True)
 class Case:
@@ -207,6 +222,9 @@ def report(ladder, found, settles, fast, kick, hand):
     code, settle = fast
     name, time = linearity.slowest(settle)
     out += [f"At {FAST.label}, code {code}: {name} after {time * 1e9:.2f} ns"]
+    for name, time in linearity.late(settle):
+        misses.append(f"MISS {FAST.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
+                      f"past {linearity.SETTLE_AIM * 1e9:g} ns")
     for code, settle in settles.items():
         if code != settled_at(found[SLOW][0], SLOW):
             continue
@@ -222,6 +240,32 @@ def report(ladder, found, settles, fast, kick, hand):
     out += ["Hand checks"] + hand + [""]
     out += misses or ["no figure past its aim"]
     return "\n".join(out)
+
+
+def run_candidate(name, changes, table, work, pool):
+    """Largest B step and movement of A at a few points, and the recovery at two codes."""
+    params = dataclasses.replace(trim.Params(), **changes)
+    folder = work / "candidates" / name.replace(" ", "_")
+    ladder = trim.calibrate(params, table, folder / "calibrate")
+    cases = [Case(point) for point in CANDIDATE_POINTS]
+    found = list(pool.map(lambda case: trim.parse_codes(trim.run_in(
+        folder / case.folder, trim.code_deck(ladder, table, case.point), f"{name} at {case.label}")), cases))
+    settles = list(pool.map(lambda code: run_settle(ladder, table, SLOW, code, folder), CANDIDATE_CODES))
+    row = [name, f"{ladder.switch_top:.0f}", f"{ladder.switch_bottom:.0f}"]
+    figures = [trim_figures(readings) for readings in found]
+    row.append(f"{max(figure['a_move'] for figure in figures) * 1000:.2f}")
+    row.append(f"{max(figure['step'] for figure in figures) * 1000:.2f}")
+    row += [f"{linearity.slowest(settle)[1] * 1e9:.2f}" for settle in settles]
+    return row
+
+
+def candidates(table, work, jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        rows = [run_candidate(name, changes, table, work, pool) for name, changes in CANDIDATES.items()]
+    points = ", ".join(point.label for point in CANDIDATE_POINTS)
+    return "\n".join([f"Candidates at {points}; recovery at {SLOW.label}",
+                      _table(["candidate", "top switches (Ohm)", "bottom switches (Ohm)", "A moves (mV)",
+                              "largest step (mV)"] + [f"code {code} (ns)" for code in CANDIDATE_CODES], rows)])
 
 
 def hand_checks(ladder, found):
@@ -243,6 +287,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", default=str(WORK))
     parser.add_argument("--mismatch", action="store_true", help="spread of C21 less the replica at their sizes")
+    parser.add_argument("--candidates", action="store_true", help="the switch sizes tried before the chosen ones")
     args = parser.parse_args(argv)
     work = Path(args.work)
     try:
@@ -250,6 +295,9 @@ def main(argv=None):
         if args.mismatch:
             figures = seam.spread(seam.run_mismatch(trim.replica_sizing(trim.load_sizes(args.sizes).params, gates)))
             print(" ".join(f"{name} = {value:.3f}" for name, value in figures.items()))
+            return 0
+        if args.candidates:
+            print(candidates(gates, work, args.jobs))
             return 0
         if args.size:
             ladder = trim.calibrate(trim.Params(), gates, work / "calibrate")
