@@ -106,7 +106,7 @@ def seam_figures(readings, levels, vdd):
             out["inl"] = linearity.worst_inl(linearity.inl(levels_here))
     reading = readings[code]
     b_values = [readings[c]["b"] for c in range(trim.CODES)]
-    out.update({"b": reading["b"], "a": reading["a"], "t22": reading["t22"],
+    out.update({"b": reading["b"], "a": reading["a"], "t22": reading["t22"], "t21": gates[20],
                 "top_drop": reading["pd_top"] + reading["trim_top"],
                 "bottom_drop": reading["pd_bottom"] + reading["trim_bottom"],
                 "margin_low": reading["b"] - b_values[0], "margin_high": b_values[-1] - reading["b"],
@@ -188,7 +188,8 @@ def report(ladder, found, settles, fast, kick, hand):
     for case, (readings, levels) in found.items():
         seam_at = seam_figures(readings, levels, case.point.vdd)
         (held, _, (code, value)), (up, _, (code_up, value_up)) = seam_at["dnl"]
-        rows.append([case.label, str(seam_at["code"]), f"{seam_at['b']:.4f}", f"{seam_at['a']:.4f}",
+        rows.append([case.label, str(seam_at["code"]), f"{seam_at['t21']:.4f}", f"{seam_at['b']:.4f}",
+                     f"{seam_at['a']:.4f}",
                      f"{seam_at['t22']:.4f}", f"{seam_at['top_drop'] * 1000:.1f}",
                      f"{seam_at['bottom_drop'] * 1000:.1f}",
                      f"{seam_at['margin_low'] * 1000:.0f} ({seam_at['codes_low']})",
@@ -201,7 +202,7 @@ def report(ladder, found, settles, fast, kick, hand):
                 misses.append(f"MISS {case.label}, trim code {held_code}: DNL of code {miss_code} is {miss:+.2f} LSB, "
                               f"past {linearity.DNL_AIM} LSB")
     out += ["Seam at the settled code",
-            _table(["point", "code", "B (V)", "A (V)", "T22 (V)", "top drop (mV)", "bottom drop (mV)",
+            _table(["point", "code", "C21 (V)", "B (V)", "A (V)", "T22 (V)", "top drop (mV)", "bottom drop (mV)",
                     "low margin (mV, codes)", "high margin (mV, codes)", "DNL 21", "worst DNL (code)",
                     "one code up", "worst INL (at)", "ladder (mW)", "replica (uA)"], rows), ""]
 
