@@ -223,13 +223,14 @@ def report(ladder, found, settles, fast, kick, hand):
     code, settle = fast
     name, time = linearity.slowest(settle)
     out += [f"At {FAST.label}, code {code}: {name} after {time * 1e9:.2f} ns"]
-    for name, time in linearity.late(settle):
+    if linearity.late(settle):
         misses.append(f"MISS {FAST.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
                       f"past {linearity.SETTLE_AIM * 1e9:g} ns")
     for code, settle in settles.items():
         if code != settled_at(found[SLOW][0], SLOW):
             continue
-        for name, time in linearity.late(settle):
+        if linearity.late(settle):
+            name, time = linearity.slowest(settle)
             misses.append(f"MISS {SLOW.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
                           f"past {linearity.SETTLE_AIM * 1e9:g} ns")
     code, settle = kick
