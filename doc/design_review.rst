@@ -292,9 +292,11 @@ below.
        each part is switched to its own rail with full gate drive, the two
        parts are scaled so that A holds by ratio while B moves, and no
        ladder switch sits at mid-rail (section 4.3).
-     - The seam study, part 2, with B, both switch drops and the trim margin
-       at every corner and at the crossings ss -40 C and ff 85 C at 1.71 V.
-       Not run yet. Pending rows ``brief:adc5:seam_study``,
+     - The seam study, part 2, has run at schematic level with B, both
+       switch drops and the trim margin at every corner and temperature and
+       at the crossings ss -40 C and ff 85 C at 1.71 V. The switch drops stay
+       within 31 mV of their rails and code 21 within 0.60 LSB (seam study,
+       section 10). The drawn ladder has not been built. Pending rows
        ``brief:adc5:trim`` and ``brief:adc5:ladder``.
    * - S2
      - A 24 fC kick held to 0.5 LSB needs about 1.9 pF a tap, and the
@@ -310,10 +312,13 @@ below.
        with and without neutralisation, has run. The crossed devices raise
        the kick from 39 to 47 fC behind the tap, because FN and FP both fall
        in every decision, so the taps still need about 3.8 pF (double-tail
-       comparator, section 4.3). The ladder sizing of the seam study, part 2,
-       and the ``wake`` bench from drained taps at ss have not run. Pending
-       rows ``brief:adc5:ladder``, ``brief:adc5:seam_study`` and
-       ``brief:adc5:top``.
+       comparator, section 4.3). The seam study, part 2, sized the string at
+       200 Ohm a segment, 0.405 mW at most. From drained taps it recovers
+       in 7.77 ns at ss 85 C with high passives at the code that the loop
+       holds there, but in 12.95 ns at ff 85 C with low passives at code 48,
+       and 3.8 pF a tap would take 537 ns (seam study, section 11). The
+       ``wake`` bench from drained taps at ss has not run. Pending rows
+       ``brief:adc5:ladder`` and ``brief:adc5:top``.
    * - S3
      - The digital block stays on VDDD through PD to keep the trim code.
        Some 60 flops and 200 gates at L = 0.15 um take 0.5 to 0.7 uA of the

@@ -29,10 +29,12 @@ corners. The plan's seam budget gives the bank 0.4 LSB for neighbouring
 gates that part, and the design aims to keep every pair of neighbours within
 that.
 
-This part of the study sizes the 21 gates and the control gate, measures
-their levels at every corner and temperature, and measures the mismatch
-between the gate at T21 and its replica. The second part sizes the ladder
-and the trim parts against these figures.
+The study has two parts. The first sizes the 21 gates and the control
+gate, measures their levels at every corner and temperature, and measures
+the mismatch between the gate at T21 and its replica (sections 2 to 7). The
+second sizes the one-string ladder with its two trim parts, the switches and
+the replica, and runs the seam at every point with all 21 gate levels and
+all ten taps (sections 8 to 14).
 
 2. Gate sizes
 =============
@@ -397,31 +399,401 @@ the specification bounds one gate's shift at 12.5 mV, \|mean\| + 3 sigma,
 which needs one gate's sigma near 4.2 mV, or about five times the area of
 the table's sizing by the area law.
 
-8. Open points
-==============
+8. Trimmed ladder
+=================
 
-The design aim for neighbours is not met. Thirteen pairs at the nine points
-and another twelve at the crossings part by 0.40 to 0.91 LSB. Two changes
-would close most of them. The first is to draw the pull-ups of C1 to C6 in
-pfet_01v8_lvt too, so that the whole bank below the boundary shares one
-pull-up device and T6 and T7 no longer meet across a device change. The
-threshold-gate study found pfet_01v8 to drift less below 0.8 V, but the
-chosen bank already trades drift for tracking there. The second is to
-choose the bank from one shape for each family, sized by width alone, so
-that all its levels move together from tt to ss and ff. Both need a new run
-of the sweep with the corners in its coarse grid.
+8.1 Model
+---------
 
-The corners move the whole bank by up to 110 mV at ss -40 C and 102 mV at
-ff 85 C at T21. The trim takes this out at the seam, and below it the
-movement is INL, which the plan expects to fail at ss and ff until the gates
-themselves are trimmed.
+The seam model is the plan's ladder of section 4.3 at schematic level, built
+from kit devices only. One res_high_po string runs from VDDA to VSS through
+a pfet_01v8 PD switch, the top trim part, node A, the ten upper segments,
+node B, the bottom fixed part, the bottom trim part and an nfet_01v8 PD
+switch. Each trim part has 64 taps. The 6-bit code closes one pfet_01v8
+switch from a tap of the top part to the top PD switch and one nfet_01v8
+switch from a tap of the bottom part to the bottom PD switch, each with its
+full gate drive. The part of each trim string beyond its closed tap hangs
+from that tap and carries no current.
+
+The double-tail comparators are left out. Each of the taps T22 to T31 is
+loaded by 31.1 fF, the input capacitance that the ``dt_delay`` bench prints
+for the extracted cell (double-tail comparator datasheet, section 4). The
+replica is the comparator of section 3, with its input on B. Switch drains
+and sources carry the areas that the kit's symbols give their fingers. The
+resistors carry the kit's own substrate capacitance.
+
+``python3 -m mouse_ladder.measure.trim_study`` runs the model. Every figure
+of sections 8 to 14 is from ``python3 -m mouse_ladder.measure.trim_study
+--size --jobs 7`` on commit 41050e9, which took 256 s on eight cores,
+unless its paragraph names another run. The sizes of section 8.3 are the
+committed ``mouse_ladder/measure/ladder_sizes.toml`` that this run wrote.
+
+8.2 Sizing
+----------
+
+B and A follow from the string alone. For B at the target of code n and A
+at 1.400 V, the resistance from B to VSS is 10 R_seg B/(A - B), and the
+resistance from VDDA to A is 2/7 of all that lies below A. Each step of a
+trim part is the difference of two neighbouring codes, so a top step is 2/7
+of the bottom step of the same code, and the fixed parts absorb the switch
+resistances. The targets run from 0.94995 V in 64 steps of 6.192 mV to
+1.34005 V, just over the plan's range of 0.95 to 1.34 V.
+
+The resistance from B to VSS grows as 1/(A - B), so the steps grow from
+87 Ohm at code 0 to 4.4 kOhm at code 62 at the bottom, and from 25 Ohm to
+1.25 kOhm at the top. Each is drawn as one width of res_high_po, 5.73 um,
+with its length from the kit's scalable model at tt and 27 C. A step under
+the shortest piece of 0.5 um is drawn as pieces in parallel, and one over
+25 um as pieces in series.
+
+The switch resistances are measured rather than assumed. The sizing runs
+the string at tt and 27 C, reads each switch drop over the sub-ladder
+current at every code, and sizes the string again with those figures. Two
+such rounds leave B within 0.1 mV of its target at every code at tt and
+27 C.
+
+The segment resistance sets the current and the recovery. At 200 Ohm a
+segment, the sub-ladder is 2 kOhm and carries (A - B)/2 kOhm, 225 uA at
+code 0 and 0.405 mW from VDDA, the most of any code. The switches set how far
+B and A move away from tt and 27 C. The candidates tried are listed below,
+from ``python3 -m mouse_ladder.measure.trim_study --candidates --jobs 8`` on
+commit b8a9d8e. Each is sized by the same two rounds and run at tt 27 C,
+ss -40 C, ss 85 C, ff -40 C, ff 85 C and ss -40 C 1.71 V. The recovery is
+that of section 11 at ss 85 C with high passives.
+
+====================  ==================  =====================  ============  =================  ============  ============
+Candidate             Top switches (Ohm)  Bottom switches (Ohm)  A moves (mV)  Largest step (mV)  Code 32 (ns)  Code 48 (ns)
+====================  ==================  =====================  ============  =================  ============  ============
+short top switch      152                 355                    10.08         7.84               7.27          17.75
+narrow bottom switch  187                 736                    7.57          6.84               7.97          19.23
+wide bottom switch    187                 174                    3.77          6.43               7.97          20.49
+chosen                152                 174                    2.82          6.44               7.77          20.35
+chosen at 150 Ohm     152                 175                    3.71          6.44               5.91          15.57
+====================  ==================  =====================  ============  =================  ============  ============
+
+The first candidate draws its top switches at L = 0.15 um. Its A moves by
+10.08 mV, most of it at ff 85 C at the high codes, where the 63 open top
+switches leak into the taps below the closed one and the string carries
+least. The others draw the top switches at L = 0.35 um. A bottom switch of
+736 Ohm moves B by its own spread over the corners, and since the steps of
+B grow as B falls, that spread widens them. Quartering it brings the
+largest step from 6.84 to 6.43 mV and the movement of A from 7.57 to
+3.77 mV. A top PD switch of twice the width takes A to 2.82 mV. A segment of
+150 Ohm recovers faster but moves A further, as every switch counts for
+more against a shorter string.
+
+8.3 Sizes
+---------
+
+The chosen ladder is listed below, at tt and 27 C.
+
+====================  =============================  ===============
+Part                  Drawn                          Resistance
+====================  =============================  ===============
+segment, ten          one piece of 2.245 um          199.9 Ohm
+top fixed part        two pieces of 13.05 um         1623.9 Ohm
+bottom fixed part     three pieces of 22.515 um      4044.2 Ohm
+top step 0            five parallel of 0.91 um       24.9 Ohm
+top step 31           two parallel of 1.405 um       76.2 Ohm
+top step 62           one piece of 20.76 um          1248.6 Ohm
+bottom step 0         two parallel of 1.78 um        86.8 Ohm
+bottom step 31        one piece of 3.42 um           266.5 Ohm
+bottom step 62        three pieces of 24.435 um      4370.4 Ohm
+====================  =============================  ===============
+
+The string is 229 pieces of res_high_po at 5.73 um, 5722 um2 of body. The
+switches are listed below.
+
+=================  ==========  ================  =======  ===============
+Switch             Device      W/L (um)          Fingers  Count
+=================  ==========  ================  =======  ===============
+top PD             pfet_01v8   200/0.35          20       one
+top trim           pfet_01v8   60/0.35           6        64
+bottom trim        nfet_01v8   8/0.15            4        64
+bottom PD          nfet_01v8   20/0.35           10       one
+=================  ==========  ================  =======  ===============
+
+At tt and 27 C the two top switches come to 151.6 Ohm and the two bottom
+ones to 174.1 Ohm, averaged over the codes. Both PD switches are drawn at
+L = 0.35 um, as the plan asks of every device that blocks a supply in PD.
+The top trim switches are too, for the leakage of the first candidate. The
+bottom trim switches stay at L = 0.15 um, as the string's figures at ff 85 C
+show no leakage of theirs. An nfet_01v8 of four 1 um
+fingers at L = 0.15 um stops ngspice at ss -40 C on a model parameter
+check, so the fingers are 2 um wide. The ladder and the replica also
+simulate at sf and fs and 27 C at codes 0 and 63.
+
+9. Trim over the codes
+======================
+
+B and A over all 64 codes at every point are listed below. "A moves" is the
+greatest less the least A over the codes, and the power is VDDA times the
+ladder current at code 0.
+
+=====================  ======  =======  ===============  =======================  ============  ==========
+Point                  B0 (V)  B63 (V)  Least step (mV)  Largest step (mV, code)  A moves (mV)  Power (mW)
+=====================  ======  =======  ===============  =======================  ============  ==========
+tt -40 C               0.9446  1.3389   6.15             6.39 (6)                 0.92          0.418
+tt 27 C                0.9499  1.3400   6.18             6.21 (19)                0.05          0.405
+tt 85 C                0.9550  1.3414   6.02             6.23 (37)                0.86          0.392
+ss -40 C               0.9454  1.3388   6.14             6.36 (6)                 0.70          0.417
+ss 27 C                0.9507  1.3400   6.16             6.20 (50)                0.57          0.405
+ss 85 C                0.9560  1.3413   5.99             6.22 (38)                1.17          0.391
+ff -40 C               0.9428  1.3388   6.18             6.44 (6)                 0.97          0.419
+ff 27 C                0.9491  1.3401   6.19             6.23 (6)                 0.48          0.406
+ff 85 C                0.9550  1.3415   6.03             6.24 (38)                0.80          0.392
+ss -40 C 1.71 V        0.8966  1.2715   5.86             6.05 (6)                 2.82          0.375
+ff 85 C 1.71 V         0.9067  1.2742   5.73             5.93 (37)                1.32          0.353
+tt 27 C 1.71 V         0.9015  1.2728   5.87             5.91 (36)                1.90          0.365
+tt 27 C 1.89 V         0.9982  1.4073   6.48             6.51 (2)                 1.62          0.448
+ss 85 C high passives  0.9562  1.3419   5.98             6.26 (37)                1.08          0.346
+ff 85 C low passives   0.9539  1.3403   6.07             6.18 (48)                0.73          0.455
+=====================  ======  =======  ===============  =======================  ============  ==========
+
+At tt and 27 C, B runs from 0.9499 to 1.3400 V in steps of 6.18 to
+6.21 mV and A stays within 0.05 mV of 1.4000 V. Elsewhere A moves by at
+most 1.2 mV at 1.8 V, 2.8 mV at 1.71 V and 1.6 mV at 1.89 V, against the
+aim of 6.25 mV. B rises with every code at every point. The steps pass
+6.25 mV at -40 C, by up to 6.44 mV at ff -40 C from code 6, at 1.89 V, where
+every step is VDDA/1.8 V times larger by the ratio of the string, and by
+0.01 mV at ss 85 C with high passives. At -40 C the body of
+every piece falls by 3.6 % while its head holds, so short pieces, whose
+heads weigh more, fall less, and the trim steps part from the segments.
+The misses of the step aim are listed in section 14. The largest step adds
+0.004 LSB to the trim term of the plan's seam budget.
+
+10. Seam at every point
+=======================
+
+10.1 Settled code
+-----------------
+
+The binary search after CAL keeps each bit whose trial leaves the replica
+low, so it ends at the highest code at which B lies below the replica
+threshold, and tracking then moves between that code and the next. For
+each point the code run gives the replica output at every code. The settled
+code, B, A and T22 there, the drop across the two switches at each rail,
+and the margin to each end of the trim range are listed below, with the
+level of C21 at the same point. The margins are in mV of B, with the codes
+in brackets.
+
+=====================  ====  =======  ======  ======  =======  =============  ================  ==========  ===========
+Point                  Code  C21 (V)  B (V)   A (V)   T22 (V)  Top drop (mV)  Bottom drop (mV)  Low margin  High margin
+=====================  ====  =======  ======  ======  =======  =============  ================  ==========  ===========
+tt -40 C               22    1.0893   1.0837  1.3995  1.1153   23.0           21.6              139 (22)    255 (41)
+tt 27 C                32    1.1503   1.1481  1.4000  1.1733   19.1           21.9              198 (32)    192 (31)
+tt 85 C                40    1.2053   1.1996  1.4013  1.2198   15.4           20.5              245 (40)    142 (23)
+ss -40 C               14    1.0397   1.0337  1.3990  1.0702   28.2           27.9              88 (14)     305 (49)
+ss 27 C                24    1.1006   1.0987  1.3995  1.1288   24.1           28.7              148 (24)    241 (39)
+ss 85 C                32    1.1553   1.1503  1.4007  1.1753   20.2           27.8              194 (32)    191 (31)
+ff -40 C               30    1.1362   1.1330  1.3993  1.1596   18.4           14.8              190 (30)    206 (33)
+ff 27 C                39    1.1974   1.1914  1.4002  1.2123   15.0           16.5              242 (39)    149 (24)
+ff 85 C                48    1.2530   1.2495  1.4019  1.2648   11.0           14.8              295 (48)    92 (15)
+ss -40 C 1.71 V        14    0.9852   0.9806  1.3267  1.0152   30.1           27.7              84 (14)     291 (49)
+ff 85 C 1.71 V         49    1.1957   1.1925  1.3313  1.2064   10.9           14.0              286 (49)    82 (14)
+tt 27 C 1.71 V         32    1.0941   1.0899  1.3288  1.1138   19.9           21.7              188 (32)    183 (31)
+tt 27 C 1.89 V         32    1.2073   1.2062  1.4710  1.2326   18.5           22.3              208 (32)    201 (31)
+ss 85 C high passives  32    1.1553   1.1509  1.4020  1.1760   17.9           24.6              195 (32)    191 (31)
+ff 85 C low passives   48    1.2530   1.2477  1.4000  1.2630   12.9           17.2              294 (48)    93 (15)
+=====================  ====  =======  ======  ======  =======  =============  ================  ==========  ===========
+
+The least margin is 84 mV and 14 codes below, at ss -40 C and 1.71 V, and
+82 mV and 14 codes above, at ff 85 C and 1.71 V. At the nine points at 1.8 V
+the codes run from 14 to 48. The switch drops stay within 31 mV of their
+rails.
+
+10.2 DNL
+--------
+
+The DNL of codes 1 to 30 is formed from the 21 gate levels of the same
+point, from the level run of section 3 with C21 at the replica's sizes, and
+from the nine taps T22 to T30 and A as T31 at the settled code. The worst
+|DNL| at the settled code and one code up, the DNL of code 21 and the worst
+|INL| are listed below. The ladder column is VDDA times the ladder current
+at the settled code, and the replica column is the replica's supply
+current. The ladder draws 0.12 to 0.34 mW.
+
+=====================  ====  ======  ================  ===========  ==============  ===========  ============
+Point                  Code  DNL 21  Worst DNL (code)  One code up  Worst INL (at)  Ladder (mW)  Replica (uA)
+=====================  ====  ======  ================  ===========  ==============  ===========  ============
+tt -40 C               22    +0.04   +0.59 (6)         +0.59 (6)    -2.43 (T21)     0.290        76.0
+tt 27 C                32    -0.08   -0.08 (21)        +0.14 (21)   -0.07 (T22)     0.227        91.9
+tt 85 C                40    -0.42   -0.48 (6)         -0.48 (6)    +2.21 (T21)     0.177        99.3
+ss -40 C               14    +0.22   +0.71 (6)         +0.71 (6)    -4.41 (T21)     0.336        50.4
+ss 27 C                24    +0.13   -0.37 (9)         -0.37 (9)    -1.98 (T21)     0.271        66.3
+ss 85 C                32    -0.20   +0.46 (16)        +0.46 (16)   -0.79 (T12)     0.221        74.1
+ff -40 C               30    -0.06   +0.49 (5)         +0.49 (5)    -0.61 (T22)     0.244        110.5
+ff 27 C                39    -0.41   -0.41 (21)        -0.36 (6)    +1.90 (T21)     0.188        120.3
+ff 85 C                48    -0.53   -0.83 (6)         -0.83 (6)    +4.12 (T21)     0.134        130.3
+ss -40 C 1.71 V        14    +0.20   +0.91 (6)         +0.91 (6)    -6.59 (T21)     0.303        36.6
+ff 85 C 1.71 V         49    -0.57   -0.82 (6)         -0.82 (6)    -2.75 (T31)     0.116        109.8
+tt 27 C 1.71 V         32    -0.21   -0.21 (21)        -0.20 (2)    -2.85 (T31)     0.204        72.3
+tt 27 C 1.89 V         32    +0.01   +0.19 (18)        +0.25 (21)   +2.84 (T31)     0.250        112.5
+ss 85 C high passives  32    -0.17   +0.46 (16)        +0.46 (16)   -0.79 (T12)     0.195        74.8
+ff 85 C low passives   48    -0.60   -0.83 (6)         -0.83 (6)    +4.12 (T21)     0.156        129.7
+=====================  ====  ======  ================  ===========  ==============  ===========  ============
+
+Code 21 stays within 0.60 LSB at every point, and within 0.53 LSB at the
+nine points at 1.8 V. Its width follows (A - B)/10 and narrows as B rises
+when hot, as the plan expects. The worst codes of the converter are those
+of the gate bank, code 6 above all, where T6 and T7 meet across a change of
+pull-up device (section 4). At the nine points the worst is 0.83 LSB at
+ff 85 C, within the design aim of 0.875 LSB. At ss -40 C and 1.71 V code 6
+reads +0.91 LSB at both trim codes, past the aim. This is a listed miss and
+stays in the study. The DNL of every code at every point is in the run's
+output.
+
+11. Recovery after PD
+=====================
+
+After a PD of any length the taps start drained. The recovery run sets every
+node of the string, the tap loads and the switch nodes to 0 V, holds PD high
+for 1 ns and lets it fall in 0.1 ns. The time to half an LSB is the time
+from the fall until a tap last leaves 12.5 mV about its value in the
+operating point with PD low, and the slowest of B, T22 to T30 and A is
+listed. The runs at ss and 85 C with high passives are listed below, at the
+settled code of that point and at codes across the range.
+
+=====  ===========  =====================
+Code   Slowest tap  To half an LSB (ns)
+=====  ===========  =====================
+0      T26          3.21
+16     T24          4.33
+32     B            7.77
+48     B            20.35
+63     B            89.85
+=====  ===========  =====================
+
+At ss 85 C with high passives the loop holds code 32, and the slowest tap
+settles in 7.77 ns, within the aim of 10 ns. The recovery slows with the
+code, because the string grows as B nears A, and the top trim part carries
+one switch drain for every code between its closed tap and A. At
+ff 85 C with low passives the loop holds code 48, where B takes 12.95 ns.
+This is a listed miss of the aim at the hot fast point.
+
+With 3.8 pF on every tap, the decoupling that the double-tail comparator's
+kick would need (double-tail comparator datasheet, section 4.3), T24 takes
+537 ns at code 32 at ss 85 C with high passives. The ladder cannot both
+recover in one cycle and hold such decoupling within its 1 mW.
+
+12. Hand checks
+===============
+
+Three figures were compared once with a hand calculation at tt and 27 C,
+at the settled code 32. The hand figures are listed below beside the runs.
+
+=============================  ===========  ==========  =====
+Figure                         Hand         Run         Ratio
+=============================  ===========  ==========  =====
+T22                            1.1733 V     1.1733 V    1.000
+bottom trim switch drop        12.08 mV     12.43 mV    0.972
+recovery to half an LSB        6.83 ns      6.27 ns     1.089
+=============================  ===========  ==========  =====
+
+The tap voltage is the divider of the piece resistances from the kit's sheet
+figures with the sized switch resistances. The switch drop is the string
+current of that divider through 767 Ohm um over 8 um, the on resistance of
+a one-device run at 20 mV. The recovery sums, over the nodes between the
+two closed taps, each node's capacitance times the resistance that it sees
+to the rails. The capacitances are the tap loads, the kit's substrate
+capacitance of each piece and the zero-bias junctions of each switch drain.
+For a uniform line held at both ends this sum is RC/6 and the slowest mode
+RC/pi^2, so the sum is scaled by 6/pi^2, and the slowest tap comes from
+0 V to within 12.5 mV of its 1.40 V in tau ln(1.40/0.0125), with tau
+1.45 ns by hand.
+
+13. Replica
+===========
+
+C21 and the replica are one cell, the nand2 of the size table at
+wn = 3.36/0.5 um and wp = 4.02/0.35 um in pfet_01v8_lvt, with the booster
+of section 3. The nfets are eight times the table's. The pfets are widened
+a little more, because eight times the table's pfet puts the level at
+1.132 V. At these sizes the level is 1.1503 V at tt and 27 C, where the
+table's C21 reads 1.1489 V (section 10.1). The bank of section 10 carries
+C21 at the same sizes.
+
+``python3 -m mouse_ladder.measure.trim_study --mismatch`` on commit 94b1b01
+runs the 40 pairs of section 7 at these sizes. The difference spreads by
+5.31 mV with a mean of -0.14 mV, 16.07 mV or 0.64 LSB |mean| + 3 sigma, and
+one gate by 3.51 mV, within the 4.2 mV that the gate_mismatch row needs.
+The difference is not in the corner runs, and it adds to the DNL of code 21.
+
+The replica sits at its own threshold by construction and draws 37 to
+130 uA from VDDA while the converter runs, up to 0.23 mW, of the 4 mW of the
+active power row. PD puts it in standby.
+
+14. What the scheme leaves uncorrected
+======================================
+
+The trim takes the movement of T21 out at the seam. Everything else stays.
+The gate levels keep their errors of section 3, so the INL at T21 reaches
+-4.41 LSB at ss -40 C and +4.12 LSB at ff 85 C, and -6.59 LSB at ss -40 C
+and 1.71 V. A follows VDDA, so T31 stands 2.7 to 2.9 LSB off 1.400 V at
+1.71 and 1.89 V. The worst |INL| at the settled code is listed at every
+point in section 10.2. The stretch INL row is expected to fail at ss
+and ff until the gates themselves are trimmed, as the plan says.
+
+The misses of the design aims are listed below.
+
+==================================  ===============================  =========
+Point                               Figure                           Aim
+==================================  ===============================  =========
+tt -40 C                            B steps by 6.39 mV from code 6   6.25 mV
+ss -40 C                            B steps by 6.36 mV from code 6   6.25 mV
+ff -40 C                            B steps by 6.44 mV from code 6   6.25 mV
+tt 27 C 1.89 V                      B steps by 6.51 mV from code 2   6.25 mV
+ss 85 C high passives               B steps by 6.26 mV from code 37  6.25 mV
+ss -40 C 1.71 V, trim code 14       DNL of code 6 is +0.91 LSB       0.875 LSB
+ss -40 C 1.71 V, trim code 15       DNL of code 6 is +0.91 LSB       0.875 LSB
+ff 85 C low passives, trim code 48  B recovers in 12.95 ns           10 ns
+==================================  ===============================  =========
+
+The sizes handed to the drawn ladder and replica are those of section 8.3
+and section 13, committed in ``mouse_ladder/measure/ladder_sizes.toml``.
+
+15. Open points
+===============
+
+The design aim for DNL is met at the nine corner and temperature points,
+where the worst code reads 0.83 LSB, and missed at ss -40 C and 1.71 V, where
+code 6 reads +0.91 LSB (section 10.2). The seam itself is not the cause,
+since code 21 stays within 0.60 LSB everywhere. Code 6 is the pair T6 and T7 of
+the gate bank, where the pull-up changes from pfet_01v8 to pfet_01v8_lvt
+(section 4). The change that would close it is to draw the pull-ups of C1
+to C6 in pfet_01v8_lvt too, so that the whole bank below the boundary
+shares one pull-up device. The threshold-gate study found pfet_01v8 to
+drift less below 0.8 V, but the trim now takes the movement of the bank out
+at the seam, and the bank is chosen for its partings, not its drift. A
+second change is to choose the bank from one shape for each family, sized
+by width alone, so that all its levels move together from tt to ss and ff.
+Both need a new run of the sweep with the corners in its coarse grid.
+
+The recovery from drained taps misses its aim of 10 ns at ff 85 C with low
+passives, where the loop holds code 48 and B takes 12.95 ns. The top trim
+switches set it, with one drain on the string for every code below the
+closed tap. A segment of 150 Ohm takes code 48 at ss from 20.35 to
+15.57 ns for a third more ladder current (section 8.2). Narrower top trim switches at a
+matched ratio to the bottom ones, or a coarse and fine selection that puts
+fewer drains on the string, would take more off it, and the ladder row
+carries the choice.
+
+The steps of B pass 6.25 mV at -40 C, by up to 0.19 mV, because the heads
+of the short pieces carry no temperature coefficient. Drawing each top step
+from the same pieces as its bottom step, two in parallel below and seven
+above, would hold the ratio at every temperature, at nine pieces a step. At 1.89 V every step is larger by the ratio of the supply.
+
+The taps cannot carry the 3.8 pF that the double-tail comparator's kick
+would need and still recover in one cycle (section 11). The kick must come
+down at the comparator, by a common-mode neutralisation or a smaller pair.
 
 The mismatch of the gates is not in the corner runs. One gate of the
 table's C21 spreads by 9.4 mV, 0.38 LSB, which enters the DNL of every code
-of the bank. The tgcomp cell must size its gates for matching as well as for
-their levels, and the seam and DNL benches of the converter will judge the
-result.
+of the bank. C21 and the replica are drawn at eight times the nfet width
+and spread by 16.1 mV between them (section 13). The tgcomp cell must size
+its other gates for matching as well as for their levels, and the seam and
+DNL benches of the converter will judge the result.
 
 The chosen inverters carry large crowbar currents at their thresholds, 41 uA
-for C9. The power bench of the converter will weigh them against the 4 mW
-of the active power row.
+for C9, and the replica draws up to 130 uA at its threshold. The power bench
+of the converter will weigh them against the 4 mW of the active power row.

@@ -54,19 +54,23 @@ yet, so they are not installed until the benches that use them arrive.
 The commands are listed below. `make` and `make test` do all their own set-up
 on a fresh machine.
 
-| Command                                         | Does                                                                                                                                                     |
-|-------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make`                                          | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
-| `make test`                                     | installs the Python packages, builds, and runs the tests                                                                                                 |
-| `make prims`                                    | builds the primitive instances alone, as the faults of prims need                                                                                        |
-| `make views`                                    | renews the committed xschem views and bench decks after a generator change                                                                               |
-| `make balance`                                  | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
-| `make taps`                                     | checks the tap ratio and current of the extracted ladder segments                                                                                        |
-| `make clean`                                    | removes `build/`                                                                                                                                         |
-| `python3 -m mouse_ladder.measure.study`         | sizes the 21 gate levels and the control gate and writes `mouse_ladder/measure/gate_sizes.toml` (seam study, section 2)                                  |
-| `python3 -m mouse_ladder.measure.seam levels`   | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
-| `python3 -m mouse_ladder.measure.seam mismatch` | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
-| `python3 -m mouse_ladder.measure.kick`          | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
+| Command                                                   | Does                                                                                                                                                     |
+|-----------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `make`                                                    | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
+| `make test`                                               | installs the Python packages, builds, and runs the tests                                                                                                 |
+| `make prims`                                              | builds the primitive instances alone, as the faults of prims need                                                                                        |
+| `make views`                                              | renews the committed xschem views and bench decks after a generator change                                                                               |
+| `make balance`                                            | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
+| `make taps`                                               | checks the tap ratio and current of the extracted ladder segments                                                                                        |
+| `make clean`                                              | removes `build/`                                                                                                                                         |
+| `python3 -m mouse_ladder.measure.study`                   | sizes the 21 gate levels and the control gate and writes `mouse_ladder/measure/gate_sizes.toml` (seam study, section 2)                                  |
+| `python3 -m mouse_ladder.measure.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
+| `python3 -m mouse_ladder.measure.seam mismatch`           | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
+| `python3 -m mouse_ladder.measure.trim_study`              | runs the trimmed ladder and replica at every point, with the seam, DNL, recovery and hand checks (seam study, sections 8 to 14)                          |
+| `python3 -m mouse_ladder.measure.trim_study --size`       | sizes the trimmed ladder again, writes `mouse_ladder/measure/ladder_sizes.toml` and runs as above (seam study, section 8)                                |
+| `python3 -m mouse_ladder.measure.trim_study --candidates` | runs the switch sizes tried before the chosen ones (seam study, section 8.2)                                                                             |
+| `python3 -m mouse_ladder.measure.trim_study --mismatch`   | runs C21 and the replica at their sizes over 40 mismatch samples (seam study, section 13)                                                                |
+| `python3 -m mouse_ladder.measure.kick`                    | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
 
 ## 5. Repository
 
