@@ -4,13 +4,11 @@
 
 import dataclasses
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
-from ..flow import sizes
+from ..flow import sizes, spice
 from ..flow.spice import NUMBER
 from . import seam, study
 
@@ -211,6 +209,16 @@ def switch_line(name, polarity, drain, gate, source, body, width, length, finger
             f"pd={2 * drains * (finger + 0.29):.4g} ps={2 * sources * (finger + 0.29):.4g}")
 
 
+def part_lines(side, fixed, steps, start, width):
+    """A fixed part from start to the first tap, then the steps from tap to tap."""
+    tap = side.lower()
+    names = {"UP": "RTOPFIX", "DN": "RBOTFIX"}
+    lines = resistor_lines(names[side], fixed, start, f"{tap}0", width)
+    for index, step in enumerate(steps):
+        lines += resistor_lines(f"R{side}{index}", step, f"{tap}{index}", f"{tap}{index + 1}", width)
+    return lines
+
+
 def ladder_lines(ladder, code, pd="pd", pdb="pdb"):
     """The string with code selected, its PD switches, tap loads and replica."""
     params = ladder.params
@@ -222,9 +230,7 @@ def ladder_lines(ladder, code, pd="pd", pdb="pdb"):
              switch_line("MPDBOT", "n", "rail_bottom", pdb, "0", "0", params.bottom_pd, params.pd_length,
                          params.bottom_pd_fingers),
              "* top trim part"]
-    lines += resistor_lines("RTOPFIX", ladder.top_fixed, "a", "up0", width)
-    for index, step in enumerate(ladder.top_steps):
-        lines += resistor_lines(f"RUP{index}", step, f"up{index}", f"up{index + 1}", width)
+    lines += part_lines("UP", ladder.top_fixed, ladder.top_steps, "a", width)
     for index in range(CODES):
         lines.append(switch_line(f"MUP{index}", "p", f"up{index}", f"gup{index}", "rail_top", "vdda",
                                  params.top_switch, params.top_length, params.top_fingers))
@@ -232,9 +238,7 @@ def ladder_lines(ladder, code, pd="pd", pdb="pdb"):
     for index in range(22, 22 + SEGMENTS):
         lines += resistor_lines(f"RSEG{index}", ladder.segment, tap_net(index), tap_net(index - 1), width)
     lines.append("* bottom fixed and trim parts")
-    lines += resistor_lines("RBOTFIX", ladder.bottom_fixed, "b", "dn0", width)
-    for index, step in enumerate(ladder.bottom_steps):
-        lines += resistor_lines(f"RDN{index}", step, f"dn{index}", f"dn{index + 1}", width)
+    lines += part_lines("DN", ladder.bottom_fixed, ladder.bottom_steps, "b", width)
     for index in range(CODES):
         lines.append(switch_line(f"MDN{index}", "n", f"dn{index}", f"gdn{index}", "rail_bottom", "0",
                                  params.bottom_switch, params.bottom_length, params.bottom_fingers))
@@ -357,21 +361,11 @@ def settle_deck(ladder, gates, point, code, passives="high", stop=400e-9, fall=1
 
 def run_in(folder, text, what):
     """Output of one batch run in its own folder; a failed run raises."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise TrimError(f"ngspice is not on PATH, so {what} cannot be simulated") from None
-    except subprocess.TimeoutExpired:
-        raise TrimError(f"ngspice ran past {RUN_LIMIT} s on {what}") from None
-    (folder / "run.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stderr.lower():
-        raise TrimError(f"ngspice failed on {what}:\n{(done.stdout + done.stderr)[-1500:]}")
-    return done.stdout
+    stdout, stderr, code = spice.run(text, RUN_LIMIT, what, TrimError, folder)
+    (Path(folder) / "run.out").write_text(stdout + stderr)
+    if code != 0 or "error" in stderr.lower():
+        raise TrimError(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")
+    return stdout
 
 
 def parse_codes(text, codes=range(CODES)):
