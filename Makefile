@@ -4,15 +4,19 @@
 
 PYTHON  ?= python3
 JOBS    ?= 4
-CONFIGS := signoff/prims.toml signoff/adc5.toml
+CONFIGS := signoff/prims.toml signoff/adc5.toml signoff/digital.toml
 
 LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
 LADDERS  = $(shell $(PYTHON) -m mouse_ladder list | grep '^ladder_')
 PRIMS    = $(shell $(PYTHON) -m mouse_ladder list --layer primitives)
 
-.PHONY: all deps build prims views signoff balance taps test clean
+DIGITAL  = build/digital
+RESULTS  = $(DIGITAL)/results/sky130hd/digital/base
+CELLS    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-all: deps build signoff balance taps
+.PHONY: all deps build prims views digital digital-views leakage signoff balance taps test clean
+
+all: deps build digital signoff balance taps leakage
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +35,23 @@ views: build
 	mkdir -p xschem benches
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/benches/*.sp benches/
+
+# Digital block hardened from its RTL, then its views for the converter
+digital:
+	mkdir -p $(DIGITAL)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/digital/config.mk WORK_HOME=$(CURDIR)/$(DIGITAL) \
+		PROJECT=$(CURDIR) > $(DIGITAL)/flow.log 2>&1 || { tail -n 40 $(DIGITAL)/flow.log; exit 1; }
+	RESULTS=$(RESULTS) VIEWS=$(DIGITAL)/views CDL=$(CELLS) openroad -exit -no_init digital/views.tcl \
+		> $(DIGITAL)/views.log 2>&1 || { tail -n 20 $(DIGITAL)/views.log; exit 1; }
+
+# Committed views of the digital block, renewed after a change of its RTL or flow
+digital-views: digital
+	mkdir -p views/digital
+	cp $(DIGITAL)/views/digital.v $(DIGITAL)/views/digital.cdl $(DIGITAL)/views/digital.lef views/digital/
+
+# PD leakage of the routed digital block from the kit's ff Liberty
+leakage:
+	$(PYTHON) -m mouse_ladder.measure.leakage
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -66,8 +66,12 @@ listed below.
      - major
      - The encoder schematic is written from the routed database, and the
        Yosys netlist serves equivalence only (section 4.5).
-     - LVS of the encoder macro alone, before adc5 is assembled. Pending row
-       ``brief:adc5:encoder``.
+     - LVS of the encoder macro alone, before adc5 is assembled, has run:
+       ``signoff run signoff/digital.toml`` compared 983 instances, 399 nets
+       and 48 ports. Its Verilog and SPICE views are written from the routed
+       database with supply pins, taps and the flow's buffers (digital block,
+       section 7). LVS of adc5 waits for the converter, row
+       ``brief:adc5:top``.
    * - O5
      - At 8 samples per LSB a code of DNL +1.04 reads 1.00 and passes, and a
        2.9 mV code can read as missing.
@@ -329,8 +333,11 @@ below.
        at 500 cells, and if its Liberty estimate passes its share, every
        register but the trim code moves to a switched VDDD branch
        (section 4.7).
-     - The Liberty leakage estimate of the digital block's sign-off and the
-       ``pd`` bench at ff 85 C on the extracted block. Not run yet. Pending
+     - The Liberty leakage estimate of the signed-off digital block has run.
+       It gives 1.12 uA at ff 85 C, past the 0.6 uA share, and one flop in
+       ngspice leaks 13 to 22 times less than its Liberty figure (digital
+       block, section 5.2). The switched branch is not built, and the
+       ``pd`` bench at ff 85 C on the extracted block has not run. Pending
        rows ``brief:adc5:digital`` and ``brief:adc5:top``.
    * - S4
      - At the probe's cost, 424 cycles of transistor-level ramp with CAL

@@ -18,7 +18,9 @@ res_high_po ladder segment and the threshold gates with standby, whose VIN
 pull-ups may be drawn in pfet_01v8_lvt.
 doc/primitives.rst describes them and lists their signed-off instances. The
 first converter cell is the double-tail comparator `dtcomp`, which
-doc/dtcomp.rst describes.
+doc/dtcomp.rst describes. The digital block, with the encoder, the capture
+registers and the seam trim count, is Verilog hardened by
+OpenROAD-flow-scripts into a macro, which doc/digital.rst describes.
 
 ## 2. Sign-off
 
@@ -26,25 +28,30 @@ The project needs the `signoff` command of this machine. It judges each
 configuration in `signoff/` against its specification, `signoff/*.limits.toml`,
 with DRC, LVS, extraction, benches and planted faults. `signoff/prims.toml`
 signs off the primitive instances and `signoff/adc5.toml` the converter's
-cells, which so far are the double-tail comparator alone. Only a run that
+cells, which so far are the double-tail comparator alone.
+`signoff/digital.toml` signs off the digital block, from its RTL and bench to
+its routed layout. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items,
 and each of them stands in `signoff/pending` with its reason.
 
 ## 3. Tools
 
-The flow uses the tools below. Magic, netgen, xschem, ngspice, KLayout and
-the kit are expected on the machine, and the Python packages come from PyPI.
+The flow uses the tools below. Magic, netgen, xschem, ngspice, KLayout,
+Yosys, OpenROAD with OpenROAD-flow-scripts, Verilator and the kit are expected
+on the machine, and the Python packages come from PyPI.
 
-| Tool                   | Used for                                         |
-|------------------------|--------------------------------------------------|
-| sky130A in `$PDK_ROOT` | models, Magic and xschem set-up                  |
-| Magic                  | drawing the generated layout scripts             |
-| xschem                 | netlisting the generated schematics              |
-| ngspice                | the model check of every device size, tap ratios |
-| netgen, KLayout        | run by `signoff` for LVS and DRC                 |
-| Python 3.11            | generators and tests                             |
-| klayout (PyPI)         | reading layouts in the geometry tests            |
-| numpy, pytest (PyPI)   | tests                                            |
+| Tool                   | Used for                                                                            |
+|------------------------|-------------------------------------------------------------------------------------|
+| sky130A in `$PDK_ROOT` | models, Magic and xschem set-up                                                     |
+| Magic                  | drawing the generated layout scripts                                                |
+| xschem                 | netlisting the generated schematics                                                 |
+| ngspice                | the model check of every device size, tap ratios                                    |
+| netgen, KLayout        | run by `signoff` for LVS and DRC                                                    |
+| Yosys, OpenROAD        | synthesis and layout of the digital block, by OpenROAD-flow-scripts in `$FLOW_HOME` |
+| Verilator              | run by `signoff` for the digital bench                                              |
+| Python 3.11            | generators and tests                                                                |
+| klayout (PyPI)         | reading layouts in the geometry tests                                               |
+| numpy, pytest (PyPI)   | tests                                                                               |
 
 The plan also names scipy and spicelib. No code of the project imports them
 yet, so they are not installed until the benches that use them arrive.
@@ -62,6 +69,10 @@ on a fresh machine.
 | `make views`                                              | renews the committed xschem views and bench decks after a generator change                                                                               |
 | `make balance`                                            | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
 | `make taps`                                               | checks the tap ratio and current of the extracted ladder segments                                                                                        |
+| `make digital`                                            | hardens the digital block from `rtl/digital.v` into `build/digital` and writes its views                                                                 |
+| `make digital-views`                                      | renews the committed views of the digital block in `views/digital/`                                                                                      |
+| `make leakage`                                            | estimates the PD leakage of the routed digital block from the kit's ff Liberty                                                                           |
+| `python3 -m mouse_ladder.measure.leakage --flop CELL`     | compares one flop's Liberty estimate at ff 85 C with ngspice (digital block, section 5)                                                                  |
 | `make clean`                                              | removes `build/`                                                                                                                                         |
 | `python3 -m mouse_ladder.measure.study`                   | sizes the 21 gate levels and the control gate and writes `mouse_ladder/measure/gate_sizes.toml` (seam study, section 2)                                  |
 | `python3 -m mouse_ladder.measure.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
@@ -76,15 +87,19 @@ on a fresh machine.
 
 The folders are listed below.
 
-| Folder                     | Holds                                                                                           |
-|----------------------------|-------------------------------------------------------------------------------------------------|
-| `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                            |
-| `mouse_ladder/cells/`      | converter cells, their instance table and the floorplan that places and wires their blocks      |
-| `mouse_ladder/measure/`    | own checks, bench writers, studies and the gate size table                                      |
-| `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share          |
-| `xschem/`                  | generated schematics and symbols, committed views                                               |
-| `benches/`                 | bench decks, written from the instance table and the comparator's bench writer                  |
-| `signoff/`                 | configurations, the locked specification and `pending`                                          |
-| `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                   |
-| `doc/`                     | primitive guide, comparator datasheet, threshold-gate study, seam study and design review table |
-| `build/`                   | everything built, never committed                                                               |
+| Folder                     | Holds                                                                                                              |
+|----------------------------|--------------------------------------------------------------------------------------------------------------------|
+| `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                                               |
+| `mouse_ladder/cells/`      | converter cells, their instance table and the floorplan that places and wires their blocks                         |
+| `mouse_ladder/measure/`    | own checks, bench writers, studies and the gate size table                                                         |
+| `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share                             |
+| `xschem/`                  | generated schematics and symbols, committed views                                                                  |
+| `benches/`                 | bench decks, written from the instance table and the comparator's bench writer                                     |
+| `signoff/`                 | configurations, the locked specification and `pending`                                                             |
+| `rtl/`, `tb/`              | the digital block's Verilog and its SystemVerilog bench                                                            |
+| `digital/`                 | OpenROAD-flow-scripts set-up, SDC and view writer of the digital block                                             |
+| `views/digital/`           | routed netlists and abstract of the digital block, written by `make digital-views`                                 |
+| `runs/`                    | the recorded sign-off figures of the digital block                                                                 |
+| `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                                      |
+| `doc/`                     | primitive guide, comparator and digital block datasheets, threshold-gate study, seam study and design review table |
+| `build/`                   | everything built, never committed                                                                                  |
