@@ -17,8 +17,24 @@ def library(name):
     return leakage.read_library((CASES / name).read_text())
 
 
+# The placed instances of a small block, as the flow's DEF lists them
+LAYOUT = """VERSION 5.8 ;
+DESIGN digital ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 6 ;
+    - flop_a sky130_fd_sc_hd__dfrtp_1 + PLACED ( 0 0 ) N ;
+    - flop_b sky130_fd_sc_hd__dfrtp_1 + PLACED ( 2000 0 ) N ;
+    - gate_a sky130_fd_sc_hd__inv_1 + PLACED ( 4000 0 ) N ;
+    - gate_b sky130_fd_sc_hd__inv_1 + PLACED ( 5000 0 ) N ;
+    - gate_c sky130_fd_sc_hd__inv_1 + PLACED ( 6000 0 ) N ;
+    - TAP_1 sky130_fd_sc_hd__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 7000 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+
 def components():
-    return leakage.read_components((CASES / "block.def").read_text())
+    return leakage.read_components(LAYOUT)
 
 
 # ----------------------------------------------------------------------------
@@ -65,7 +81,7 @@ def test_components_count_every_instance():
 
 
 def test_components_that_miss_their_count_fail():
-    text = (CASES / "block.def").read_text().replace("COMPONENTS 6 ;", "COMPONENTS 7 ;")
+    text = LAYOUT.replace("COMPONENTS 6 ;", "COMPONENTS 7 ;")
     with pytest.raises(LeakageError, match="declares 7"):
         leakage.read_components(text)
 
@@ -87,6 +103,11 @@ def test_temperature_scaling_by_hand():
     assert expected == pytest.approx(15.28, abs=0.01)
     assert leakage.at_temperature(35.37068, 0.01397626, 100.0) == pytest.approx(35.37068)
     assert leakage.at_temperature(35.37068, 0.01397626, -40.0) == pytest.approx(0.01397626)
+
+
+def test_cell_without_leakage_at_one_corner_scales_linearly():
+    assert leakage.at_temperature(0.0, 0.0) == 0.0
+    assert leakage.at_temperature(14.0, 0.0) == pytest.approx(14.0 * 125 / 140)
 
 
 def test_estimate_by_hand():

@@ -102,14 +102,19 @@ def test_switch_drop_by_hand(ladder):
     assert trim.hand_drop(ladder, 0, "n") == pytest.approx(current * 767.0 / 8, rel=1e-9)
 
 
-def test_hand_settle_of_a_line_by_hand():
-    # One tap load alone at mid string, no other capacitance: tau = C R/4 by 6/pi^2
-    params = dataclasses.replace(Params(), tap_load=1e-12)
-    ladder = trim.design(params)
+def test_hand_settle_of_loaded_taps_by_hand():
+    # With 1 pF on each of T22 to T31 the tap loads outweigh the drains and
+    # pieces, and each tap takes C R_below R_above / R_total
+    ladder = trim.design(dataclasses.replace(Params(), tap_load=1e-12))
+    width = ladder.params.width
+    segment = ladder.segment.resistance(width)
+    below = ladder.switch_bottom + ladder.bottom_fixed.resistance(width)
+    total = below + 10 * segment + ladder.top_fixed.resistance(width) + ladder.switch_top
+    octc = sum(1e-12 * (below + k * segment) * (total - below - k * segment) / total for k in range(1, 11))
     figure = trim.hand_settle(ladder, 0)
+    assert figure["octc"] == pytest.approx(octc, rel=0.05)
     assert figure["tau"] == pytest.approx(figure["octc"] * 6 / math.pi ** 2)
     assert figure["time"] == pytest.approx(figure["tau"] * math.log(figure["final"] / 0.0125))
-    assert figure["octc"] > 10 * 1e-12 * 1000
 
 
 def test_wrong_width_fails():

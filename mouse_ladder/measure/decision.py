@@ -401,14 +401,13 @@ def read_log(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("offset", "delay"):
-        print("usage: python -m mouse_ladder.measure.decision offset|delay", file=sys.stderr)
+    step = post.command(argv, "mouse_ladder.measure.decision", ("offset", "delay"))
+    if step is None:
         return 2
     try:
         log, vdd = post.run_log(DecisionError)
         lines = read_log(log)
-        if argv[0] == "offset":
+        if step == "offset":
             trip = offset(read_trials(lines), vdd)
             print(f"offset_mv = {trip * 1e3:.4f}")
             for name, value in charge_figures(lines, vdd).items():

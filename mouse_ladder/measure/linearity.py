@@ -4,7 +4,8 @@
 
 import math
 
-LSB          = 0.025      # V
+from .study import LSB
+
 DNL_AIM      = 0.875      # LSB
 SETTLE_BAND  = LSB / 2    # V
 SETTLE_AIM   = 10e-9      # s

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import sys
 from pathlib import Path
 
 
@@ -17,3 +18,12 @@ def run_log(error):
     except ValueError:
         raise error(f"SIGNOFF_VDD = {supply!r} is not a voltage") from None
     return Path(folder) / "run.log", vdd
+
+
+def command(argv, program, choices):
+    """The one word that names a post step's figures, or None once its usage is printed."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in choices:
+        print(f"usage: python -m {program} {'|'.join(choices)}", file=sys.stderr)
+        return None
+    return argv[0]

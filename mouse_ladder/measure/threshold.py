@@ -162,14 +162,13 @@ def standby_figures(figures, vdd):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("gth", "standby"):
-        print("usage: python -m mouse_ladder.measure.threshold gth|standby", file=sys.stderr)
+    step = post.command(argv, "mouse_ladder.measure.threshold", ("gth", "standby"))
+    if step is None:
         return 2
     try:
         log, vdd = post.run_log(ThresholdError)
         figures = read_figures(log)
-        if argv[0] == "gth":
+        if step == "gth":
             out, worst = gth_figures(figures, vdd)
         else:
             out, worst = standby_figures(figures, vdd)
@@ -178,7 +177,7 @@ def main(argv=None):
         return 1
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
-    what = "least gain" if argv[0] == "gth" else "largest standby current"
+    what = "least gain" if step == "gth" else "largest standby current"
     print(f"* {what} at {worst}")
     return 0
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 from ..flow import sizes, spice
 from ..flow.spice import NUMBER
-from . import seam, study
+from ..primitives.ladder_segment import MIN_LENGTH as SHORTEST, WIDTHS
+from . import linearity, seam, study
 
 VDDA         = 1.8            # V
 TOP          = 1.400          # V, node A at VDDA = 1.8 V
@@ -20,11 +21,9 @@ STEP_AIM     = 0.00625        # V, the largest step of B
 A_AIM        = study.LSB / 4  # V, the most A may move over the codes
 SEGMENTS     = 10
 LONGEST      = 25.0           # um, the longest piece before a resistor is split in series
-SHORTEST     = 0.5            # um, the kit's shortest res_high_po
 GRID         = 0.005          # um
 RUN_LIMIT    = 900            # seconds for one run
 SIZES        = Path(__file__).resolve().parent / "ladder_sizes.toml"
-WIDTHS       = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
 # res_high_po at tt and 27 C, from the kit's scalable model: each piece has a
 # head of HEAD_SHEET / (weff + 0.1558) and a body of BODY_SHEET * (l + 0.247) / weff,
@@ -556,7 +555,7 @@ def _drain_cap(polarity, width, fingers):
     return drains * finger * 0.29 * area + 2 * drains * finger * edge
 
 
-def hand_settle(ladder, code, temp=27.0, band=0.0125):
+def hand_settle(ladder, code, temp=27.0, band=linearity.SETTLE_BAND):
     """Settling of the string from drained taps by its open-circuit time constants.
 
     Each node between the two selected taps takes its capacitance times the

@@ -90,9 +90,17 @@ def run_settle(ladder, gates, case, code, work, tag="", stop=400e-9):
 # Figures
 # ----------------------------------------------------------------------------
 
+def settled_code(readings, vdd):
+    return linearity.settled_code({c: readings[c]["replica"] for c in range(trim.CODES)}, vdd / 2)
+
+
+def settled_at(readings, case):
+    return settled_code(readings, case.point.vdd)
+
+
 def seam_figures(readings, levels, vdd):
     """The settled code and what the seam looks like there and one step up."""
-    code = linearity.settled_code({c: readings[c]["replica"] for c in range(trim.CODES)}, vdd / 2)
+    code = settled_code(readings, vdd)
     gates = seam.bank(levels)
     out = {"code": code}
     worst = []
@@ -116,10 +124,6 @@ def seam_figures(readings, levels, vdd):
     return out
 
 
-def settled_at(readings, case):
-    return linearity.settled_code({c: readings[c]["replica"] for c in range(trim.CODES)}, case.point.vdd / 2)
-
-
 def trim_figures(readings):
     b_values = [readings[c]["b"] for c in range(trim.CODES)]
     steps = linearity.steps(b_values)
@@ -132,10 +136,6 @@ def trim_figures(readings):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def _table(header, rows):
-    return seam._simple(header, rows)
-
 
 def sizes_report(ladder):
     params = ladder.params
@@ -153,7 +153,7 @@ def sizes_report(ladder):
                for resistor in [ladder.top_fixed, ladder.bottom_fixed] + list(ladder.top_steps)
                + list(ladder.bottom_steps)) + trim.SEGMENTS * ladder.segment.series * ladder.segment.parallel \
         * ladder.segment.length * width
-    return "\n".join(["Ladder resistors (tt, 27 C)", _table(["part", "Ohm", "pieces"], rows),
+    return "\n".join(["Ladder resistors (tt, 27 C)", seam._simple(["part", "Ohm", "pieces"], rows),
                       f"{pieces} pieces of res_high_po at {width:g} um, {area:.0f} um2 of body; "
                       f"switches sized at {ladder.switch_top:.1f} Ohm top and {ladder.switch_bottom:.1f} Ohm bottom"])
 
@@ -180,7 +180,7 @@ def report(ladder, found, settles, fast, kick, hand):
                      f"{figures['least_step'] * 1000:.2f}", f"{figures['step'] * 1000:.2f} ({figures['step_code']})",
                      f"{figures['a_move'] * 1000:.2f}", f"{figures['power0'] * case.point.vdd * 1000:.3f}"])
     out += ["B and A over the codes",
-            _table(["point", "B0 (V)", "B63 (V)", "least step (mV)", "largest step (mV, code)", "A moves (mV)",
+            seam._simple(["point", "B0 (V)", "B63 (V)", "least step (mV)", "largest step (mV, code)", "A moves (mV)",
                     "power at code 0 (mW)"], rows), ""]
 
     # Seam at every point
@@ -202,7 +202,7 @@ def report(ladder, found, settles, fast, kick, hand):
                 misses.append(f"MISS {case.label}, trim code {held_code}: DNL of code {miss_code} is {miss:+.2f} LSB, "
                               f"past {linearity.DNL_AIM} LSB")
     out += ["Seam at the settled code",
-            _table(["point", "code", "C21 (V)", "B (V)", "A (V)", "T22 (V)", "top drop (mV)", "bottom drop (mV)",
+            seam._simple(["point", "code", "C21 (V)", "B (V)", "A (V)", "T22 (V)", "top drop (mV)", "bottom drop (mV)",
                     "low margin (mV, codes)", "high margin (mV, codes)", "DNL 21", "worst DNL (code)",
                     "one code up", "worst INL (at)", "ladder (mW)", "replica (uA)"], rows), ""]
 
@@ -211,7 +211,7 @@ def report(ladder, found, settles, fast, kick, hand):
     dnl_rows = {case: seam_figures(readings, levels, case.point.vdd)["dnl"][0][1]
                 for case, (readings, levels) in found.items()}
     rows = [[str(code)] + [f"{dnl_rows[case][code - 1]:+.2f}" for case in found] for code in range(1, 31)]
-    out += ["DNL at the settled code (LSB)", _table(header, rows), ""]
+    out += ["DNL at the settled code (LSB)", seam._simple(header, rows), ""]
 
     # Settling
     rows = []
@@ -219,20 +219,18 @@ def report(ladder, found, settles, fast, kick, hand):
         name, time = linearity.slowest(settle)
         rows.append([str(code), name, f"{time * 1e9:.2f}"])
     out += [f"Recovery after PD at {SLOW.label}, from drained taps",
-            _table(["code", "slowest tap", "to half an LSB (ns)"], rows)]
+            seam._simple(["code", "slowest tap", "to half an LSB (ns)"], rows)]
     code, settle = fast
     name, time = linearity.slowest(settle)
     out += [f"At {FAST.label}, code {code}: {name} after {time * 1e9:.2f} ns"]
     if linearity.late(settle):
         misses.append(f"MISS {FAST.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
                       f"past {linearity.SETTLE_AIM * 1e9:g} ns")
-    for code, settle in settles.items():
-        if code != settled_at(found[SLOW][0], SLOW):
-            continue
-        if linearity.late(settle):
-            name, time = linearity.slowest(settle)
-            misses.append(f"MISS {SLOW.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
-                          f"past {linearity.SETTLE_AIM * 1e9:g} ns")
+    code = settled_at(found[SLOW][0], SLOW)
+    if linearity.late(settles[code]):
+        name, time = linearity.slowest(settles[code])
+        misses.append(f"MISS {SLOW.label}, trim code {code}: {name} recovers in {time * 1e9:.2f} ns, "
+                      f"past {linearity.SETTLE_AIM * 1e9:g} ns")
     code, settle = kick
     name, time = linearity.slowest(settle)
     out += [f"With {KICK_LOAD * 1e12:g} pF on every tap at code {code}: {name} after {time * 1e9:.2f} ns", ""]
@@ -266,14 +264,14 @@ def candidates(table, work, jobs):
         rows = [run_candidate(name, changes, table, work, pool) for name, changes in CANDIDATES.items()]
     points = ", ".join(point.label for point in CANDIDATE_POINTS)
     return "\n".join([f"Candidates at {points}; recovery at {SLOW.label}",
-                      _table(["candidate", "top switches (Ohm)", "bottom switches (Ohm)", "A moves (mV)",
+                      seam._simple(["candidate", "top switches (Ohm)", "bottom switches (Ohm)", "A moves (mV)",
                               "largest step (mV)"] + [f"code {code} (ns)" for code in CANDIDATE_CODES], rows)])
 
 
 def hand_checks(ladder, found):
     case = Case(seam.REFERENCE)
     readings, levels = found[case]
-    code = linearity.settled_code({c: readings[c]["replica"] for c in range(trim.CODES)}, case.point.vdd / 2)
+    code = settled_at(readings, case)
     divider = trim.hand_divider(ladder, code)
     drop = trim.hand_drop(ladder, code, "n")
     return code, [f"HAND tt 27 C code {code}: T22 {divider['t22']:.4f} V by hand, {readings[code]['t22']:.4f} V run",
@@ -293,7 +291,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     work = Path(args.work)
     try:
-        gates = study.load_table(args.table)
+        gates = study.loadseam._simple(args.table)
         if args.mismatch:
             figures = seam.spread(seam.run_mismatch(trim.replica_sizing(trim.load_sizes(args.sizes).params, gates)))
             print(" ".join(f"{name} = {value:.3f}" for name, value in figures.items()))
