@@ -64,8 +64,9 @@ threshold and is cleared when it reads B above, so the search ends at the
 highest code with B below. The search reads the replica at every edge as a
 synchronous input, because its node B settles within the cycle from a trim
 step taken at the edge before. The code is final 9 cycles after CAL rises:
-two synchroniser stages, the start and six trials. A CAL that stays high
-starts one search.
+two synchroniser stages, the start and six trials. The architecture,
+section 4.4, asks for 8 cycles, so this is a listed miss. A CAL that stays
+high starts one search.
 
 After the search the count tracks. The replica is registered at every
 rising edge, and every 64 cycles the code steps once, down when more than 32
