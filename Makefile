@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-JOBS    ?= 4
+JOBS    ?= $(shell $(PYTHON) -c 'from mouse_ladder.flow import cpus; print(cpus.count())')
 CONFIGS := signoff/prims.toml signoff/adc5.toml signoff/digital.toml
 
 LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
@@ -39,7 +39,7 @@ views: build
 # Digital block hardened from its RTL, then its views for the converter
 digital:
 	mkdir -p $(DIGITAL)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/digital/config.mk WORK_HOME=$(CURDIR)/$(DIGITAL) \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/digital/config.mk WORK_HOME=$(CURDIR)/$(DIGITAL) NUM_CORES=$(JOBS) \
 		PROJECT=$(CURDIR) > $(DIGITAL)/flow.log 2>&1 || { tail -n 40 $(DIGITAL)/flow.log; exit 1; }
 	RESULTS=$(RESULTS) VIEWS=$(DIGITAL)/views CDL=$(CELLS) openroad -exit -no_init digital/views.tcl \
 		> $(DIGITAL)/views.log 2>&1 || { tail -n 20 $(DIGITAL)/views.log; exit 1; }
@@ -67,7 +67,7 @@ taps: build
 	$(PYTHON) -m mouse_ladder taps $(LADDERS)
 
 test: deps build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=12 tests
 
 clean:
 	rm -rf build

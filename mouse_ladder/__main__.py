@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .cells import instances as cell_instances
-from .flow import layout, xschem
+from .flow import cpus, layout, xschem
 from .flow.sizes import SizeError
 from .measure import balance, benches, decision, taps
 from .primitives import instances as primitive_instances
@@ -97,7 +97,7 @@ def main(argv=None):
     parser.add_argument("command", choices=["build", "list", "balance", "taps", "benches"])
     parser.add_argument("cells", nargs="*", help="instances to build, all by default")
     parser.add_argument("--build", default=str(ROOT / "build"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=cpus.count())
     parser.add_argument("--layer", choices=["primitives", "cells"], help="list the instances of one layer only")
     parser.add_argument("--netlists", default=str(ROOT / "build/extracted"),
                         help="extracted netlists for balance and taps")

@@ -12,8 +12,6 @@ from mouse_ladder.measure import benches, threshold
 from mouse_ladder.primitives import threshold_gate
 from mouse_ladder.primitives.instances import GENERATORS, INSTANCES
 
-RUN_LIMIT = 120  # s
-
 
 def table(**cells):
     return {cell: ("threshold_gate", params) for cell, params in cells.items()}
@@ -70,7 +68,7 @@ def test_lvt_reference_threshold_is_read_and_lower():
     probes = [line for line in deck if re.match(r"^(let |echo \")\w+_vt[np] ", line)]
     text = "\n".join(["* reference devices", f".lib {sizes.library()} tt"] + kept + [".control", "op"] + probes
                      + ["quit", ".endc", ".end", ""]).replace("{vdd}", "1.8").replace("{vdd/2}", "0.9")
-    stdout, stderr, _ = spice.run(text, RUN_LIMIT, "reference devices")
+    stdout, stderr, _ = spice.run(text, "reference devices")
     found = dict(re.findall(rf"^(\w+_vt[np]) = ({NUMBER})\s*$", stdout + stderr, re.MULTILINE))
     assert set(found) == {"nand3_vtn", "nand3_vtp", "nand3_lvt_vtn", "nand3_lvt_vtp"}, stdout + stderr
     assert float(found["nand3_lvt_vtn"]) == pytest.approx(float(found["nand3_vtn"]))

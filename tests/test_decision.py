@@ -9,13 +9,11 @@ import re
 import pytest
 
 from mouse_ladder.cells import dtcomp
-from mouse_ladder.flow import sizes, spice, xschem
+from mouse_ladder.flow import cpus, sizes, spice, xschem
 from mouse_ladder.flow.spice import NUMBER
 from mouse_ladder.measure import decision, kick
 from mouse_ladder.measure.decision import DecisionError
 
-RUN_LIMIT = 120                   # s, one ngspice run
-WORKERS   = 4                     # ngspice runs at once
 VDD       = 1.8                   # V
 BRACKET   = decision.BRACKET      # V
 HEADER    = ".subckt dtcomp INP INN CLK OUT OUTB VDD VSS"
@@ -36,7 +34,7 @@ def prepare(deck, netlist, section="tt", seed=None):
 
 
 def simulate(deck, what):
-    stdout, stderr, _ = spice.run(deck, RUN_LIMIT, what)
+    stdout, stderr, _ = spice.run(deck, what)
     return (stdout + stderr).splitlines()
 
 
@@ -618,7 +616,7 @@ def decision_time(lines):
 
 
 def test_decision_time_follows_latch_time_constant(netlist):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cpus.count()) as pool:
         probe = pool.submit(simulate, probe_deck(netlist), "latch balanced point")
         delays = {overdrive: pool.submit(simulate, prepare(centred_delay_deck(overdrive), netlist),
                                          f"decision at {overdrive * 1e3:g} mV")

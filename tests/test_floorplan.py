@@ -108,7 +108,7 @@ def test_signoff_extract():
 
     build_one("dtcomp", ROOT / "build")
     run = subprocess.run(["signoff", "extract", "signoff/adc5.toml", "dtcomp"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     path = ROOT / "build" / "extracted" / "dtcomp.spice"
     assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
     assert re.search(r"^\.subckt dtcomp INP INN CLK OUT OUTB VDD VSS$", path.read_text(), re.MULTILINE)

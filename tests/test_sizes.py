@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from mouse_ladder.flow import sizes
+from mouse_ladder.flow import sizes, spice
 from mouse_ladder.flow.sizes import SizeError
 from mouse_ladder.primitives import clocked_tail, input_pair
 
@@ -239,6 +239,33 @@ def test_ring_width_below_tap_rejected():
     with pytest.raises(SizeError) as error:
         guard_ring.check("ptap", 0.405, 0.5)
     assert error.value.parameter == "ring_width"
+
+
+# ----------------------------------------------------------------------------
+# Simulator runs
+# ----------------------------------------------------------------------------
+
+THREADS_DECK = """* threads of one run
+R1 a 0 1k
+V1 a 0 1
+.control
+op
+echo "threads $num_threads"
+quit
+.endc
+.end
+"""
+
+
+def test_run_takes_one_thread():
+    stdout, stderr, code = spice.run(THREADS_DECK, "the thread count")
+    assert code == 0 and "threads 1" in (stdout + stderr).splitlines(), stdout + stderr
+
+
+def test_run_in_a_folder_takes_one_thread(tmp_path):
+    stdout, stderr, code = spice.run(THREADS_DECK, "the thread count", folder=tmp_path)
+    assert code == 0 and "threads 1" in (stdout + stderr).splitlines(), stdout + stderr
+    assert (tmp_path / "run.sp").read_text() == THREADS_DECK
 
 
 # ----------------------------------------------------------------------------

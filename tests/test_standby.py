@@ -14,7 +14,6 @@ GATES = [cell for cell, (generator, _) in INSTANCES.items() if generator == "thr
 DECK = Path(__file__).resolve().parent / "cases" / "gate_dc.spice"
 VDD = 1.8
 MARGIN = 0.05   # V from a rail
-RUN_LIMIT = 120  # s
 
 # Standby level of STBY and the output it forces, by kind
 STANDBY = {"nor": (VDD, 0.0), "nand": (0.0, VDD)}
@@ -26,7 +25,7 @@ def sweep(built, cell, stby):
     header = re.search(rf"^\.subckt {cell} (.*)$", netlist.read_text(), re.MULTILINE).group(1).split()
     deck = DECK.read_text().format(library=sizes.library(), netlist=netlist, cell=cell,
                                    pins=" ".join(pin.lower() for pin in header), stby=stby)
-    stdout, stderr, _ = spice.run(deck, RUN_LIMIT, cell)
+    stdout, stderr, _ = spice.run(deck, cell)
     log = stdout + stderr
     found = {name: re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
              for name in ("out_low", "out_high", "out_first", "out_last")}

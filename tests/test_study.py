@@ -103,7 +103,7 @@ def test_sweep_matches_the_gth_bench():
     from mouse_ladder.primitives.instances import INSTANCES
 
     run = subprocess.run(["signoff", "sim", "signoff/prims.toml", "gth", "--corner", "tt"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     figures = threshold.read_figures(ROOT / "build/signoff/prims.sim.gth/spec/gth/tt/run.log")
     _, params = INSTANCES["gate_nor2"]
@@ -154,6 +154,39 @@ def test_tuning_past_the_widest_device_gives_nothing():
     start = Sizing("inv", 1.0, 1.0, 0.5, 0.5)
     (tuned,) = study.tune([(0.75, start)], {start.name: {27: model(start)}}, measure=measure)
     assert tuned is None
+
+
+def counted(sweeps):
+    def measure_and_count(sizings):
+        sweeps.append(len(sizings))
+        return measure(sizings)
+    return measure_and_count
+
+
+def test_tuning_within_its_rounds_settles():
+    start = Sizing("inv", 1.0, 1.0, 0.5, 0.5)
+    sweeps = []
+    (tuned,) = study.tune([(0.7, start)], {start.name: {27: model(start)}}, measure=counted(sweeps), rounds=12)
+    assert len(sweeps) == 12 and tuned.wp == pytest.approx(7.39, abs=0.01)
+
+
+def test_tuning_one_round_short_fails():
+    start = Sizing("inv", 1.0, 1.0, 0.5, 0.5)
+    sweeps = []
+    with pytest.raises(study.StudyError, match="after 11 rounds"):
+        study.tune([(0.7, start)], {start.name: {27: model(start)}}, measure=counted(sweeps), rounds=11)
+    assert len(sweeps) == 11
+
+
+def test_widest_tuning_fits_the_rounds():
+    # From the kit's narrowest pfet to 7.99 um, the longest search the
+    # study can set, doubling to the widest device and halving on the grid
+    start = Sizing("inv", 0.42, 0.42, 0.5, 0.5)
+    level = model(Sizing("inv", 0.42, 7.99, 0.5, 0.5))
+    sweeps = []
+    (tuned,) = study.tune([(level, start)], {start.name: {27: model(start)}}, measure=counted(sweeps))
+    assert tuned.wp == pytest.approx(7.99, abs=0.01)
+    assert 0 < len(sweeps) <= study.TUNE_ROUNDS
 
 
 # ----------------------------------------------------------------------------

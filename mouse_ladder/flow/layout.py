@@ -147,7 +147,7 @@ def magicrc():
     return kit.path("libs.tech/magic/sky130A.magicrc", "Magic start-up file")
 
 
-def draw(script, cell, mag_folder, gds_folder, timeout=300):
+def draw(script, cell, mag_folder, gds_folder):
     """Run a layout script in Magic and save CELL.mag and CELL.gds."""
     mag_folder, gds_folder = Path(mag_folder).resolve(), Path(gds_folder).resolve()
     mag_folder.mkdir(parents=True, exist_ok=True)
@@ -159,7 +159,7 @@ def draw(script, cell, mag_folder, gds_folder, timeout=300):
         path = Path(work) / f"{cell}.tcl"
         path.write_text(script + finish)
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(path)],
-                             cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+                             cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = run.stdout + run.stderr
     if "LAYOUT WRITTEN" not in log or not (gds_folder / f"{cell}.gds").exists():
         raise RuntimeError(f"Magic did not draw {cell}:\n{log[-2000:]}")

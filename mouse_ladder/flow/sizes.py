@@ -9,14 +9,13 @@ import os
 import re
 from pathlib import Path
 
-from . import kit, spice
+from . import cpus, kit, spice
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 MOS_MODELS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 MIN_W = 0.42   # um, the kit's narrowest 1.8 V diffusion
 MIN_L = 0.15   # um
 GRID = 0.005   # um
-RUN_LIMIT = 120  # seconds for one model section
 
 # Shortest drawn length by device, where it is not MIN_L
 LEAST_L = {
@@ -102,7 +101,7 @@ def simulate(device, w, l, section):
     """Drain current at |VGS| = |VDS| = 0.9 V, or None where no model takes the size."""
     bias = -0.9 if device.startswith("p") else 0.9
     deck = DECK.format(library=library(), section=section, device=device, w=w, l=l, bias=bias)
-    stdout, stderr, _ = spice.run(deck, RUN_LIMIT, f"{device} W={w} L={l} at {section}")
+    stdout, stderr, _ = spice.run(deck, f"{device} W={w} L={l} at {section}")
     log = stdout + stderr
     found = _CURRENT.search(log)
     if "could not find a valid modelname" in log or "Fatal error" in log or not found:
@@ -133,7 +132,7 @@ def model_currents(device, w, l):
     key = f"{device} W={w:g} L={l:g}"
     if _usable(cache.get(key)):
         return cache[key]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SECTIONS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
         currents = dict(zip(SECTIONS, pool.map(lambda section: simulate(device, w, l, section), SECTIONS)))
     cache = _load(path)
     cache[key] = currents

@@ -2,36 +2,38 @@
 # spice.py  one batch ngspice run on one thread
 # ----------------------------------------------------------------------------
 
-import os
 import subprocess
 import tempfile
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"   # a value as ngspice prints it
+SPICEINIT = "set num_threads=1\n"
 
 
-def run(deck, limit, what, error=RuntimeError, folder=None):
+def run(deck, what, error=RuntimeError, folder=None):
     """Standard output, standard error and exit code of one batch run of a deck.
 
-    A missing simulator or a run past limit seconds raises error, naming what
-    was being run. With folder, the run takes place there and its files stay.
+    A missing simulator raises error, naming what was being run. With folder,
+    the run takes place there and its files stay.
     """
     if folder is not None:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        return _run_in(deck, limit, what, error, folder, "run.sp")
+        return _run_in(deck, what, error, folder, "run.sp")
     with tempfile.TemporaryDirectory(prefix="ngspice-") as work:
-        return _run_in(deck, limit, what, error, Path(work), "deck.cir")
+        return _run_in(deck, what, error, Path(work), "deck.cir")
 
 
-def _run_in(deck, limit, what, error, folder, name):
+def _run_in(deck, what, error, folder, name):
     (folder / name).write_text(deck)
+
+    # ngspice starts two OpenMP threads unless num_threads says otherwise, and
+    # OMP_NUM_THREADS does not override it. On two cores, two such runs at
+    # once took the latch time-constant test from 59 s to 769 s.
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                              timeout=limit, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+                              stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise error(f"ngspice is not on PATH, so {what} cannot be simulated") from None
-    except subprocess.TimeoutExpired:
-        raise error(f"ngspice ran past {limit} s on {what}") from None
     return done.stdout, done.stderr, done.returncode

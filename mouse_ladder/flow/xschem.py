@@ -135,7 +135,7 @@ def xschemrc():
     return kit.path("libs.tech/xschem/xschemrc", "xschem start-up file")
 
 
-def netlist(schematic, folder, timeout=120):
+def netlist(schematic, folder):
     """Netlist a schematic as a subcircuit for LVS, with the kit's short device lines."""
     schematic, folder = Path(schematic).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -147,7 +147,7 @@ def netlist(schematic, folder, timeout=120):
     with tempfile.TemporaryDirectory(prefix="xschem-") as work:
         run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
                               "--tcl", settings, "-o", str(folder), str(schematic)],
-                             cwd=work, capture_output=True, text=True, timeout=timeout,
+                             cwd=work, capture_output=True, text=True,
                              stdin=subprocess.DEVNULL)
     path = folder / f"{cell}.spice"
     if run.returncode != 0 or not path.exists():

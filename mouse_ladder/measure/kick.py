@@ -9,12 +9,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from ..flow import sizes, spice, xschem
+from ..flow import cpus, sizes, spice, xschem
 from . import decision
 
 CORNERS   = (("tt", 27), ("ss", 85), ("ff", -40))
 VDD       = 1.8
-RUN_LIMIT = 600   # seconds, one delay deck
 
 
 class KickError(RuntimeError):
@@ -38,7 +37,7 @@ def deck(cell_text, cell, section, temperature):
 
 
 def figures(cell_text, cell, section, temperature):
-    stdout, stderr, code = spice.run(deck(cell_text, cell, section, temperature), RUN_LIMIT,
+    stdout, stderr, code = spice.run(deck(cell_text, cell, section, temperature),
                                      f"the delay bench of {cell} at {section}", KickError)
     if code != 0:
         raise KickError(f"ngspice failed on {cell} at {section}:\n{(stdout + stderr)[-1500:]}")
@@ -53,7 +52,7 @@ def main(argv=None):
     from ..cells import dtcomp
 
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.kick")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=cpus.count())
     args = parser.parse_args(argv)
 
     variants = {"dtcomp": dtcomp.Params(), "dtcomp_plain": dataclasses.replace(dtcomp.Params(), neutralised=False)}

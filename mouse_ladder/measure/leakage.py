@@ -166,7 +166,7 @@ def run_flop(cell, voltage):
 
     currents = []
     for data in (0, 1):
-        stdout, stderr, code = spice.run(flop_deck(cell, data, voltage), 300, f"{cell} at D = {data}",
+        stdout, stderr, code = spice.run(flop_deck(cell, data, voltage), f"{cell} at D = {data}",
                                          LeakageError)
         found = re.search(rf"^supply = ({NUMBER})\s*$", stdout, re.M)
         if code != 0 or not found:

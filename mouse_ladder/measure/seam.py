@@ -10,7 +10,7 @@ import re
 import statistics
 import sys
 
-from ..flow import sizes, spice
+from ..flow import cpus, sizes, spice
 from ..flow.spice import NUMBER
 from . import study
 
@@ -22,7 +22,6 @@ SWEEP        = (0.55, 1.30)   # V, input sweep
 STEP         = "0.2m"         # V, input sweep step
 SAMPLES      = 40
 SEED         = 1              # ngspice's seed of the mismatch run
-RUN_LIMIT    = 600            # seconds for one run
 SEAM_GATE    = "tgcomp_21"
 
 # Booster inverter of every comparator, a first cut for the tgcomp cell
@@ -155,7 +154,7 @@ def parse(text, tags):
 
 
 def _run(text, what):
-    stdout, stderr, code = spice.run(text, RUN_LIMIT, what, SeamError)
+    stdout, stderr, code = spice.run(text, what, SeamError)
     if code != 0:
         raise SeamError(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")
     return stdout
@@ -168,8 +167,8 @@ def run_point(gates, point):
     return {name: found[tag] for (name, _, _), tag in zip(gates, tags)}
 
 
-def run_points(gates, points=POINTS, jobs=2):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+def run_points(gates, points=POINTS, jobs=None):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or cpus.count()) as pool:
         return dict(zip(points, pool.map(lambda point: run_point(gates, point), points)))
 
 
@@ -319,7 +318,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.seam")
     parser.add_argument("command", choices=["levels", "mismatch"])
     parser.add_argument("--table", default=str(study.TABLE))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=cpus.count())
     parser.add_argument("--scale", type=int, default=1, help="widths of the seam gate times this, for mismatch")
     args = parser.parse_args(argv)
     try:

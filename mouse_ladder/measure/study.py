@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ..flow import sizes, spice
+from ..flow import cpus, sizes, spice
 from ..flow.spice import NUMBER
 
 VDD           = 1.8
@@ -37,11 +37,11 @@ CORNERS       = tuple((section, temperature) for section in ("tt", "ss", "ff") f
 AIM           = 0.4                 # LSB, the most that neighbouring levels should part by
 WIDEST        = 8.0                 # um, the widest tuned device
 WIDTH_STEP    = 0.01                # um, grid of the tuned widths
+TUNE_ROUNDS   = 24                  # sweeps that one tuning may take
 SPAN          = (0.0, VDD)          # V, input sweep
 STEP          = "1m"                # V, input sweep step
 COARSE_STEP   = "2m"                # V, input sweep step of the coarse grids
 CHUNK         = 48                  # gates in one ngspice run
-RUN_LIMIT     = 600                 # seconds for one run
 TABLE         = Path(__file__).resolve().parent / "gate_sizes.toml"
 CONTROL       = "ctlgate"
 
@@ -158,18 +158,18 @@ def parse(text, count):
 
 
 def run(sizings, temperature, section="tt", step=STEP):
-    stdout, stderr, code = spice.run(deck(sizings, temperature, section, step), RUN_LIMIT,
+    stdout, stderr, code = spice.run(deck(sizings, temperature, section, step),
                                      f"the sweep at {temperature} C", StudyError)
     if code != 0:
         raise StudyError(f"ngspice failed at {temperature} C:\n{(stdout + stderr)[-1500:]}")
     return parse(stdout, len(sizings))
 
 
-def corner_sweep(sizings, jobs=2, corners=CORNERS, chunk=CHUNK, step=STEP):
+def corner_sweep(sizings, jobs=None, corners=CORNERS, chunk=CHUNK, step=STEP):
     """Threshold of every sizing at every corner and temperature, as {name: {(section, temperature): volts}}."""
     parts = [(section, temperature, start) for section, temperature in corners
              for start in range(0, len(sizings), chunk)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or cpus.count()) as pool:
         done = pool.map(lambda part: run(sizings[part[2]:part[2] + chunk], part[1], part[0], step), parts)
         results = dict(zip(parts, done))
     table = {}
@@ -179,7 +179,7 @@ def corner_sweep(sizings, jobs=2, corners=CORNERS, chunk=CHUNK, step=STEP):
     return table
 
 
-def sweep(sizings, temperatures=TEMPERATURES, jobs=2, section="tt", chunk=CHUNK, step=STEP):
+def sweep(sizings, temperatures=TEMPERATURES, jobs=None, section="tt", chunk=CHUNK, step=STEP):
     """Threshold of every sizing at every temperature of one section, as {name: {temperature: volts}}."""
     found = corner_sweep(sizings, jobs, [(section, temperature) for temperature in temperatures], chunk, step)
     return {name: {temperature: value for (_, temperature), value in values.items()} for name, values in found.items()}
@@ -392,11 +392,12 @@ class Tuning:
         return _with(self.start, self.knob, width)
 
 
-def tune(starts, table, jobs=2, nominal=NOMINAL, measure=None):
+def tune(starts, table, jobs=None, nominal=NOMINAL, measure=None, rounds=TUNE_ROUNDS):
     """Sizings tuned to their levels at the nominal temperature, from (level, sizing) pairs.
 
     measure maps a list of sizings to {name: volts} at the nominal
-    temperature; by default it is the sweep at tt.
+    temperature; by default it is the sweep at tt. A tuning that has not
+    settled after rounds sweeps raises StudyError.
     """
     if measure is None:
         def measure(sizings):
@@ -407,17 +408,19 @@ def tune(starts, table, jobs=2, nominal=NOMINAL, measure=None):
         volts = table[sizing.name][nominal]
         knob = "wp" if volts < level else "wn"
         tunings.append(Tuning(level, sizing, knob, (getattr(sizing, knob), volts)))
-    while True:
+    for swept in itertools.count():
         pending = [(tuning, tuning.next_width()) for tuning in tunings]
         pending = [(tuning, width) for tuning, width in pending if width is not None]
         if not pending:
-            break
+            return [tuning.result() for tuning in tunings]
+        if swept == rounds:
+            names = ", ".join(tuning.start.name for tuning, _ in pending)
+            raise StudyError(f"tuning of {names} had not settled after {rounds} rounds of sweeps")
         trial = [_with(tuning.start, tuning.knob, width) for tuning, width in pending]
         unique = list({sizing.name: sizing for sizing in trial}.values())
         found = measure(unique)
         for (tuning, width), sizing in zip(pending, trial):
             tuning.take(width, found[sizing.name])
-    return [tuning.result() for tuning in tunings]
 
 
 # ----------------------------------------------------------------------------
@@ -521,7 +524,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.study")
     parser.add_argument("--out", default="build/study", help="folder for the tables of every sizing")
     parser.add_argument("--table", default=str(TABLE), help="size table written from the choice")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=cpus.count())
     args = parser.parse_args(argv)
     out = Path(args.out)
 

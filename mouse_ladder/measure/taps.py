@@ -14,7 +14,6 @@ HIGH          = 1.8     # V on the top end
 LOW           = 0.0     # V on the bottom end
 RATIO_LIMIT   = 0.5     # % of the span between the two ends
 CURRENT_LIMIT = 2.0     # % of the hand value
-RUN_LIMIT     = 120     # seconds for one operating point
 
 
 
@@ -98,7 +97,7 @@ def measure(netlist, cell, params, tap, high=HIGH, low=LOW):
         ".endc",
         ".end",
     ]) + "\n"
-    stdout, stderr, code = spice.run(deck, RUN_LIMIT, cell, TapError)
+    stdout, stderr, code = spice.run(deck, cell, TapError)
     log = stdout + stderr
     voltage = re.search(rf"^v\({probe.lower()}\)\s*=\s*({NUMBER})", stdout, re.MULTILINE)
     current = re.search(rf"^i\(vtop\)\s*=\s*({NUMBER})", stdout, re.MULTILINE)

@@ -22,7 +22,6 @@ A_AIM        = study.LSB / 4  # V, the most A may move over the codes
 SEGMENTS     = 10
 LONGEST      = 25.0           # um, the longest piece before a resistor is split in series
 GRID         = 0.005          # um
-RUN_LIMIT    = 900            # seconds for one run
 SIZES        = Path(__file__).resolve().parent / "ladder_sizes.toml"
 
 # res_high_po at tt and 27 C, from the kit's scalable model: each piece has a
@@ -360,7 +359,7 @@ def settle_deck(ladder, gates, point, code, passives="high", stop=400e-9, fall=1
 
 def run_in(folder, text, what):
     """Output of one batch run in its own folder; a failed run raises."""
-    stdout, stderr, code = spice.run(text, RUN_LIMIT, what, TrimError, folder)
+    stdout, stderr, code = spice.run(text, what, TrimError, folder)
     (Path(folder) / "run.out").write_text(stdout + stderr)
     if code != 0 or "error" in stderr.lower():
         raise TrimError(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")

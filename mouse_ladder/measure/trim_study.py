@@ -8,6 +8,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
+from ..flow import cpus
 from . import linearity, seam, study, trim
 from .linearity import LinearityError
 from .seam import Point
@@ -284,7 +285,7 @@ def main(argv=None):
     parser.add_argument("--size", action="store_true", help="size the ladder again and write the size table")
     parser.add_argument("--sizes", default=str(trim.SIZES))
     parser.add_argument("--table", default=str(study.TABLE))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=cpus.count())
     parser.add_argument("--work", default=str(WORK))
     parser.add_argument("--mismatch", action="store_true", help="spread of C21 less the replica at their sizes")
     parser.add_argument("--candidates", action="store_true", help="the switch sizes tried before the chosen ones")
