@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .cells import instances as cell_instances
-from .flow import cpus, layout, xschem
+from .flow import cpus, layout, sizes, xschem
 from .flow.sizes import SizeError
 from .measure import balance, benches, decision, taps
 from .primitives import instances as primitive_instances
@@ -123,6 +123,17 @@ def main(argv=None):
     if unknown:
         parser.error(f"no instance named {', '.join(unknown)}")
     build = Path(args.build).resolve()
+
+    # Model check of every size at once
+    # A size error here is left for the build below, which reports it by cell.
+    with sizes.gathering() as requested:
+        for cell in cells:
+            generator, params = INSTANCES[cell]
+            try:
+                GENERATORS[generator].schematic(params)
+            except (SizeError, ValueError):
+                pass
+    print(f"model check of {sizes.prefetch(requested)} new sizes")
 
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -53,6 +53,73 @@ def test_every_section_simulates_a_typical_pfet():
 
 
 # ----------------------------------------------------------------------------
+# Sizes checked together
+# ----------------------------------------------------------------------------
+
+TYPICAL = ("nfet_01v8", 1.0, 0.15)
+SHORT_PFET = ("pfet_01v8", 2.0, 0.5)
+NO_MODEL_AT_SS = ("nfet_01v8", 0.42, 20)
+
+
+def counted_runs(monkeypatch):
+    runs = []
+    real = spice.run
+
+    def run(deck, what, *args, **kwargs):
+        runs.append(what)
+        return real(deck, what, *args, **kwargs)
+    monkeypatch.setattr(sizes.spice, "run", run)
+    return runs
+
+
+def test_prefetch_runs_each_section_together(monkeypatch, tmp_path):
+    # The ss run of both sizes fails on the long device, so that section
+    # falls back to one run of each size alone.
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+    runs = counted_runs(monkeypatch)
+    assert sizes.prefetch([NO_MODEL_AT_SS, TYPICAL, TYPICAL]) == 2
+    assert len(runs) == len(sizes.SECTIONS) + 2
+    sizes.check_mos(*TYPICAL)
+    with pytest.raises(SizeError, match="section ss"):
+        sizes.check_mos(*NO_MODEL_AT_SS)
+    assert sizes.prefetch([TYPICAL]) == 0
+    assert len(runs) == len(sizes.SECTIONS) + 2
+
+    # Each current of the joint tt run against a run of its size alone
+    cached = {size: sizes.model_currents(*size)["tt"] for size in (NO_MODEL_AT_SS, TYPICAL)}
+    assert cached[TYPICAL] > 10 * cached[NO_MODEL_AT_SS]
+    for size, current in cached.items():
+        assert current == pytest.approx(sizes.simulate(*size, "tt"), rel=1e-9)
+
+
+def test_gathering_lists_sizes_without_a_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("no run while gathering")
+    monkeypatch.setattr(sizes.spice, "run", refuse)
+    with sizes.gathering() as found:
+        sizes.check_mos(*TYPICAL)
+        sizes.check_mos(*NO_MODEL_AT_SS)
+        with pytest.raises(SizeError):
+            sizes.check_mos("nfet_01v8", 0.36, 8)
+    assert found == [TYPICAL, NO_MODEL_AT_SS]
+    with pytest.raises(AssertionError, match="no run"):
+        sizes.check_mos("nfet_01v8", 1.5, 0.15)
+
+
+@pytest.mark.parametrize("output", [
+    "i(vd0) = 1.0e-04\n",
+    "i(vd0) = 1.0e-04\ni(vd1) = fast\n",
+    "i(vd0) = 1.0e-04\ni(vd1) = 0.0\n",
+    "",
+], ids=["missing", "garbled", "zero", "empty"])
+def test_run_of_sizes_without_each_current_gives_none(output, monkeypatch):
+    monkeypatch.setattr(sizes.spice, "run", lambda *args, **kwargs: (output, "", 0))
+    assert sizes.run_sizes([TYPICAL, SHORT_PFET], "tt") is None
+
+
+# ----------------------------------------------------------------------------
 # Drawing limits
 # ----------------------------------------------------------------------------
 

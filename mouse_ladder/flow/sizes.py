@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import contextlib
 import json
 import math
 import os
 import re
+import threading
 from pathlib import Path
 
 from . import cpus, kit, spice
@@ -21,6 +23,8 @@ GRID = 0.005   # um
 LEAST_L = {
     "pfet_01v8_lvt": 0.35,   # um, the kit's least lvt gate length
 }
+
+_gathered = None   # sizes listed by gathering(), else None
 
 
 class SizeError(ValueError):
@@ -81,35 +85,53 @@ def cache_path():
     return Path(__file__).resolve().parent.parent / "build/cache/model_check.json"
 
 
-DECK = """* one-device operating point
-.lib {library} {section}
-XM1 d g 0 0 sky130_fd_pr__{device} W={w} L={l} nf=1
-Vd d 0 {bias}
-Vg g 0 {bias}
-.control
-op
-print i(vd)
-quit
-.endc
-.end
-"""
+BIAS = 0.9   # V, |VGS| = |VDS| of the model check
 
-_CURRENT = re.compile(r"^i\(vd\)\s*=\s*(\S+)", re.MULTILINE)
+
+def _deck(sizes, section):
+    lines = [f"* operating point of {len(sizes)} devices", f".lib {library()} {section}"]
+    for index, (device, w, l) in enumerate(sizes):
+        bias = -BIAS if device.startswith("p") else BIAS
+        lines += [f"XM{index} d{index} g{index} 0 0 sky130_fd_pr__{device} W={w} L={l} nf=1",
+                  f"Vd{index} d{index} 0 {bias}",
+                  f"Vg{index} g{index} 0 {bias}"]
+    lines += [".control", "op"] + [f"print i(vd{index})" for index in range(len(sizes))]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def run_sizes(sizes, section):
+    """Drain current of every (device, w, l) from one run, or None unless each size gives one."""
+    stdout, stderr, _ = spice.run(_deck(sizes, section), f"{len(sizes)} device sizes at {section}")
+    log = stdout + stderr
+    if "could not find a valid modelname" in log or "Fatal error" in log:
+        return None
+    found = dict(re.findall(rf"^i\(vd(\d+)\)\s*=\s*({spice.NUMBER})\s*$", log, re.MULTILINE))
+    currents = [float(found[str(index)]) if str(index) in found else math.nan for index in range(len(sizes))]
+    if not all(math.isfinite(current) and current != 0.0 for current in currents):
+        return None
+    return [abs(current) for current in currents]
 
 
 def simulate(device, w, l, section):
     """Drain current at |VGS| = |VDS| = 0.9 V, or None where no model takes the size."""
-    bias = -0.9 if device.startswith("p") else 0.9
-    deck = DECK.format(library=library(), section=section, device=device, w=w, l=l, bias=bias)
-    stdout, stderr, _ = spice.run(deck, f"{device} W={w} L={l} at {section}")
-    log = stdout + stderr
-    found = _CURRENT.search(log)
-    if "could not find a valid modelname" in log or "Fatal error" in log or not found:
-        return None
-    value = float(found.group(1))
-    if not math.isfinite(value) or value == 0.0:
-        return None
-    return abs(value)
+    found = run_sizes([(device, w, l)], section)
+    return None if found is None else found[0]
+
+
+def simulate_together(sizes, section):
+    """{size: current} in one run, where every size simulates, or from a run of each size alone."""
+    found = run_sizes(sizes, section)
+    if found is None:
+        return {size: simulate(*size, section) for size in sizes}
+    return dict(zip(sizes, found))
+
+
+# ----------------------------------------------------------------------------
+# Cache
+# ----------------------------------------------------------------------------
+
+def _key(device, w, l):
+    return f"{device} W={w:g} L={l:g}"
 
 
 def _load(path):
@@ -125,22 +147,49 @@ def _usable(entry):
     return all(value is None or (isinstance(value, float) and value > 0) for value in entry.values())
 
 
-def model_currents(device, w, l):
-    """Drain current in each model section, cached by size."""
+def _store(entries):
     path = cache_path()
     cache = _load(path)
-    key = f"{device} W={w:g} L={l:g}"
-    if _usable(cache.get(key)):
-        return cache[key]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
-        currents = dict(zip(SECTIONS, pool.map(lambda section: simulate(device, w, l, section), SECTIONS)))
-    cache = _load(path)
-    cache[key] = currents
+    cache.update(entries)
     path.parent.mkdir(parents=True, exist_ok=True)
-    scratch = path.with_suffix(f".{os.getpid()}.tmp")
+    scratch = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     scratch.write_text(json.dumps(cache, indent=1, sort_keys=True) + "\n")
     scratch.replace(path)
+
+
+def model_currents(device, w, l):
+    """Drain current in each model section, cached by size."""
+    key = _key(device, w, l)
+    cached = _load(cache_path()).get(key)
+    if _usable(cached):
+        return cached
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
+        currents = dict(zip(SECTIONS, pool.map(lambda section: simulate(device, w, l, section), SECTIONS)))
+    _store({key: currents})
     return currents
+
+
+def prefetch(requests):
+    """Cache every (device, w, l) of requests with one run a model section where all simulate."""
+    cache = _load(cache_path())
+    pending = sorted({size for size in requests if not _usable(cache.get(_key(*size)))})
+    if not pending:
+        return 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
+        found = dict(zip(SECTIONS, pool.map(lambda section: simulate_together(pending, section), SECTIONS)))
+    _store({_key(*size): {section: found[section][size] for section in SECTIONS} for size in pending})
+    return len(pending)
+
+
+@contextlib.contextmanager
+def gathering():
+    """Sizes that check_mos is asked for inside the block, listed instead of simulated."""
+    global _gathered
+    _gathered = []
+    try:
+        yield _gathered
+    finally:
+        _gathered = None
 
 
 def check_mos(device, w, l, names=("w", "l")):
@@ -149,6 +198,9 @@ def check_mos(device, w, l, names=("w", "l")):
     names are the generator's own parameters for w and l, used in the error.
     """
     check_drawable(device, w, l, names)
+    if _gathered is not None:
+        _gathered.append((device, w, l))
+        return
     failed = [section for section, current in model_currents(device, w, l).items() if current is None]
     if failed:
         raise SizeError(names[0], f"{names[0]}, {names[1]}: {device} W={w} L={l} um has no model that "
