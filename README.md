@@ -83,7 +83,68 @@ on a fresh machine.
 | `python3 -m mouse_ladder.measure.trim_study --mismatch`   | runs C21 and the replica at their sizes over 40 mismatch samples (seam study, section 13)                                                                |
 | `python3 -m mouse_ladder.measure.kick`                    | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
 
-## 5. Repository
+## 5. Continuous integration
+
+CI runs `.ci/run`. It installs the Python packages, builds every layout,
+netlist and bench deck, runs `make test`, hardens the digital block, runs
+`signoff run` on each configuration and then the balance, tap and leakage
+checks. It prints `signoff/pending` and the time of each step, and fails when
+any of them fails. The plan gives the whole run 60 minutes on two cores
+(architecture, section 6.5).
+
+No run of the project is stopped by a clock. ngspice, xschem, Magic and the
+digital flow run until they end, and a tool that hangs is left to CI's own
+time limit, which fails the run. The gate tuning of
+`mouse_ladder.measure.study` is the one loop that repeats on its own results.
+It raises an error after `TUNE_ROUNDS` sweeps (24), where the widest tuning
+that the study can set, from 0.42 um to 7.99 um, takes 13 in its test.
+
+`JOBS`, the build, the studies and the test pools take their number of
+workers from the CPUs in the process's affinity mask, so `taskset -c 0,1`
+gives two. Each ngspice run finds `set num_threads=1` in a `.spiceinit` of
+its run folder, because ngspice otherwise starts two OpenMP threads whatever
+`OMP_NUM_THREADS` says. With two such runs on two cores, the latch
+time-constant test took 769 s instead of 59 s. The build checks all device
+sizes in one ngspice run for each model section, which took a clean build on
+two cores from 399 s (commit 56c1d9e) to 20 s.
+
+The table below gives the time of each step of `.ci/run` on commit 4d05665,
+run from a clean clone with an empty HOME, once under `taskset -c 0,1` and
+once on all eight cores of this machine. Both runs passed. A second run on
+two cores, on commit 56c1d9e, took 287 s for the adc5 sign-off against 394 s
+here, so a step may vary by a third between runs.
+
+| Step                               | Plan budget               | Two cores (s) | Eight cores (s) |
+|------------------------------------|---------------------------|---------------|-----------------|
+| install                            | 5 min, with the build     | 2             | 2               |
+| build                              |                           | 20            | 11              |
+| tests (`make test`)                | 5 min                     | 521           | 379             |
+| digital hardening                  | 10 min, with its sign-off | 161           | 79              |
+| `signoff run signoff/digital.toml` |                           | 102           | 49              |
+| `signoff run signoff/prims.toml`   | 10 min                    | 87            | 28              |
+| `signoff run signoff/adc5.toml`    | 30 min                    | 394           | 97              |
+| balance, taps and leakage          |                           | 46            | 29              |
+| whole run                          | 60 min                    | 1333          | 674             |
+
+The tests take 8.7 minutes on two cores, past their 5 minutes. The row of
+the converter top in `signoff/pending` carries this figure, because the
+converter benches must fit what is left of the hour. The slowest cases on two
+cores in the same run are listed below. Each model-check case among them
+spends its time in five ngspice runs for every size that no earlier case
+checked.
+
+| Test                                                                 | Two cores (s) |
+|----------------------------------------------------------------------|---------------|
+| `test_decision.py::test_decision_time_follows_latch_time_constant`   | 54.5          |
+| `test_sizes.py::test_lvt_gate_at_the_lvt_length_accepted`            | 54.0          |
+| `test_decision.py::test_offset_agrees_with_slow_ramp`                | 40.4          |
+| `test_study.py::test_sweep_matches_the_gth_bench`                    | 34.7          |
+| `test_sizes.py::test_prefetch_runs_each_section_together`            | 29.5          |
+| `test_sizes.py::test_shortest_lvt_pfet_accepted`                     | 19.9          |
+| `test_sizes.py::test_garbled_cache_is_recomputed`                    | 19.5          |
+| `test_sizes.py::test_garbled_cache_entry_is_recomputed`              | 18.9          |
+
+## 6. Repository
 
 The folders are listed below.
 
