@@ -92,6 +92,14 @@ def test_prefetch_runs_each_section_together(monkeypatch, tmp_path):
         assert current == pytest.approx(sizes.simulate(*size, "tt"), rel=1e-9)
 
 
+def test_size_alone_takes_one_run_a_section(monkeypatch, tmp_path):
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+    runs = counted_runs(monkeypatch)
+    currents = sizes.model_currents(*NO_MODEL_AT_SS)
+    assert currents["ss"] is None and currents["tt"] > 0
+    assert len(runs) == len(sizes.SECTIONS)
+
+
 def test_gathering_lists_sizes_without_a_run(monkeypatch, tmp_path):
     monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
 

@@ -121,9 +121,9 @@ def simulate(device, w, l, section):
 def simulate_together(sizes, section):
     """{size: current} in one run, where every size simulates, or from a run of each size alone."""
     found = run_sizes(sizes, section)
-    if found is None:
+    if found is None and len(sizes) > 1:
         return {size: simulate(*size, section) for size in sizes}
-    return dict(zip(sizes, found))
+    return dict(zip(sizes, found or [None]))
 
 
 # ----------------------------------------------------------------------------
@@ -157,27 +157,29 @@ def _store(entries):
     scratch.replace(path)
 
 
+def _simulate_and_store(sizes):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
+        found = dict(zip(SECTIONS, pool.map(lambda section: simulate_together(sizes, section), SECTIONS)))
+    entries = {_key(*size): {section: found[section][size] for section in SECTIONS} for size in sizes}
+    _store(entries)
+    return entries
+
+
 def model_currents(device, w, l):
     """Drain current in each model section, cached by size."""
     key = _key(device, w, l)
     cached = _load(cache_path()).get(key)
     if _usable(cached):
         return cached
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
-        currents = dict(zip(SECTIONS, pool.map(lambda section: simulate(device, w, l, section), SECTIONS)))
-    _store({key: currents})
-    return currents
+    return _simulate_and_store([(device, w, l)])[key]
 
 
 def prefetch(requests):
     """Cache every (device, w, l) of requests with one run a model section where all simulate."""
     cache = _load(cache_path())
     pending = sorted({size for size in requests if not _usable(cache.get(_key(*size)))})
-    if not pending:
-        return 0
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(SECTIONS), cpus.count())) as pool:
-        found = dict(zip(SECTIONS, pool.map(lambda section: simulate_together(pending, section), SECTIONS)))
-    _store({_key(*size): {section: found[section][size] for section in SECTIONS} for size in pending})
+    if pending:
+        _simulate_and_store(pending)
     return len(pending)
 
 
