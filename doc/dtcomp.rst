@@ -227,7 +227,7 @@ The table below compares the cell with a copy drawn with ``neutralised =
 False``, outside the specification. The extracted columns come from the
 same benches run by ``signoff sim`` on a copy of the project whose instance
 table draws the comparator without the two neutralisation devices. The
-schematic columns come from ``python3 -m mouse_ladder.measure.kick``,
+schematic columns come from ``python3 -m mouse_ladder.studies.kick``,
 which runs the delay bench on both schematics.
 
 .. list-table::

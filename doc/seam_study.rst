@@ -49,11 +49,12 @@ standby and dummy devices stay pfet_01v8. NOR-types and inverters serve the
 levels below the standby boundary at 0.8875 V and NAND-types those above it.
 The control gate may be of either family.
 
-``python3 -m mouse_ladder.measure.study`` sizes them in four steps. The runs
+``python3 -m mouse_ladder.studies.study`` sizes them in four steps. The runs
 of this study were made on commit cee40ab, where the study and seam modules
 still stood at the top of the package as ``mouse_ladder.study`` and
-``mouse_ladder.seam``. They have since moved, unchanged, to
-``mouse_ladder/measure/``.
+``mouse_ladder.seam``. They have since moved, unchanged, first to
+``mouse_ladder/measure/`` and then to ``mouse_ladder/studies/``, and every
+command of this study is given at the modules' present place.
 
 1. A coarse grid at tt, -40, 27 and 85 C. In pfet_01v8 it runs the
    inverter and nor2 to nor4 with wn and wp of 0.42, 1, 2, 4 and 8 um and
@@ -87,7 +88,7 @@ before the choice is made again.
 2.2 Choice
 ----------
 
-The two choices are compared below, from ``python3 -m mouse_ladder.measure.study
+The two choices are compared below, from ``python3 -m mouse_ladder.studies.study
 --jobs 8`` on commit cee40ab, which took 15 minutes on eight cores. The
 parting in row k is that of the pair k and k + 1 over the nine corner and
 temperature points, from the gate outputs of the sweep.
@@ -133,7 +134,7 @@ row, so the bank is chosen for its partings.
 2.3 Size table
 --------------
 
-The committed size table, ``mouse_ladder/measure/gate_sizes.toml``, is written by
+The committed size table, ``mouse_ladder/studies/gate_sizes.toml``, is written by
 the run of section 2.2 and is listed below. C1 to C21 are the comparators
 of the levels T1 to T21 and CTL is the control gate. The pull-up column
 names the device of the VIN pfets, and the 27 C column is the threshold at
@@ -192,7 +193,7 @@ the booster output rises through half the supply. All 21 comparators and the
 control gate share one supply in one deck, whose DC sweep runs VIN from 0.55
 to 1.30 V in 0.2 mV steps. The points are tt, ss and ff, each at -40, 27 and
 85 C at 1.8 V, and the two crossings ss -40 C and ff 85 C at 1.71 V. Every
-figure of sections 3 to 6 is from ``python3 -m mouse_ladder.measure.seam levels
+figure of sections 3 to 6 is from ``python3 -m mouse_ladder.studies.seam levels
 --jobs 6`` on commit cee40ab.
 
 The levels at every point are listed below.
@@ -370,7 +371,7 @@ ln = 0.15 um. It stands up to 0.82 LSB off the middle of code 10.
 ===========
 
 C21 and the replica are two instances of one cell, the comparator of
-section 3 with the sizes of C21. ``python3 -m mouse_ladder.measure.seam mismatch``
+section 3 with the sizes of C21. ``python3 -m mouse_ladder.studies.seam mismatch``
 on commit cee40ab runs 40 such pairs in one deck on the kit's tt_mm
 section, with ngspice's seed 1, at 27 C. The kit draws mismatch for every
 instance, so each pair is one sample. The spread of the difference, C21
@@ -422,11 +423,11 @@ replica is the comparator of section 3, with its input on B. Switch drains
 and sources carry the areas that the kit's symbols give their fingers. The
 resistors carry the kit's own substrate capacitance.
 
-``python3 -m mouse_ladder.measure.trim_study`` runs the model. Every figure
-of sections 8 to 14 is from ``python3 -m mouse_ladder.measure.trim_study
+``python3 -m mouse_ladder.studies.trim_study`` runs the model. Every figure
+of sections 8 to 14 is from ``python3 -m mouse_ladder.studies.trim_study
 --size --jobs 7`` on commit 41050e9, which took 256 s on eight cores,
 unless its paragraph names another run. The sizes of section 8.3 are the
-committed ``mouse_ladder/measure/ladder_sizes.toml`` that this run wrote.
+committed ``mouse_ladder/studies/ladder_sizes.toml`` that this run wrote.
 
 8.2 Sizing
 ----------
@@ -456,7 +457,7 @@ The segment resistance sets the current and the recovery. At 200 Ohm a
 segment, the sub-ladder is 2 kOhm and carries (A - B)/2 kOhm, 225 uA at
 code 0 and 0.405 mW from VDDA, the most of any code. The switches set how far
 B and A move away from tt and 27 C. The candidates tried are listed below,
-from ``python3 -m mouse_ladder.measure.trim_study --candidates --jobs 8`` on
+from ``python3 -m mouse_ladder.studies.trim_study --candidates --jobs 8`` on
 commit b8a9d8e. Each is sized by the same two rounds and run at tt 27 C,
 ss -40 C, ss 85 C, ff -40 C, ff 85 C and ss -40 C 1.71 V. The recovery is
 that of section 11 at ss 85 C with high passives.
@@ -713,7 +714,7 @@ a little more, because eight times the table's pfet puts the level at
 table's C21 reads 1.1489 V (section 10.1). The bank of section 10 carries
 C21 at the same sizes.
 
-``python3 -m mouse_ladder.measure.trim_study --mismatch`` on commit 94b1b01
+``python3 -m mouse_ladder.studies.trim_study --mismatch`` on commit 94b1b01
 runs the 40 pairs of section 7 at these sizes. The difference spreads by
 5.31 mV with a mean of -0.14 mV, 16.07 mV or 0.64 LSB |mean| + 3 sigma, and
 one gate by 3.51 mV, within the 4.2 mV that the gate_mismatch row needs.
@@ -750,7 +751,7 @@ ff 85 C low passives, trim code 48  B recovers in 12.95 ns           10 ns
 ==================================  ===============================  =========
 
 The sizes handed to the drawn ladder and replica are those of section 8.3
-and section 13, committed in ``mouse_ladder/measure/ladder_sizes.toml``.
+and section 13, committed in ``mouse_ladder/studies/ladder_sizes.toml``.
 
 15. Open points
 ===============

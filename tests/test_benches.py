@@ -8,7 +8,8 @@ import pytest
 
 from mouse_ladder.flow import sizes, spice
 from mouse_ladder.flow.spice import NUMBER
-from mouse_ladder.measure import benches, threshold
+from mouse_ladder.measure import benches
+from mouse_ladder.studies import threshold
 from mouse_ladder.primitives import threshold_gate
 from mouse_ladder.primitives.instances import GENERATORS, INSTANCES
 

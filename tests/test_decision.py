@@ -11,7 +11,8 @@ import pytest
 from mouse_ladder.cells import dtcomp
 from mouse_ladder.flow import cpus, sizes, spice, xschem
 from mouse_ladder.flow.spice import NUMBER
-from mouse_ladder.measure import decision, kick
+from mouse_ladder.measure import decision
+from mouse_ladder.studies import kick
 from mouse_ladder.measure.decision import DecisionError
 
 VDD       = 1.8                   # V

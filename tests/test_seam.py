@@ -6,9 +6,9 @@ import math
 
 import pytest
 
-from mouse_ladder.measure import seam, study
-from mouse_ladder.measure.seam import SeamError
-from mouse_ladder.measure.study import Sizing
+from mouse_ladder.studies import seam, study
+from mouse_ladder.studies.seam import SeamError
+from mouse_ladder.studies.study import Sizing
 
 NAND = Sizing("nand3", 1.0, 1.0, 0.15, 0.35, True)
 NOR  = Sizing("nor2", 0.42, 1.0, 0.5, 0.35, True)

@@ -9,8 +9,8 @@ import subprocess
 import pytest
 
 from mouse_ladder.flow import sizes, spice
-from mouse_ladder.measure import study
-from mouse_ladder.measure.study import Sizing, StudyError
+from mouse_ladder.studies import study
+from mouse_ladder.studies.study import Sizing, StudyError
 
 LOW  = Sizing("nor2", 1.0, 1.0, 0.5, 0.5)
 HIGH = Sizing("nor2", 2.0, 1.0, 0.5, 0.5)
@@ -99,7 +99,7 @@ def test_sweep_matches_the_gth_bench():
     # The gth bench on the extracted gate_nor2 and the sweep of the same
     # sizing written from the schematic must read one threshold.
     from conftest import ROOT
-    from mouse_ladder.measure import threshold
+    from mouse_ladder.studies import threshold
     from mouse_ladder.primitives.instances import INSTANCES
 
     run = subprocess.run(["signoff", "sim", "signoff/prims.toml", "gth", "--corner", "tt"], cwd=ROOT,
@@ -112,7 +112,7 @@ def test_sweep_matches_the_gth_bench():
 
     # The seam gate of the size table is a library instance, and its level
     # with the booster at tt and 27 C must read the extracted gate's threshold.
-    from mouse_ladder.measure import seam
+    from mouse_ladder.studies import seam
 
     (_, _, chosen), = [row for row in study.load_table() if row[0] == "tgcomp_21"]
     drawn = [cell for cell, (generator, params) in INSTANCES.items() if generator == "threshold_gate"

@@ -4,8 +4,8 @@
 
 import pytest
 
-from mouse_ladder.measure import threshold
-from mouse_ladder.measure.threshold import ThresholdError
+from mouse_ladder.studies import threshold
+from mouse_ladder.studies.threshold import ThresholdError
 
 
 # ----------------------------------------------------------------------------

@@ -7,8 +7,9 @@ import math
 
 import pytest
 
-from mouse_ladder.measure import linearity, seam, study, trim, trim_study
-from mouse_ladder.measure.trim import Params, Resistor, TrimError
+from mouse_ladder.measure import linearity
+from mouse_ladder.studies import seam, study, trim, trim_study
+from mouse_ladder.studies.trim import Params, Resistor, TrimError
 
 TABLE = study.load_table(study.TABLE)
 

@@ -4,7 +4,7 @@
 
 import math
 
-from .study import LSB
+from ..studies.study import LSB
 
 DNL_AIM      = 0.875      # LSB
 SETTLE_BAND  = LSB / 2    # V

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from ..flow.spice import NUMBER
-from . import post
+from ..measure import post
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 KIND = re.compile(r"^(inv|nor(\d)|nand(\d))(_lvt)?$")
@@ -162,7 +162,7 @@ def standby_figures(figures, vdd):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    step = post.command(argv, "mouse_ladder.measure.threshold", ("gth", "standby"))
+    step = post.command(argv, "mouse_ladder.studies.threshold", ("gth", "standby"))
     if step is None:
         return 2
     try:

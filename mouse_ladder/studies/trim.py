@@ -11,7 +11,8 @@ from pathlib import Path
 from ..flow import sizes, spice
 from ..flow.spice import NUMBER
 from ..primitives.ladder_segment import MIN_LENGTH as SHORTEST, WIDTHS
-from . import linearity, seam, study
+from ..measure import linearity
+from . import seam, study
 
 VDDA         = 1.8            # V
 TOP          = 1.400          # V, node A at VDDA = 1.8 V

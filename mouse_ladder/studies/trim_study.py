@@ -9,8 +9,9 @@ import sys
 from pathlib import Path
 
 from ..flow import cpus
-from . import linearity, seam, study, trim
-from .linearity import LinearityError
+from ..measure import linearity
+from . import seam, study, trim
+from ..measure.linearity import LinearityError
 from .seam import Point
 from .trim import TrimError
 
@@ -281,7 +282,7 @@ def hand_checks(ladder, found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.trim_study")
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.studies.trim_study")
     parser.add_argument("--size", action="store_true", help="size the ladder again and write the size table")
     parser.add_argument("--sizes", default=str(trim.SIZES))
     parser.add_argument("--table", default=str(study.TABLE))
@@ -302,7 +303,7 @@ def main(argv=None):
             return 0
         if args.size:
             ladder = trim.calibrate(trim.Params(), gates, work / "calibrate")
-            trim.write_sizes(args.sizes, ladder, "python3 -m mouse_ladder.measure.trim_study --size")
+            trim.write_sizes(args.sizes, ladder, "python3 -m mouse_ladder.studies.trim_study --size")
         ladder = trim.load_sizes(args.sizes)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             found = dict(zip(CASES, pool.map(lambda case: run_case(ladder, gates, case, work), CASES)))

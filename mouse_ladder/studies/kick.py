@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 from ..flow import cpus, sizes, spice, xschem
-from . import decision
+from ..measure import decision
 
 CORNERS   = (("tt", 27), ("ss", 85), ("ff", -40))
 VDD       = 1.8
@@ -51,7 +51,7 @@ def figures(cell_text, cell, section, temperature):
 def main(argv=None):
     from ..cells import dtcomp
 
-    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.kick")
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.studies.kick")
     parser.add_argument("--jobs", type=int, default=cpus.count())
     args = parser.parse_args(argv)
 

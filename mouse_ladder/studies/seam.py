@@ -315,7 +315,7 @@ def report(gates, found, reference=REFERENCE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.seam")
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.studies.seam")
     parser.add_argument("command", choices=["levels", "mismatch"])
     parser.add_argument("--table", default=str(study.TABLE))
     parser.add_argument("--jobs", type=int, default=cpus.count())

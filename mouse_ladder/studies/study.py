@@ -521,7 +521,7 @@ def _write_corner_csv(path, sizings, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.measure.study")
+    parser = argparse.ArgumentParser(prog="python -m mouse_ladder.studies.study")
     parser.add_argument("--out", default="build/study", help="folder for the tables of every sizing")
     parser.add_argument("--table", default=str(TABLE), help="size table written from the choice")
     parser.add_argument("--jobs", type=int, default=cpus.count())
@@ -579,7 +579,7 @@ def main(argv=None):
 
     chosen = [(name, level, sizing, nominal[sizing.name])
               for (name, level, _, _), sizing in zip(targets(), bank + [control])]
-    write_table(Path(args.table), chosen, "python3 -m mouse_ladder.measure.study")
+    write_table(Path(args.table), chosen, "python3 -m mouse_ladder.studies.study")
     print(f"wrote {args.table}")
     return 0
 

@@ -74,14 +74,14 @@ on a fresh machine.
 | `make leakage`                                            | estimates the PD leakage of the routed digital block from the kit's ff Liberty                                                                           |
 | `python3 -m mouse_ladder.measure.leakage --flop CELL`     | compares one flop's Liberty estimate at ff 85 C with ngspice (digital block, section 5)                                                                  |
 | `make clean`                                              | removes `build/`                                                                                                                                         |
-| `python3 -m mouse_ladder.measure.study`                   | sizes the 21 gate levels and the control gate and writes `mouse_ladder/measure/gate_sizes.toml` (seam study, section 2)                                  |
-| `python3 -m mouse_ladder.measure.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
-| `python3 -m mouse_ladder.measure.seam mismatch`           | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
-| `python3 -m mouse_ladder.measure.trim_study`              | runs the trimmed ladder and replica at every point, with the seam, DNL, recovery and hand checks (seam study, sections 8 to 14)                          |
-| `python3 -m mouse_ladder.measure.trim_study --size`       | sizes the trimmed ladder again, writes `mouse_ladder/measure/ladder_sizes.toml` and runs as above (seam study, section 8)                                |
-| `python3 -m mouse_ladder.measure.trim_study --candidates` | runs the switch sizes tried before the chosen ones (seam study, section 8.2)                                                                             |
-| `python3 -m mouse_ladder.measure.trim_study --mismatch`   | runs C21 and the replica at their sizes over 40 mismatch samples (seam study, section 13)                                                                |
-| `python3 -m mouse_ladder.measure.kick`                    | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
+| `python3 -m mouse_ladder.studies.study`                   | sizes the 21 gate levels and the control gate and writes `mouse_ladder/studies/gate_sizes.toml` (seam study, section 2)                                  |
+| `python3 -m mouse_ladder.studies.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
+| `python3 -m mouse_ladder.studies.seam mismatch`           | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
+| `python3 -m mouse_ladder.studies.trim_study`              | runs the trimmed ladder and replica at every point, with the seam, DNL, recovery and hand checks (seam study, sections 8 to 14)                          |
+| `python3 -m mouse_ladder.studies.trim_study --size`       | sizes the trimmed ladder again, writes `mouse_ladder/studies/ladder_sizes.toml` and runs as above (seam study, section 8)                                |
+| `python3 -m mouse_ladder.studies.trim_study --candidates` | runs the switch sizes tried before the chosen ones (seam study, section 8.2)                                                                             |
+| `python3 -m mouse_ladder.studies.trim_study --mismatch`   | runs C21 and the replica at their sizes over 40 mismatch samples (seam study, section 13)                                                                |
+| `python3 -m mouse_ladder.studies.kick`                    | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
 
 ## 5. Continuous integration
 
@@ -95,7 +95,7 @@ any of them fails. The plan gives the whole run 60 minutes on two cores
 No run of the project is stopped by a clock. ngspice, xschem, Magic and the
 digital flow run until they end, and a tool that hangs is left to CI's own
 time limit, which fails the run. The gate tuning of
-`mouse_ladder.measure.study` is the one loop that repeats on its own results.
+`mouse_ladder.studies.study` is the one loop that repeats on its own results.
 It raises an error after `TUNE_ROUNDS` sweeps (24), where the widest tuning
 that the study can set, from 0.42 um to 7.99 um, takes 13 in its test.
 
@@ -152,7 +152,8 @@ The folders are listed below.
 |----------------------------|--------------------------------------------------------------------------------------------------------------------|
 | `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                                               |
 | `mouse_ladder/cells/`      | converter cells, their instance table and the floorplan that places and wires their blocks                         |
-| `mouse_ladder/measure/`    | own checks, bench writers, studies and the gate size table                                                         |
+| `mouse_ladder/measure/`    | own checks and bench writers, the figures that benches and sign-off print                                          |
+| `mouse_ladder/studies/`    | sizing studies (threshold, seam, trim, kick) and the size tables that they write                                   |
 | `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share                             |
 | `xschem/`                  | generated schematics and symbols, committed views                                                                  |
 | `benches/`                 | bench decks, written from the instance table and the comparator's bench writer                                     |
