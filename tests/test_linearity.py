@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_linearity.py  trim code, DNL and settling figures
+# test_linearity.py  trim code, codes, DNL, INL and settling figures
 # ----------------------------------------------------------------------------
 
 import math
+import random
 
+import numpy
 import pytest
 
 from mouse_ladder.measure import linearity
@@ -130,25 +132,6 @@ def test_worst_dnl_in_both_orders():
     assert linearity.worst_dnl([0.3, 0.7, -0.2]) == (2, 0.7)
 
 
-def test_inl_by_hand():
-    values = linearity.inl(ideal((21, -0.050)))
-    assert values[20] == pytest.approx(-2.0)
-    assert max(abs(value) for index, value in enumerate(values) if index != 20) < 1e-9
-
-
-def test_worst_inl_in_both_orders():
-    assert linearity.worst_inl([0.2, -1.5, 1.4]) == (2, -1.5)
-    assert linearity.worst_inl([1.4, -1.5, 0.2]) == (2, -1.5)
-    assert linearity.worst_inl([-1.5, 1.6, 0.2]) == (2, 1.6)
-
-
-def test_inl_refuses_a_short_or_garbled_list():
-    with pytest.raises(LinearityError, match="29 transitions"):
-        linearity.inl(ideal()[:29])
-    with pytest.raises(LinearityError):
-        linearity.worst_inl([0.1, "x"])
-
-
 def test_transitions_join_gates_taps_and_a():
     levels = ideal()
     joined = linearity.transitions(levels[:21], levels[21:30], levels[30])
@@ -172,6 +155,230 @@ def test_dnl_refuses_a_short_or_garbled_list():
     levels[3] = math.inf
     with pytest.raises(LinearityError, match="T4"):
         linearity.dnl(levels)
+    with pytest.raises(LinearityError, match="LSB"):
+        linearity.dnl(ideal(), lsb=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Code widths from the encoder
+# ----------------------------------------------------------------------------
+
+def difference_dnl(levels, lsb=LSB):
+    """DNL as the difference of neighbouring levels, right only for levels in order."""
+    return [(levels[code] - levels[code - 1]) / lsb - 1 for code in range(1, 31)]
+
+
+def test_levels_in_order_give_the_difference_formula_exactly():
+    generator = random.Random(16)
+    cases = [ideal(), ideal((22, 0.010)), ideal((7, -0.020))]
+    for _ in range(20):
+        cases.append(sorted(0.625 + LSB * (k + generator.uniform(-0.45, 0.45)) for k in range(1, 32)))
+    tied = ideal()
+    tied[12] = tied[11]
+    cases.append(tied)
+    for levels in cases:
+        assert linearity.dnl(levels) == difference_dnl(levels)
+
+
+def test_swap_of_neighbours_by_hand():
+    # T21 at 1.175 V and T22 at 1.150 V. From 1.150 V the word has T22 set and
+    # T21 clear, a bubble that the vote fills, so code 21 runs from 1.150 to
+    # 1.175 V. Codes 20, 21 and 22 are each 25 mV wide, where the difference
+    # formula gives 50, -25 and 50 mV.
+    levels = ideal()
+    levels[20], levels[21] = levels[21], levels[20]
+    widths = linearity.code_widths(levels)
+    assert widths[20:23] == pytest.approx([0.025, 0.025, 0.025], abs=1e-12)
+    assert linearity.dnl(levels)[19:22] == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    assert difference_dnl(levels)[19:22] == pytest.approx([1.0, -2.0, 1.0])
+
+
+def test_level_below_its_lower_neighbour_by_hand():
+    # T21 at 1.110 V, under T20 at 1.125 V. Code 19 runs from T19 at 1.100 V
+    # to 1.110 V. From there T21 is set with T20 clear, and the vote reads
+    # code 20 up to T20. Code 21 then runs from 1.125 V to T22 at 1.175 V.
+    # Widths 10, 15 and 50 mV, DNL -0.6, -0.4 and +1.0.
+    levels = ideal()
+    levels[20] = 1.110
+    assert linearity.code_widths(levels)[19:22] == pytest.approx([0.010, 0.015, 0.050], abs=1e-12)
+    assert linearity.dnl(levels)[18:21] == pytest.approx([-0.6, -0.4, 1.0], abs=1e-9)
+
+
+def test_widths_cover_the_span_of_the_levels():
+    levels = ideal()
+    levels[4], levels[9], levels[25] = 0.95, 0.70, 1.12
+    widths = linearity.code_widths(levels)
+    assert len(widths) == 32
+    assert min(widths) >= 0.0
+    assert sum(widths) == pytest.approx(max(levels) - min(levels), abs=1e-12)
+
+
+def test_code_that_the_encoder_never_gives_by_hand():
+    # T20 at 1.180 V, between T22 and T23. Below 1.150 V the word reads code
+    # 19, from T21 the vote fills T20 and reads code 20, and from T22 it reads
+    # code 22, so code 21 is never given.
+    levels = ideal()
+    levels[19] = 1.180
+    assert linearity.missing_codes(levels) == (1, [21])
+    assert linearity.dnl(levels)[18:22] == pytest.approx([1.0, 0.0, -1.0, 0.0], abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Missing codes
+# ----------------------------------------------------------------------------
+
+def test_ideal_transfer_misses_no_code():
+    assert linearity.missing_codes(ideal()) == (0, [])
+
+
+def test_code_0_just_past_the_bottom_of_the_range():
+    at = ideal()
+    at[0] = 0.625
+    within = ideal()
+    within[0] = 0.625 + 1e-6
+    assert linearity.missing_codes(at) == (1, [0])
+    assert linearity.missing_codes(within) == (0, [])
+
+
+def test_code_31_just_past_the_top_of_the_range():
+    at = ideal()
+    at[30] = 1.425
+    within = ideal()
+    within[30] = 1.425 - 1e-6
+    assert linearity.missing_codes(at) == (1, [31])
+    assert linearity.missing_codes(within) == (0, [])
+
+
+def test_levels_beyond_the_range_miss_every_code_outside_it():
+    levels = ideal()
+    levels[0], levels[1] = 0.600, 0.620
+    levels[29], levels[30] = 1.430, 1.440
+    assert linearity.missing_codes(levels) == (4, [0, 1, 30, 31])
+
+
+def test_missing_codes_refuse_an_empty_range():
+    with pytest.raises(LinearityError, match="empty"):
+        linearity.missing_codes(ideal(), bottom=1.425, top=0.625)
+
+
+# ----------------------------------------------------------------------------
+# INL
+# ----------------------------------------------------------------------------
+
+def test_absolute_inl_by_hand():
+    values = linearity.inl_absolute(ideal((21, -0.050)))
+    assert values[20] == pytest.approx(-2.0)
+    assert max(abs(value) for index, value in enumerate(values) if index != 20) < 1e-9
+
+
+def test_endpoint_inl_by_hand():
+    # T1 at 0.650 V, T31 raised from 1.400 to 1.430 V, the rest on the 25 mV
+    # grid. The line through T1 and T31 steps by 0.780/30 = 26 mV, so Tk lies
+    # (k - 1) mV under it, -(k - 1)/26 LSB of the line: T16 -0.577, T30
+    # -1.115. Against 0.625 V + k x 25 mV only T31 is off, by +1.2 LSB.
+    levels = ideal((31, 0.030))
+    endpoint = linearity.inl_endpoint(levels)
+    absolute = linearity.inl_absolute(levels)
+    assert endpoint[0] == pytest.approx(0.0, abs=1e-9)
+    assert endpoint[15] == pytest.approx(-15 / 26, abs=1e-6)
+    assert endpoint[29] == pytest.approx(-29 / 26, abs=1e-6)
+    assert endpoint[30] == pytest.approx(0.0, abs=1e-9)
+    assert linearity.worst_inl(endpoint) == (30, pytest.approx(-1.1154, abs=1e-4))
+    assert absolute[30] == pytest.approx(1.2)
+    assert linearity.worst_inl(absolute) == (31, pytest.approx(1.2))
+
+
+def test_endpoint_inl_ignores_offset_and_gain():
+    levels = [0.700 + 0.027 * k for k in range(1, 32)]
+    assert max(abs(value) for value in linearity.inl_endpoint(levels)) < 1e-9
+    assert linearity.worst_inl(linearity.inl_absolute(levels)) == (31, pytest.approx((0.700 + 0.027 * 31 - 1.400) / LSB))
+
+
+def test_one_level_moved_reads_alike_both_ways():
+    levels = ideal((16, 0.010))
+    assert linearity.inl_endpoint(levels)[15] == pytest.approx(0.4)
+    assert linearity.inl_absolute(levels)[15] == pytest.approx(0.4)
+
+
+def test_endpoint_inl_refuses_a_falling_line():
+    levels = ideal()
+    levels[30] = levels[0]
+    with pytest.raises(LinearityError, match="not above T1"):
+        linearity.inl_endpoint(levels)
+
+
+def test_worst_inl_in_both_orders():
+    assert linearity.worst_inl([0.2, -1.5, 1.4]) == (2, -1.5)
+    assert linearity.worst_inl([1.4, -1.5, 0.2]) == (2, -1.5)
+    assert linearity.worst_inl([-1.5, 1.6, 0.2]) == (2, 1.6)
+    assert linearity.worst_inl([1.6, -1.5, 0.2]) == (1, 1.6)
+
+
+def test_inl_refuses_a_short_or_garbled_list():
+    for inl in (linearity.inl_absolute, linearity.inl_endpoint):
+        with pytest.raises(LinearityError, match="29 transitions"):
+            inl(ideal()[:29])
+        with pytest.raises(LinearityError, match="T3"):
+            inl(ideal()[:2] + [math.nan] + ideal()[3:])
+    with pytest.raises(LinearityError):
+        linearity.worst_inl([0.1, "x"])
+
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+def test_numpy_levels_are_numbers():
+    single = numpy.array(ideal(), dtype=numpy.float32)
+    assert max(abs(value) for value in linearity.dnl(single)) < 1e-4
+    assert max(abs(value) for value in linearity.dnl([numpy.float64(value) for value in ideal()])) < 1e-9
+    assert linearity.missing_codes(single) == (0, [])
+    assert linearity.worst_inl(linearity.inl_endpoint(single))[1] == pytest.approx(0.0, abs=1e-4)
+    assert linearity.transitions(single[:21], list(single[21:30]), single[30]) == [float(value) for value in single]
+    assert linearity.movement([numpy.int16(3), numpy.int64(1), numpy.float32(2.5)]) == 2.0
+    assert linearity.largest(numpy.array([1, 4, 2], dtype=numpy.int32)) == (1, 4.0)
+    assert linearity.worst_dnl(numpy.array([0.1, -0.6, 0.5])) == (2, -0.6)
+    assert linearity.settled_code({code: numpy.float32(1.8 if code >= 30 else 0.0) for code in range(64)},
+                                  numpy.float32(0.9)) == 29
+
+
+def test_missing_lists_fail():
+    calls = [lambda: linearity.dnl(None), lambda: linearity.code_widths(None),
+             lambda: linearity.missing_codes(None), lambda: linearity.inl_absolute(None),
+             lambda: linearity.inl_endpoint(None), lambda: linearity.worst_inl(None),
+             lambda: linearity.worst_dnl(None), lambda: linearity.dnl_misses(None),
+             lambda: linearity.transitions(None, ideal()[21:30], 1.4),
+             lambda: linearity.transitions(ideal()[:21], None, 1.4),
+             lambda: linearity.transitions(ideal()[:21], ideal()[21:30], None),
+             lambda: linearity.steps(None), lambda: linearity.largest(None), lambda: linearity.movement(None),
+             lambda: linearity.settled_code(None, 0.9), lambda: linearity.settled_code(replica(30), None),
+             lambda: linearity.settle_time(None, [1.0, 1.0], 1.0, 0.0),
+             lambda: linearity.settle_time([0.0, 1e-9], None, 1.0, 0.0),
+             lambda: linearity.settle_time([0.0, 1e-9], [1.0, 1.0], 1.0, None),
+             lambda: linearity.slowest(None), lambda: linearity.late(None)]
+    for call in calls:
+        with pytest.raises(LinearityError):
+            call()
+
+
+@pytest.mark.parametrize("garbled", ["1.175", math.nan, math.inf, -math.inf, True, numpy.bool_(True), None,
+                                     [1.175], 1 + 2j])
+def test_garbled_level_fails(garbled):
+    levels = ideal()
+    levels[21] = garbled
+    for figure in (linearity.dnl, linearity.code_widths, linearity.missing_codes, linearity.inl_absolute,
+                   linearity.inl_endpoint):
+        with pytest.raises(LinearityError, match="T22"):
+            figure(levels)
+
+
+def test_garbled_list_fails():
+    for levels in ("0.65 0.675", b"0.65", {k: value for k, value in enumerate(ideal(), 1)}, 0.65,
+                   ideal() + [1.425], ideal()[:-1]):
+        for figure in (linearity.dnl, linearity.code_widths, linearity.missing_codes, linearity.inl_absolute,
+                       linearity.inl_endpoint):
+            with pytest.raises(LinearityError):
+                figure(levels)
 
 
 # ----------------------------------------------------------------------------

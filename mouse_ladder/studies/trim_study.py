@@ -113,7 +113,8 @@ def seam_figures(readings, levels, vdd):
         values = linearity.dnl(levels_here)
         worst.append((held, values, linearity.worst_dnl(values)))
         if held == code:
-            out["inl"] = linearity.worst_inl(linearity.inl(levels_here))
+            out["inl"] = linearity.worst_inl(linearity.inl_endpoint(levels_here))
+            out["inl_absolute"] = linearity.worst_inl(linearity.inl_absolute(levels_here))
     reading = readings[code]
     b_values = [readings[c]["b"] for c in range(trim.CODES)]
     out.update({"b": reading["b"], "a": reading["a"], "t22": reading["t22"], "t21": gates[20],
@@ -198,6 +199,7 @@ def report(ladder, found, settles, fast, kick, hand):
                      f"{seam_at['margin_high'] * 1000:.0f} ({seam_at['codes_high']})",
                      f"{seam_at['code21']:+.2f}", f"{value:+.2f} ({code})", f"{value_up:+.2f} ({code_up})",
                      f"{seam_at['inl'][1]:+.2f} (T{seam_at['inl'][0]})",
+                     f"{seam_at['inl_absolute'][1]:+.2f} (T{seam_at['inl_absolute'][0]})",
                      f"{seam_at['power'] * 1000:.3f}", f"{seam_at['replica_current'] * 1e6:.1f}"])
         for held_code, values, _ in seam_at["dnl"]:
             for miss_code, miss in linearity.dnl_misses(values):
@@ -206,7 +208,7 @@ def report(ladder, found, settles, fast, kick, hand):
     out += ["Seam at the settled code",
             seam._simple(["point", "code", "C21 (V)", "B (V)", "A (V)", "T22 (V)", "top drop (mV)", "bottom drop (mV)",
                     "low margin (mV, codes)", "high margin (mV, codes)", "DNL 21", "worst DNL (code)",
-                    "one code up", "worst INL (at)", "ladder (mW)", "replica (uA)"], rows), ""]
+                    "one code up", "endpoint INL (at)", "absolute INL (at)", "ladder (mW)", "replica (uA)"], rows), ""]
 
     # DNL of every code
     header = ["code"] + labels
