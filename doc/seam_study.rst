@@ -608,31 +608,43 @@ rails.
 
 The DNL of codes 1 to 30 is formed from the 21 gate levels of the same
 point, from the level run of section 3 with C21 at the replica's sizes, and
-from the nine taps T22 to T30 and A as T31 at the settled code. The worst
-|DNL| at the settled code and one code up, the DNL of code 21 and the worst
-|INL| are listed below. The ladder column is VDDA times the ladder current
-at the settled code, and the replica column is the replica's supply
-current. The ladder draws 0.12 to 0.34 mW.
+from the nine taps T22 to T30 and A as T31 at the settled code. The DNL of
+largest magnitude at the settled code and one code up, the DNL of code 21
+and the INL of largest magnitude among T1 to T31 at the settled code are
+listed below. The INL is given two ways. The endpoint INL is measured from
+the line through T1 and T31, in LSB of that line, which is the fit of the
+specification's INL row. The absolute INL is measured from the transfer
+function, 0.625 V + k x 25 mV, in LSB of 25 mV. The ladder column is VDDA
+times the ladder current at the settled code, and the replica column is the
+replica's supply current. The ladder draws 0.12 to 0.34 mW.
 
-=====================  ====  ======  ================  ===========  ==============  ===========  ============
-Point                  Code  DNL 21  Worst DNL (code)  One code up  Worst INL (at)  Ladder (mW)  Replica (uA)
-=====================  ====  ======  ================  ===========  ==============  ===========  ============
-tt -40 C               22    +0.04   +0.59 (6)         +0.59 (6)    -2.43 (T21)     0.290        76.0
-tt 27 C                32    -0.08   -0.08 (21)        +0.14 (21)   -0.07 (T22)     0.227        91.9
-tt 85 C                40    -0.42   -0.48 (6)         -0.48 (6)    +2.21 (T21)     0.177        99.3
-ss -40 C               14    +0.22   +0.71 (6)         +0.71 (6)    -4.41 (T21)     0.336        50.4
-ss 27 C                24    +0.13   -0.37 (9)         -0.37 (9)    -1.98 (T21)     0.271        66.3
-ss 85 C                32    -0.20   +0.46 (16)        +0.46 (16)   -0.79 (T12)     0.221        74.1
-ff -40 C               30    -0.06   +0.49 (5)         +0.49 (5)    -0.61 (T22)     0.244        110.5
-ff 27 C                39    -0.41   -0.41 (21)        -0.36 (6)    +1.90 (T21)     0.188        120.3
-ff 85 C                48    -0.53   -0.83 (6)         -0.83 (6)    +4.12 (T21)     0.134        130.3
-ss -40 C 1.71 V        14    +0.20   +0.91 (6)         +0.91 (6)    -6.59 (T21)     0.303        36.6
-ff 85 C 1.71 V         49    -0.57   -0.82 (6)         -0.82 (6)    -2.75 (T31)     0.116        109.8
-tt 27 C 1.71 V         32    -0.21   -0.21 (21)        -0.20 (2)    -2.85 (T31)     0.204        72.3
-tt 27 C 1.89 V         32    +0.01   +0.19 (18)        +0.25 (21)   +2.84 (T31)     0.250        112.5
-ss 85 C high passives  32    -0.17   +0.46 (16)        +0.46 (16)   -0.79 (T12)     0.195        74.8
-ff 85 C low passives   48    -0.60   -0.83 (6)         -0.83 (6)    +4.12 (T21)     0.156        129.7
-=====================  ====  ======  ================  ===========  ==============  ===========  ============
+The endpoint column is from
+``python3 -m mouse_ladder.studies.trim_study --jobs 3`` on commit d141b62
+with the linearity functions and INL columns of commit 27477e4, which took
+269 s. The trim study of commit d141b62 reads its gate table through a
+misnamed call, ``study.loadseam._simple``, which this run set back to
+``study.load_table``. Every other column of the run agrees with the run of
+section 8.1 to the last digit listed.
+
+=====================  ====  ======  ================  ===========  =================  =================  ===========  ============
+Point                  Code  DNL 21  Worst DNL (code)  One code up  Endpoint INL (at)  Absolute INL (at)  Ladder (mW)  Replica (uA)
+=====================  ====  ======  ================  ===========  =================  =================  ===========  ============
+tt -40 C               22    +0.04   +0.59 (6)         +0.59 (6)    -2.49 (T21)        -2.43 (T21)        0.290        76.0
+tt 27 C                32    -0.08   -0.08 (21)        +0.14 (21)   -0.07 (T22)        -0.07 (T22)        0.227        91.9
+tt 85 C                40    -0.42   -0.48 (6)         -0.48 (6)    +2.20 (T21)        +2.21 (T21)        0.177        99.3
+ss -40 C               14    +0.22   +0.71 (6)         +0.71 (6)    -4.55 (T21)        -4.41 (T21)        0.336        50.4
+ss 27 C                24    +0.13   -0.37 (9)         -0.37 (9)    -2.04 (T21)        -1.98 (T21)        0.271        66.3
+ss 85 C                32    -0.20   +0.46 (16)        +0.46 (16)   -0.85 (T12)        -0.79 (T12)        0.221        74.1
+ff -40 C               30    -0.06   +0.49 (5)         +0.49 (5)    -0.60 (T22)        -0.61 (T22)        0.244        110.5
+ff 27 C                39    -0.41   -0.41 (21)        -0.36 (6)    +1.94 (T21)        +1.90 (T21)        0.188        120.3
+ff 85 C                48    -0.53   -0.83 (6)         -0.83 (6)    +4.11 (T21)        +4.12 (T21)        0.134        130.3
+ss -40 C 1.71 V        14    +0.20   +0.91 (6)         +0.91 (6)    -4.64 (T21)        -6.59 (T21)        0.303        36.6
+ff 85 C 1.71 V         49    -0.57   -0.82 (6)         -0.82 (6)    +4.27 (T21)        -2.75 (T31)        0.116        109.8
+tt 27 C 1.71 V         32    -0.21   -0.21 (21)        -0.20 (2)    +0.46 (T11)        -2.85 (T31)        0.204        72.3
+tt 27 C 1.89 V         32    +0.01   +0.19 (18)        +0.25 (21)   -0.30 (T12)        +2.84 (T31)        0.250        112.5
+ss 85 C high passives  32    -0.17   +0.46 (16)        +0.46 (16)   -0.86 (T12)        -0.79 (T12)        0.195        74.8
+ff 85 C low passives   48    -0.60   -0.83 (6)         -0.83 (6)    +4.17 (T21)        +4.12 (T21)        0.156        129.7
+=====================  ====  ======  ================  ===========  =================  =================  ===========  ============
 
 Code 21 stays within 0.60 LSB at every point, and within 0.53 LSB at the
 nine points at 1.8 V. Its width follows (A - B)/10 and narrows as B rises
@@ -728,12 +740,20 @@ active power row. PD puts it in standby.
 ======================================
 
 The trim takes the movement of T21 out at the seam. Everything else stays.
-The gate levels keep their errors of section 3, so the INL at T21 reaches
--4.41 LSB at ss -40 C and +4.12 LSB at ff 85 C, and -6.59 LSB at ss -40 C
-and 1.71 V. A follows VDDA, so T31 stands 2.7 to 2.9 LSB off 1.400 V at
-1.71 and 1.89 V. The worst |INL| at the settled code is listed at every
-point in section 10.2. The stretch INL row is expected to fail at ss
-and ff until the gates themselves are trimmed, as the plan says.
+The gate levels keep their errors of section 3, so the absolute INL at T21
+reaches -4.41 LSB at ss -40 C and +4.12 LSB at ff 85 C, and -6.59 LSB at
+ss -40 C and 1.71 V. A follows VDDA, so T31 stands 2.7 to 2.9 LSB off
+1.400 V at 1.71 and 1.89 V, an absolute INL that is a gain error.
+
+The specification's INL row takes the endpoint fit, which leaves out the
+offset of T1 and the gain. The endpoint INL at T21 reaches -4.55 LSB at
+ss -40 C and +4.11 LSB at ff 85 C, and -4.64 LSB at ss -40 C and 1.71 V
+and +4.27 LSB at ff 85 C and 1.71 V. These figures are from the run named
+in section 10.2, which also lists both kinds at every point. The stretch
+INL row, at most 1.0 LSB, is expected to fail at nine of the fifteen
+points, at tt -40 C and tt 85 C as well as at ss and ff, until the gates
+themselves are trimmed, as the plan says. It holds only at tt 27 C at all
+three supplies, at ss 85 C, also with high passives, and at ff -40 C.
 
 The misses of the design aims are listed below.
 
