@@ -295,7 +295,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     work = Path(args.work)
     try:
-        gates = study.loadseam._simple(args.table)
+        gates = study.load_table(args.table)
         if args.mismatch:
             figures = seam.spread(seam.run_mismatch(trim.replica_sizing(trim.load_sizes(args.sizes).params, gates)))
             print(" ".join(f"{name} = {value:.3f}" for name, value in figures.items()))
