@@ -728,7 +728,7 @@ C21 at the same sizes.
 
 ``python3 -m mouse_ladder.studies.trim_study --mismatch`` on commit 94b1b01
 runs the 40 pairs of section 7 at these sizes. The difference spreads by
-5.31 mV with a mean of -0.14 mV, 16.07 mV or 0.64 LSB |mean| + 3 sigma, and
+5.31 mV with a mean of -0.14 mV, 16.07 mV or 0.64 LSB \|mean\| + 3 sigma, and
 one gate by 3.51 mV, within the 4.2 mV that the gate_mismatch row needs.
 The difference is not in the corner runs, and it adds to the DNL of code 21.
 

@@ -37,8 +37,8 @@ and each of them stands in `signoff/pending` with its reason.
 ## 3. Tools
 
 The flow uses the tools below. Magic, netgen, xschem, ngspice, KLayout,
-Yosys, OpenROAD with OpenROAD-flow-scripts, Verilator and the kit are expected
-on the machine, and the Python packages come from PyPI.
+Yosys, OpenROAD with OpenROAD-flow-scripts, Verilator, Icarus Verilog and the kit are
+expected on the machine, and the Python packages come from PyPI.
 
 | Tool                   | Used for                                                                            |
 |------------------------|-------------------------------------------------------------------------------------|
@@ -49,6 +49,7 @@ on the machine, and the Python packages come from PyPI.
 | netgen, KLayout        | run by `signoff` for LVS and DRC                                                    |
 | Yosys, OpenROAD        | synthesis and layout of the digital block, by OpenROAD-flow-scripts in `$FLOW_HOME` |
 | Verilator              | run by `signoff` for the digital bench                                              |
+| Icarus Verilog         | the encoder test, which compares the RTL with the encoder model                     |
 | Python 3.11            | generators and tests                                                                |
 | klayout (PyPI)         | reading layouts in the geometry tests                                               |
 | numpy, pytest (PyPI)   | tests                                                                               |
