@@ -110,16 +110,14 @@ def test_sweep_matches_the_gth_bench():
     sizing = Sizing("nor2", params.wn, params.wp, params.ln, params.lp)
     assert study.run([sizing], 27)[0] == pytest.approx(figures["nor2_vgth"], abs=0.001)
 
-    # The seam gate of the size table is a library instance, and its level
-    # with the booster at tt and 27 C must read the extracted gate's threshold.
+    # The library's lvt NAND-type gate, the first table's seam gate, with the
+    # booster at tt and 27 C must read the extracted gate's threshold.
     from mouse_ladder.studies import seam
 
-    (_, _, chosen), = [row for row in study.load_table() if row[0] == "tgcomp_21"]
-    drawn = [cell for cell, (generator, params) in INSTANCES.items() if generator == "threshold_gate"
-             and study.params(chosen) == params]
-    assert len(drawn) == 1, "the seam gate of the size table is no library instance"
-    level = seam.run_point([("tgcomp_21", 1.15, chosen)], seam.REFERENCE)["tgcomp_21"]
-    assert level == pytest.approx(figures[f"{chosen.kind}_lvt_vgth"], abs=0.002)
+    _, params = INSTANCES["gate_nand2_lvt"]
+    drawn = Sizing("nand2", params.wn, params.wp, params.ln, params.lp, True)
+    level = seam.run_point([("tgcomp_21", 1.15, drawn)], seam.REFERENCE)["tgcomp_21"]
+    assert level == pytest.approx(figures["nand2_lvt_vgth"], abs=0.002)
 
 
 # ----------------------------------------------------------------------------
@@ -312,11 +310,12 @@ def test_table_missing_or_garbled_fails(tmp_path, text):
 
 
 def test_committed_table_is_the_bank_and_control_gate():
+    # One pull-up family, pfet_01v8_lvt, for every gate (gate-bank study)
     table = study.load_table()
     assert [name for name, _, _ in table] == [f"tgcomp_{k}" for k in range(1, 22)] + ["ctlgate"]
-    for (name, level, sizing), (target, expected, families, lvt) in zip(table, study.targets()):
+    for (name, level, sizing), (target, expected, families, _) in zip(table, study.targets()):
         assert level == pytest.approx(expected)
-        assert sizing.lvt is lvt and sizing.family in families
+        assert sizing.lvt and sizing.family in families
 
 
 def test_committed_seam_gate_simulates_at_its_recorded_level():

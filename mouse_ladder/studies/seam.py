@@ -70,16 +70,16 @@ def _tag(name):
     return f"c{index}" if index is not None else name
 
 
-def comparator_lines(tag, sizing, vin="vin", vdd="vdd", vss="0", output=None):
+def comparator_lines(tag, sizing, vin="vin", vdd="vdd", vss="0", output=None, standby=None, booster=BOOSTER):
     from ..primitives.threshold_gate import elements
 
     release = vss if sizing.family == "nor" else vdd
     gate = f"{tag}_gate"
-    ports = {"VIN": vin, "STBY": release, "OUT": gate, "VDD": vdd, "VSS": vss}
+    ports = {"VIN": vin, "STBY": standby or release, "OUT": gate, "VDD": vdd, "VSS": vss}
     lines = study.device_lines(tag, elements(study.params(sizing)), ports)
     out = output or f"out_{tag}"
-    lines += [f"X{tag}_MBP {out} {gate} {vdd} {vdd} sky130_fd_pr__pfet_01v8 w={BOOSTER['wp']:g} l={BOOSTER['lp']:g}",
-              f"X{tag}_MBN {out} {gate} {vss} {vss} sky130_fd_pr__nfet_01v8 w={BOOSTER['wn']:g} l={BOOSTER['ln']:g}"]
+    lines += [f"X{tag}_MBP {out} {gate} {vdd} {vdd} sky130_fd_pr__pfet_01v8 w={booster['wp']:g} l={booster['lp']:g}",
+              f"X{tag}_MBN {out} {gate} {vss} {vss} sky130_fd_pr__nfet_01v8 w={booster['wn']:g} l={booster['ln']:g}"]
     return lines
 
 

@@ -359,6 +359,7 @@ class Tuning:
     inner: tuple               # (width, volts) on the starting side of the level
     outer: tuple = None        # (width, volts) across it
     failed: bool = False
+    widest: float = WIDEST
 
     def crossed(self, volts):
         return volts >= self.level if self.knob == "wp" else volts <= self.level
@@ -367,7 +368,7 @@ class Tuning:
         if self.failed:
             return None
         if self.outer is None:
-            width = min(self.inner[0] * 2, WIDEST)
+            width = min(self.inner[0] * 2, self.widest)
             return None if width <= self.inner[0] else _grid(width)
         if self.outer[0] - self.inner[0] <= WIDTH_STEP + 1e-9:
             return None
@@ -381,7 +382,7 @@ class Tuning:
             self.outer = (width, volts)
         else:
             self.inner = (width, volts)
-            if self.outer is None and width >= WIDEST:
+            if self.outer is None and width >= self.widest:
                 self.failed = True
 
     def result(self):
@@ -392,7 +393,7 @@ class Tuning:
         return _with(self.start, self.knob, width)
 
 
-def tune(starts, table, jobs=None, nominal=NOMINAL, measure=None, rounds=TUNE_ROUNDS):
+def tune(starts, table, jobs=None, nominal=NOMINAL, measure=None, rounds=TUNE_ROUNDS, widest=WIDEST):
     """Sizings tuned to their levels at the nominal temperature, from (level, sizing) pairs.
 
     measure maps a list of sizings to {name: volts} at the nominal
@@ -407,7 +408,7 @@ def tune(starts, table, jobs=None, nominal=NOMINAL, measure=None, rounds=TUNE_RO
     for level, sizing in starts:
         volts = table[sizing.name][nominal]
         knob = "wp" if volts < level else "wn"
-        tunings.append(Tuning(level, sizing, knob, (getattr(sizing, knob), volts)))
+        tunings.append(Tuning(level, sizing, knob, (getattr(sizing, knob), volts), widest=widest))
     for swept in itertools.count():
         pending = [(tuning, tuning.next_width()) for tuning in tunings]
         pending = [(tuning, width) for tuning, width in pending if width is not None]
@@ -523,7 +524,8 @@ def _write_corner_csv(path, sizings, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mouse_ladder.studies.study")
     parser.add_argument("--out", default="build/study", help="folder for the tables of every sizing")
-    parser.add_argument("--table", default=str(TABLE), help="size table written from the choice")
+    parser.add_argument("--table", default="build/study/seam_gate_sizes.toml",
+                        help="size table written from the choice; the committed one comes from the gate-bank study")
     parser.add_argument("--jobs", type=int, default=cpus.count())
     args = parser.parse_args(argv)
     out = Path(args.out)
