@@ -903,7 +903,12 @@ def main(argv=None):
                 rows.append([str(index), name, sizing.name, f"{attempt['sigma'][name] * 1000:.2f}"])
         _print("Mismatch, 40 tt_mm samples at tt 27 C", seam._simple(["attempt", "gate", "sizing", "sigma (mV)"],
                                                                      rows))
-        spreads = attempts[-1]["sigma"]
+        spreads = dict(attempts[-1]["sigma"])
+        for swap in picked["swaps"]:
+            spreads[swap["gate"]] = swap["sigma"]
+            print(f"{swap['gate']} chosen again to join its matched neighbours: {swap['before'].name} to "
+                  f"{swap['after'].name}, worst joint {swap['joint before']:.2f} to {swap['joint after']:.2f} "
+                  f"of its aim, sigma {swap['sigma'] * 1000:.2f} mV")
         late = {name: value for name, value in spreads.items() if value > SIGMA_BOUND}
         for name, value in late.items():
             print(f"MISS {name}: sigma {value * 1000:.2f} mV, past {SIGMA_BOUND * 1000:g} mV")
@@ -1028,10 +1033,11 @@ def settle_tries(tuned, table, parts, first, jobs=None, tries=SETTLE_TRIES):
         matched = match(named, lambda name, choice=candidate: -1 if name == CONTROL else choice.part(name), jobs)
         named = matched[-1]["gates"]
         found = levels(named, CASES, jobs)
+        named, found, swaps = rejoin(tuned, candidate, named, found, matched, jobs)
         values = [{case: found[case][f"tgcomp_{k}"] for case in CASES} for k in range(1, 22)]
         settles = settling(named, found[slow], jobs, WORK / f"settle_{attempt + 1}")
         done.append({"choice": candidate, "control": control, "matching": matched, "named": named,
-                     "levels": found, "score": score(values), "settles": settles})
+                     "levels": found, "score": score(values), "settles": settles, "swaps": swaps})
         name, _, time = slowest_settle(settles)
         if time <= SETTLE_AIM or name == CONTROL:
             break
@@ -1046,6 +1052,55 @@ def settle_tries(tuned, table, parts, first, jobs=None, tries=SETTLE_TRIES):
         except BankError:
             break
     return done
+
+
+def rejoin(tuned, choice, named, found, matched, jobs=None):
+    """The bank with each lone gate (C1, C10) chosen again to join its matched neighbours best.
+
+    Scaling a run for matching moves how it follows the corners, so each
+    run of one gate is chosen again among the search's gates at its level
+    that leave standby no slower, measured as comparators at every case
+    beside the matched bank. A new gate is kept only where its own sigma
+    stays within the bound. Returns the bank, its levels and the swaps made.
+    """
+    swaps = []
+    for index, count in enumerate(choice.counts):
+        if count != 1:
+            continue
+        k = sum(choice.counts[:index]) + 1
+        name = f"tgcomp_{k}"
+        before = dict(named)[name]
+        options = [sizing for (shape, target), sizing in sorted(tuned.items(), key=lambda item: item[0][0].name)
+                   if target == name and sizing is not None and shape.lvt
+                   and release(shape) <= release(shape_of(before)) + 1e-9]
+        tags = [(f"option_{number}", sizing) for number, sizing in enumerate(options)]
+        trial = levels(tags, CASES, jobs)
+        lower = [found[case].get(f"tgcomp_{k - 1}") for case in CASES] if k > 1 else None
+        upper = [found[case].get(f"tgcomp_{k + 1}") for case in CASES] if k < 21 else None
+
+        def joint(level_of):
+            worst = 0.0
+            for position, case in enumerate(CASES):
+                if lower:
+                    worst = max(worst, abs((level_of(case) - lower[position]) / LSB - 1) / aim(case))
+                if upper:
+                    worst = max(worst, abs((upper[position] - level_of(case)) / LSB - 1) / aim(case))
+            return worst
+
+        now = joint(lambda case: found[case][name])
+        ranked = sorted((joint(lambda case, tag=tag: trial[case][tag]), tag, sizing) for tag, sizing in tags)
+        for figure, tag, sizing in ranked:
+            if figure >= now - 1e-9:
+                break
+            spread = sigma(mismatch([(name, sizing)], jobs)[name])
+            if spread > SIGMA_BOUND:
+                continue
+            named = [(gate, sizing if gate == name else old) for gate, old in named]
+            found = {case: dict(found[case], **{name: trial[case][tag]}) for case in CASES}
+            swaps.append({"gate": name, "before": before, "after": sizing, "joint before": now,
+                          "joint after": figure, "sigma": spread})
+            break
+    return named, found, swaps
 
 
 def release(shape):
