@@ -5,7 +5,7 @@ Design review findings
 1. Scope
 ========
 
-This document lists the findings of three reviews of the mouse-ladder
+This document lists the findings of four reviews of the mouse-ladder
 architecture and states how the project answers each one. For every finding
 it gives the failing case, its severity, the fix that the plan now carries
 and the test or run that must cover it. A finding stays open as a pending row
@@ -362,3 +362,37 @@ below.
        written yet. The seam study, section 3, shows how far the
        gate levels themselves move between the corners. Pending row
        ``brief:adc5:bench_alternate``.
+
+6. Converter budgets review
+===========================
+
+Sections 4.2, 4.3, 4.7 and 4.8 of the architecture were revised once the
+double-tail comparator, the seam study and the digital block had been
+measured, and one more review read the revised plan (design review of the
+architecture, section 6). Its findings enter this table with the parts
+that carry them. Section numbers refer to the architecture.
+
+The findings answered so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - With CTL anywhere between T9 and T12, CTL at 0.922 V left code 11
+       0.12 LSB wide (DNL -0.88), and CTL at T12 removed code 11.
+     - minor
+     - CTL is held between T9 + 0.125 LSB and T12 - 0.125 LSB, 0.853 to
+       0.922 V at the nominal levels, and its distance to T10 and T11 is
+       reported at every corner and crossing (section 4.2).
+     - The gate-bank study reports CTL against T9 to T12 at the nine
+       points and four crossings. CTL reads 0.8877 V at tt 27 C and keeps
+       at least 0.95 LSB over T9 and 0.57 LSB under T12; it lies 0.04 LSB
+       above T11 at ss -40 C (gate-bank study, section 8). The window's
+       ends are tested just inside and just past them. The seam bench on
+       the extracted cells has not run. Pending row ``brief:adc5:ctlgate``.

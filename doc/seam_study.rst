@@ -167,6 +167,12 @@ C21   1.1500     nand2  0.42/0.5    0.43/0.35   lvt      1.1489    +114.9
 CTL   0.8875     nand4  4/0.15      0.44/0.5    lvt      0.8884    +5.4
 ====  =========  =====  ==========  ==========  =======  ========  ==========
 
+The gate-bank study has since sized the bank again in one pull-up family and
+written the committed table anew, so the table above is the one that
+sections 3 to 14 were run with, not the one that the cells take. The
+command of this section now writes its table to
+``build/study/seam_gate_sizes.toml``.
+
 2.4 Library instances
 ---------------------
 

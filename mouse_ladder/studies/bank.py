@@ -22,46 +22,51 @@ from . import seam, study, trim
 from .seam import Point
 from .study import CONTROL, CONTROL_LEVEL, LEVELS, LSB, Sizing
 
-VDD            = 1.8
-LOW_KINDS      = ("inv", "nor2", "nor3", "nor4")
-HIGH_KINDS     = ("nand2", "nand3", "nand4")
-NFET_LENGTHS   = (0.5, 1.0, 2.0)      # um
-PFET_LENGTHS   = (0.5, 1.0, 2.0)      # um
-LOW_NFET_LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)   # um, the NOR-type half, whose release from standby rises with ln
-LOW_PFET_LENGTHS = (0.35, 0.5, 1.0, 2.0)        # um
-BASE_WIDTH     = 1.0                  # um, the width that tuning starts both devices from
-WIDEST         = 16.0                 # um, the widest tuned device
-WINDOW         = LSB / 4              # V, the most a tuned gate may miss its level by at tt 27 C
-POINT_AIM      = 0.4                  # LSB, neighbours at the nine points
-CROSSING_AIM   = 0.5                  # LSB, neighbours at the crossings
-SIGMA_BOUND    = 4.2e-3               # V, one gate's threshold spread, one sigma
-SIGMA_TARGET   = 4.0e-3               # V, what the scaling aims at, inside the bound by half the error of 40 samples
-SCALINGS       = 3                    # scalings of W and L that the matching may take
-SAMPLES        = 40
-SEED           = 1
-CONTROL_WINDOW = (0.85 + LSB / 8, 0.925 - LSB / 8)    # V, T9 + 0.125 LSB to T12 - 0.125 LSB at nominal
-SETTLE_AIM     = 5e-9                 # s
-CONTROL_GUARD  = 0.5                  # LSB, the least margin of a chosen CTL to T9 and T12
-SETTLE_BAND    = 0.1                  # of the supply, about the boosted output's final value
-SETTLE_POINT   = Point("ss", 85)
-STEP_AT        = 2e-9                 # s, first VIN step of the settling run
-STEP_GAP       = 30e-9                # s, from one VIN step to the next
-INPUT_RANGE    = (0.625, 1.425)       # V
-CAPACITANCE_AT = (0.625, 1.025, 1.425)
-MIDDLE         = 1.025                # V, mid-range input of the current table
-POWER_SHARE    = 1.2e-3               # W, bank, CTL, boosters and replica (plan, section 4.8)
-CONVERTERS     = 1000                 # behavioural draws a point
-YIELD_SEED     = 16
+VDD              = 1.8
+LOW_KINDS        = ("inv", "nor2", "nor3", "nor4")
+HIGH_KINDS       = ("nand2", "nand3", "nand4")
+NFET_LENGTHS     = (0.5, 1.0, 2.0)                     # um
+PFET_LENGTHS     = (0.5, 1.0, 2.0)                     # um
+LOW_NFET_LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)    # um, NOR-type half, whose release from standby grows with ln
+LOW_PFET_LENGTHS = (0.35, 0.5, 1.0, 2.0)               # um
+BASE_WIDTH       = 1.0                  # um, the width that tuning starts both devices from
+WIDEST           = 16.0                 # um, the widest tuned device
+WINDOW           = LSB / 4              # V, the most a tuned gate may miss its level by at tt 27 C
+POINT_AIM        = 0.4                  # LSB, neighbours at the nine points
+CROSSING_AIM     = 0.5                  # LSB, neighbours at the crossings
+SIGMA_BOUND      = 4.2e-3               # V, one gate's threshold spread, one sigma
+SIGMA_TARGET     = 4.0e-3               # V, what the scaling aims at, inside the bound by half the error of 40 samples
+SCALINGS         = 3                    # scalings of W and L that the matching may take
+SAMPLES          = 40
+SEED             = 1
+CONTROL_WINDOW   = (0.85 + LSB / 8, 0.925 - LSB / 8)    # V, T9 + 0.125 LSB to T12 - 0.125 LSB at nominal
+CONTROL_GUARD    = 0.5                  # LSB, the least margin of a chosen CTL to T9 and T12
+SETTLE_AIM       = 5e-9                 # s
+SETTLE_BAND      = 0.1                  # of the supply, about the boosted output's final value
+SETTLE_POINT     = Point("ss", 85)
+STEP_AT          = 2e-9                 # s, first VIN step of the settling run
+STEP_GAP         = 30e-9                # s, from one VIN step to the next
+INPUT_RANGE      = (0.625, 1.425)       # V
+CAPACITANCE_AT   = (0.625, 1.025, 1.425)
+MIDDLE           = 1.025                # V, mid-range input of the current table
+POWER_SHARE      = 1.2e-3               # W, bank, CTL, boosters and replica (plan, section 4.8)
+CONVERTERS       = 1000                 # behavioural draws a point
+YIELD_SEED       = 16
 COMPARATOR_SIGMA = {"tt": 4.02e-3, "ss": 4.23e-3, "ff": 3.84e-3}   # V, dt_offset over 40 samples
-TRIM_STEP      = 6.25e-3              # V, the most one trim step moves node B
-TOP            = 1.400                # V, node A, T31
+TRIM_STEP        = 6.25e-3              # V, the most one trim step moves node B
+TOP              = 1.400                # V, node A, T31
+MIXED_LEVELS     = 6                    # C1 to C6, the gates that the first table drew in pfet_01v8
+MIXED_KEEP       = 12                   # best runs of each part that the mixed try pairs
+BANK_KEEP        = 16                   # best runs of C2 to C9 and of the NAND-type half that one family pairs
+CHOICES          = 200                  # banks kept from a ranking
+SETTLE_TRIES     = 5                    # banks tried for settling, each with shorter devices where it is missed
+TABLE            = study.TABLE
+WORK             = Path("build/study/bank")
 
 # Standby driver of CTL, two inverters after its booster, which would
 # otherwise drive the 42 standby devices of the bank alone
-STANDBY_DRIVER = ({"wn": 1.0, "ln": 0.15, "wp": 2.0, "lp": 0.15},
-                  {"wn": 4.0, "ln": 0.15, "wp": 8.0, "lp": 0.15})
-TABLE          = study.TABLE
-WORK           = Path("build/study/bank")
+STANDBY_DRIVER   = ({"wn": 1.0, "ln": 0.15, "wp": 2.0, "lp": 0.15},
+                    {"wn": 4.0, "ln": 0.15, "wp": 8.0, "lp": 0.15})
 
 
 class BankError(RuntimeError):
@@ -381,13 +386,6 @@ def _level(value, what):
 def targets(low=True):
     """(name, level) of the gates of one half."""
     return [(f"tgcomp_{k}", level) for k, level in enumerate(LEVELS, 1) if (level < study.BOUNDARY) == low]
-
-
-MIXED_LEVELS = 6    # C1 to C6, the gates that the first table drew in pfet_01v8
-MIXED_KEEP   = 12   # best runs of each part that the mixed try pairs
-BANK_KEEP    = 16   # best runs of C2 to C9 and of the NAND-type half that one family pairs
-CHOICES      = 200  # banks kept from a ranking
-SETTLE_TRIES = 5    # banks tried for settling, each with shorter devices where it is missed
 
 
 def search(jobs=None):

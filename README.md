@@ -75,7 +75,9 @@ on a fresh machine.
 | `make leakage`                                            | estimates the PD leakage of the routed digital block from the kit's ff Liberty                                                                           |
 | `python3 -m mouse_ladder.measure.leakage --flop CELL`     | compares one flop's Liberty estimate at ff 85 C with ngspice (digital block, section 5)                                                                  |
 | `make clean`                                              | removes `build/`                                                                                                                                         |
-| `python3 -m mouse_ladder.studies.study`                   | sizes the 21 gate levels and the control gate and writes `mouse_ladder/studies/gate_sizes.toml` (seam study, section 2)                                  |
+| `python3 -m mouse_ladder.studies.bank`                    | sizes the gate bank, runs every figure of the gate-bank study and writes `mouse_ladder/studies/gate_sizes.toml`                                          |
+| `python3 -m mouse_ladder.studies.bank --reuse`            | runs the same from the shape search that the last run kept in `build/study/bank/`                                                                        |
+| `python3 -m mouse_ladder.studies.study`                   | sizes the first gate table of the seam study (section 2) into `build/study/seam_gate_sizes.toml`                                                         |
 | `python3 -m mouse_ladder.studies.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
 | `python3 -m mouse_ladder.studies.seam mismatch`           | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
 | `python3 -m mouse_ladder.studies.trim_study`              | runs the trimmed ladder and replica at every point, with the seam, DNL, recovery and hand checks (seam study, sections 8 to 14)                          |
@@ -95,10 +97,13 @@ any of them fails. The plan gives the whole run 60 minutes on two cores
 
 No run of the project is stopped by a clock. ngspice, xschem, Magic and the
 digital flow run until they end, and a tool that hangs is left to CI's own
-time limit, which fails the run. The gate tuning of
-`mouse_ladder.studies.study` is the one loop that repeats on its own results.
-It raises an error after `TUNE_ROUNDS` sweeps (24), where the widest tuning
-that the study can set, from 0.42 um to 7.99 um, takes 13 in its test.
+time limit, which fails the run. Three loops of the sizing studies repeat on
+their own results, and each is bounded by a count. The gate tuning of
+`mouse_ladder.studies.study`, which the gate-bank study shares, raises an
+error after `TUNE_ROUNDS` sweeps (24), where the widest tuning that the study
+can set, from 0.42 um to 7.99 um, takes 13 in its test. The gate-bank study
+scales a half for matching at most `SCALINGS` times (3) and tries at most
+`SETTLE_TRIES` banks (5) for settling, and prints every attempt.
 
 `JOBS`, the build, the studies and the test pools take their number of
 workers from the CPUs in the process's affinity mask, so `taskset -c 0,1`
@@ -164,5 +169,5 @@ The folders are listed below.
 | `views/digital/`           | routed netlists and abstract of the digital block, written by `make digital-views`                                 |
 | `runs/`                    | the recorded sign-off figures of the digital block                                                                 |
 | `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                                      |
-| `doc/`                     | primitive guide, comparator and digital block datasheets, threshold-gate study, seam study and design review table |
+| `doc/`                     | primitive guide, comparator and digital block datasheets, threshold-gate, seam and gate-bank studies, design review |
 | `build/`                   | everything built, never committed                                                                                  |
