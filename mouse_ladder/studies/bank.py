@@ -18,7 +18,7 @@ from pathlib import Path
 from ..flow import cpus, sizes, spice
 from ..flow.spice import NUMBER
 from ..measure import linearity
-from . import seam, study, trim
+from . import seam, study, trim, trim_study
 from .seam import Point
 from .study import CONTROL, CONTROL_LEVEL, LEVELS, LSB, Sizing
 
@@ -78,13 +78,7 @@ class BankError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
-class Case:
-    point: Point
-    passives: str = None
-
-    @property
-    def label(self):
-        return self.point.label + (f" {self.passives} passives" if self.passives else "")
+class Case(trim_study.Case):
 
     @property
     def crossing(self):
@@ -182,10 +176,7 @@ def level_deck(gates, case):
     for tag, (_, sizing) in zip(tags, gates):
         lines += comparator(tag, sizing)
     lines.append(".save " + " ".join(f"v(out_{tag})" for tag in tags))
-    lines += [".control", f"dc vin {seam.SWEEP[0]} {seam.SWEEP[1]} {seam.STEP}"]
-    lines += [f"meas dc level_{tag} when v(out_{tag})={case.point.vdd / 2:g} rise=1" for tag in tags]
-    lines += [f"echo \"level_{tag} = $&level_{tag}\"" for tag in tags]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += [".control"] + seam._measures(tags, case.point.vdd) + ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -203,10 +194,7 @@ def mismatch_deck(sizing, samples=SAMPLES, seed=SEED):
     tags = [f"s{sample}" for sample in range(1, samples + 1)]
     lines += [f"X{tag} vin out_{tag} vdd 0 tgcomp" for tag in tags]
     lines.append(".save " + " ".join(f"v(out_{tag})" for tag in tags))
-    lines += [".control", f"dc vin {seam.SWEEP[0]} {seam.SWEEP[1]} {seam.STEP}"]
-    lines += [f"meas dc level_{tag} when v(out_{tag})={VDD / 2:g} rise=1" for tag in tags]
-    lines += [f"echo \"level_{tag} = $&level_{tag}\"" for tag in tags]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += [".control"] + seam._measures(tags, VDD) + ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -233,18 +221,7 @@ def _run(text, what):
 
 def read(text, prefix, tags):
     """{tag: value} of every 'prefix_tag = number' line, refusing a missing or garbled one."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"^{prefix}_(\w+) = (.*)$", line.strip())
-        if match:
-            value = match.group(2).strip()
-            if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-                raise BankError(f"{prefix}_{match.group(1)} = {value!r} is not a number")
-            found[match.group(1)] = float(value)
-    missing = [tag for tag in tags if tag not in found]
-    if missing:
-        raise BankError(f"the run gave no {prefix} for {len(missing)} of {len(tags)}, first {missing[0]}")
-    return {tag: found[tag] for tag in tags}
+    return seam.parse(text, tags, prefix, BankError)
 
 
 def thresholds(sizings, cases, jobs=None, chunk=study.CHUNK):

@@ -137,19 +137,19 @@ def mismatch_deck(sizing, samples=SAMPLES, seed=SEED, vdd=1.8):
 # Runs
 # ----------------------------------------------------------------------------
 
-def parse(text, tags):
-    """Level of every tag from a run's output, in V."""
+def parse(text, tags, prefix="level", error=SeamError):
+    """{tag: value} of every 'prefix_tag = number' line of a run's output, refusing a missing or garbled one."""
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^level_(\w+) = (.*)$", line.strip())
+        match = re.match(rf"^{prefix}_(\w+) = (.*)$", line.strip())
         if match:
             value = match.group(2).strip()
             if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-                raise SeamError(f"level_{match.group(1)} = {value!r} is not a number")
+                raise error(f"{prefix}_{match.group(1)} = {value!r} is not a number")
             found[match.group(1)] = float(value)
     missing = [tag for tag in tags if tag not in found]
     if missing:
-        raise SeamError(f"the run gave no level for {len(missing)} of {len(tags)} comparators, first {missing[0]}")
+        raise error(f"the run gave no {prefix} for {len(missing)} of {len(tags)}, first {missing[0]}")
     return {tag: found[tag] for tag in tags}
 
 
