@@ -102,7 +102,7 @@ their own results, and each is bounded by a count. The gate tuning of
 `mouse_ladder.studies.study`, which the gate-bank study shares, raises an
 error after `TUNE_ROUNDS` sweeps (24), where the widest tuning that the study
 can set, from 0.42 um to 7.99 um, takes 13 in its test. The gate-bank study
-scales a half for matching at most `SCALINGS` times (3) and tries at most
+scales a run of gates for matching at most `SCALINGS` times (3) and tries at most
 `SETTLE_TRIES` banks (5) for settling, and prints every attempt.
 
 `JOBS`, the build, the studies and the test pools take their number of
