@@ -182,17 +182,6 @@ def test_read_missing_or_garbled_fails(text):
         bank.read(text, "level", ["c1", "c2"])
 
 
-def test_read_wave(tmp_path):
-    path = tmp_path / "settle.txt"
-    path.write_text(" 0.0e+00  1.8\n 1.0e-9  0.9\n")
-    assert bank.read_wave(path) == ([0.0, 1e-9], [1.8, 0.9])
-    path.write_text(" 0.0e+00  1.8\n 1.0e-9  nope\n")
-    with pytest.raises(BankError, match="unreadable"):
-        bank.read_wave(path)
-    with pytest.raises(BankError, match="no waveform"):
-        bank.read_wave(tmp_path / "missing.txt")
-
-
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
@@ -381,7 +370,7 @@ def test_table_holds_boosters_and_driver(tmp_path):
     path = tmp_path / "gate_sizes.toml"
     rows = [("tgcomp_1", 0.65, NOR, {-40: 0.66, 27: 0.65, 85: 0.64}),
             ("tgcomp_21", 1.15, NAND, {-40: 1.10, 27: 1.15, 85: 1.20})]
-    bank.write_table(path, rows, "test")
+    study.write_table(path, rows, "test", seam.BOOSTER, bank.STANDBY_DRIVER)
     text = path.read_text()
     assert text.count('booster  = "n 0.42/0.15, p 1/0.15"') == 2
     assert text.count("[[driver]]") == 2

@@ -7,8 +7,8 @@ import numbers
 from collections.abc import Mapping
 
 from . import encoder
-from ..studies.study import LSB
 
+LSB          = 0.025      # V, 0.8 V over 32 codes
 DNL_AIM      = 0.875      # LSB
 SETTLE_BAND  = LSB / 2    # V
 SETTLE_AIM   = 10e-9      # s

@@ -10,13 +10,11 @@ import itertools
 import json
 import math
 import random
-import re
 import statistics
 import sys
 from pathlib import Path
 
 from ..flow import cpus, sizes, spice
-from ..flow.spice import NUMBER
 from ..measure import linearity
 from . import seam, study, trim, trim_study
 from .seam import Point
@@ -157,50 +155,18 @@ def _head(title, case):
 
 def threshold_deck(sizings, case, step=study.STEP):
     """Every gate alone, its output falling through half the supply."""
-    lines = _head("gate thresholds", case) + ["VIN vin 0 0"]
-    for index, sizing in enumerate(sizings):
-        lines += study.gate_lines(index, sizing)
-    lines.append(".save " + " ".join(f"v(out_c{index})" for index, _ in enumerate(sizings)))
-    lines += [".control", f"dc vin 0 {case.point.vdd:g} {step}"]
-    lines += [f"meas dc vgth_c{index} when v(out_c{index})={case.point.vdd / 2:g} fall=1"
-              for index, _ in enumerate(sizings)]
-    lines += [f"echo \"vgth_c{index} = $&vgth_c{index}\"" for index, _ in enumerate(sizings)]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return study.deck(sizings, case.point.temp, case.point.process, step, case.header(), case.point.vdd,
+                      f"* gate thresholds at {case.label}")
 
 
 def level_deck(gates, case):
     """Every comparator, gate and booster, on one supply with its standby released."""
-    lines = _head("comparator levels", case) + ["VIN vin 0 0"]
-    tags = [_tag(name) for name, _ in gates]
-    for tag, (_, sizing) in zip(tags, gates):
-        lines += comparator(tag, sizing)
-    lines.append(".save " + " ".join(f"v(out_{tag})" for tag in tags))
-    lines += [".control"] + seam._measures(tags, case.point.vdd) + ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return seam.level_deck([(name, None, sizing) for name, sizing in gates], case.point, case.header(), case.label)
 
 
 def mismatch_deck(sizing, samples=SAMPLES, seed=SEED):
     """One comparator drawn samples times in one run of the kit's tt_mm section."""
-    lines = [f"* comparator {sizing.name}, {samples} mismatch samples",
-             f".lib \"{sizes.library()}\" tt_mm",
-             f".option seed={seed}",
-             ".temp 27",
-             f"VDD vdd 0 {VDD:g}",
-             "VIN vin 0 0",
-             ".subckt tgcomp vin out vdd vss"]
-    lines += comparator("x", sizing, "vin", "vdd", "vss", "out")
-    lines.append(".ends")
-    tags = [f"s{sample}" for sample in range(1, samples + 1)]
-    lines += [f"X{tag} vin out_{tag} vdd 0 tgcomp" for tag in tags]
-    lines.append(".save " + " ".join(f"v(out_{tag})" for tag in tags))
-    lines += [".control"] + seam._measures(tags, VDD) + ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def comparator(tag, sizing, vin="vin", vdd="vdd", vss="0", output=None, standby=None):
-    """A gate and its booster."""
-    return seam.comparator_lines(tag, sizing, vin, vdd, vss, output, standby)
+    return seam.mismatch_deck(sizing, samples, seed, VDD, ("s",), f"* comparator {sizing.name}, {samples} mismatch samples")
 
 
 def _tag(name):
@@ -257,7 +223,7 @@ def levels(gates, cases, jobs=None):
 
 def mismatch(gates, jobs=None, samples=SAMPLES, seed=SEED):
     """{gate name: [level of each sample]} over samples tt_mm draws."""
-    tags = [f"s{sample}" for sample in range(1, samples + 1)]
+    tags = [f"s_{sample}" for sample in range(1, samples + 1)]
 
     def one(gate):
         name, sizing = gate
@@ -570,11 +536,11 @@ def driver_lines(input, output, vdd="vdd", stages=STANDBY_DRIVER):
 
 def bank_lines(named, vin="vin", vdd="vdd"):
     control = dict(named)[CONTROL]
-    lines = comparator("ctl", control, vin, vdd, "0", "ctl_boost")
+    lines = seam.comparator_lines("ctl", control, vin, vdd, "0", "ctl_boost")
     lines += driver_lines("ctl_boost", "t_ctl", vdd)
     for name, sizing in named:
         if name != CONTROL:
-            lines += comparator(_tag(name), sizing, vin, vdd, "0", f"out_{_tag(name)}", "t_ctl")
+            lines += seam.comparator_lines(_tag(name), sizing, vin, vdd, "0", f"out_{_tag(name)}", "t_ctl")
     return lines
 
 
@@ -591,28 +557,9 @@ def settle_deck(named, name, level, case=Case(SETTLE_POINT)):
     lines = _head(f"settling of {name}", case) + [f"VIN vin 0 pwl({' '.join(points)})"]
     lines += bank_lines(named)
     lines += [".save v(" + output + ")", ".control", f"tran 10p {stop * 1e9:.1f}n",
-              f"wrdata settle.txt v({output})", "quit", ".endc", ".end", ""]
+              "set wr_singlescale", "set wr_vecnames", f"wrdata settle.txt v({output})",
+              "quit", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def read_wave(path):
-    """(times, values) of a one-vector wrdata file."""
-    times, values = [], []
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BankError(f"no waveform {path}: {error}") from None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise BankError(f"{path}: unreadable line {line!r}")
-        times.append(float(fields[0]))
-        values.append(float(fields[1]))
-    if len(times) < 2:
-        raise BankError(f"{path} holds {len(times)} samples")
-    return times, values
 
 
 def settle_times(times, values, vdd=VDD, band=SETTLE_BAND):
@@ -644,7 +591,11 @@ def settling(named, case_levels, jobs=None, work=WORK / "settle"):
                                          folder)
         if code != 0:
             raise BankError(f"ngspice failed on the settling of {name}:\n{(stdout + stderr)[-1500:]}")
-        return settle_times(*read_wave(folder / "settle.txt"))
+        try:
+            (times, values), = trim.parse_waves(folder / "settle.txt").values()
+        except (trim.TrimError, ValueError) as error:
+            raise BankError(f"the settling of {name}: {error}") from None
+        return settle_times(times, values)
 
     items = [(name, case_levels[name]) for name, _ in named]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or cpus.count()) as pool:
@@ -657,7 +608,7 @@ def current_deck(named, inputs, case=NOMINAL):
     for name, sizing in named:
         tag = _tag(name)
         lines += [f"VDD_{tag} vdd_{tag} 0 {case.point.vdd:g}", f"VIN_{tag} vin_{tag} 0 {inputs[name]:.5f}"]
-        lines += comparator(tag, sizing, f"vin_{tag}", f"vdd_{tag}", "0", f"out_{tag}")
+        lines += seam.comparator_lines(tag, sizing, f"vin_{tag}", f"vdd_{tag}", "0", f"out_{tag}")
     lines += [".control", "op"]
     lines += [f"echo \"current_{_tag(name)} = $&i(vdd_{_tag(name)})\"" for name, _ in named]
     lines += ["quit", ".endc", ".end", ""]
@@ -677,7 +628,7 @@ def power_deck(named, replica_input, case=NOMINAL, step="1m"):
     replica = dict(named)["tgcomp_21"]
     lines = _head("bank power", case) + ["VIN vin 0 0", f"VB vb 0 {replica_input:.5f}"]
     lines += bank_lines(named)
-    lines += comparator("replica", replica, "vb", "vdd", "0", "out_replica")
+    lines += seam.comparator_lines("replica", replica, "vb", "vdd", "0", "out_replica")
     lines += [".control", f"dc vin {low} {high} {step}", f"let power = -i(vdd) * {case.point.vdd:g}",
               f"meas dc mean_power avg power from={low} to={high}",
               f"meas dc most_power max power from={low} to={high}",
@@ -968,7 +919,8 @@ def main(argv=None):
             level = CONTROL_LEVEL if name == CONTROL else LEVELS[seam.gate_index(name) - 1]
             values = {case.point.temp: alone[sizing.name][case] for case in typical}
             chosen_rows.append((name, level, sizing, values))
-        write_table(Path(args.table), chosen_rows, "python3 -m mouse_ladder.studies.bank")
+        study.write_table(Path(args.table), chosen_rows, "python3 -m mouse_ladder.studies.bank", seam.BOOSTER,
+                          STANDBY_DRIVER)
         print(f"wrote {args.table}")
     except (BankError, study.StudyError, sizes.SizeError, linearity.LinearityError, trim.TrimError) as error:
         print(f"FAIL {error}", file=sys.stderr)
@@ -1093,22 +1045,6 @@ def release_limit(shape, time, aim=SETTLE_AIM):
 def table_level(sizing, jobs=None):
     """Threshold of the gate alone at tt 27 C."""
     return thresholds([sizing], [NOMINAL], jobs)[sizing.name][NOMINAL]
-
-
-def write_table(path, chosen, command):
-    """The gate table with each gate's booster, and the standby driver of CTL."""
-    study.write_table(path, chosen, command)
-    text = path.read_text().rstrip("\n").split("\n")
-    out = []
-    for line in text:
-        out.append(line)
-        if line.startswith("drift_mv"):
-            booster = seam.BOOSTER
-            out += [f"booster  = \"n {booster['wn']:g}/{booster['ln']:g}, p {booster['wp']:g}/{booster['lp']:g}\""]
-    for index, stage in enumerate(STANDBY_DRIVER, 1):
-        out += ["", "[[driver]]", f"stage    = {index}", f"wn       = {stage['wn']:g}", f"ln       = {stage['ln']:g}",
-                f"wp       = {stage['wp']:g}", f"lp       = {stage['lp']:g}"]
-    path.write_text("\n".join(out) + "\n")
 
 
 def save_search(path, tuned, table):

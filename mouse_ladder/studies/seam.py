@@ -92,13 +92,13 @@ def _measures(tags, vdd):
     return lines
 
 
-def level_deck(gates, point):
+def level_deck(gates, point, models=None, label=None):
     """Every comparator of the table on one supply, at one process, temperature and supply."""
-    lines = [f"* gate levels at {point.label}",
-             f".lib \"{sizes.library()}\" {point.process}",
-             f".temp {point.temp}",
-             f"VDD vdd 0 {point.vdd:g}",
-             "VIN vin 0 0"]
+    lines = [f"* gate levels at {label or point.label}"]
+    lines += models or [f".lib \"{sizes.library()}\" {point.process}"]
+    lines += [f".temp {point.temp}",
+              f"VDD vdd 0 {point.vdd:g}",
+              "VIN vin 0 0"]
     tags = []
     for name, _, sizing in gates:
         tags.append(_tag(name))
@@ -108,13 +108,13 @@ def level_deck(gates, point):
     return "\n".join(lines)
 
 
-def mismatch_deck(sizing, samples=SAMPLES, seed=SEED, vdd=1.8):
+def mismatch_deck(sizing, samples=SAMPLES, seed=SEED, vdd=1.8, roles=("c21", "replica"), title=None):
     """The seam gate and its replica as two instances of one cell, once for each mismatch sample.
 
     Mismatch is drawn for every instance, so each pair in the one run is a
-    sample of its own.
+    sample of its own. roles names the instances of one sample.
     """
-    lines = [f"* seam gate and replica, {samples} mismatch samples",
+    lines = [title or f"* seam gate and replica, {samples} mismatch samples",
              f".lib \"{sizes.library()}\" tt_mm",
              f".option seed={seed}",
              ".temp 27",
@@ -125,7 +125,7 @@ def mismatch_deck(sizing, samples=SAMPLES, seed=SEED, vdd=1.8):
     lines.append(".ends")
     tags = []
     for sample in range(1, samples + 1):
-        for role in ("c21", "replica"):
+        for role in roles:
             tags.append(f"{role}_{sample}")
             lines.append(f"X{tags[-1]} vin out_{tags[-1]} vdd 0 tgcomp")
     lines.append(".save " + " ".join(f"v(out_{tag})" for tag in tags))

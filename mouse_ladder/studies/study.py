@@ -15,6 +15,7 @@ from pathlib import Path
 
 from ..flow import cpus, sizes, spice
 from ..flow.spice import NUMBER
+from ..measure.linearity import LSB
 
 VDD           = 1.8
 TEMPERATURES  = (-40, 27, 85)
@@ -25,7 +26,6 @@ KINDS         = ("inv", "nor2", "nor3", "nor4", "nand2", "nand3", "nand4")
 LVT_NFETS     = (0.42, 1.0, 2.0, 4.0)
 LVT_PFETS     = (0.42, 1.0, 2.0, 4.0, 8.0)
 LVT_LENGTHS   = (0.35, 0.5, 1.0)    # um, pfet_01v8_lvt from its shortest
-LSB           = 0.025               # V
 LEVELS        = [round(0.65 + LSB * step, 4) for step in range(21)]
 CONTROL_LEVEL = 0.8875              # V, the middle of code 10
 BOUNDARY      = 0.8875              # V, NOR-type and inverter below, NAND-type above
@@ -125,18 +125,19 @@ def gate_lines(index, sizing):
     return device_lines(tag, elements(params(sizing)), ports)
 
 
-def deck(sizings, temperature, section="tt", step=STEP):
-    lines = [f"* threshold study at {section} {temperature} C",
-             f".lib \"{sizes.library()}\" {section}",
-             f".temp {temperature}",
-             f"VDD vdd 0 {VDD}",
-             "VIN vin 0 0"]
+def deck(sizings, temperature, section="tt", step=STEP, models=None, vdd=VDD, title=None):
+    """The sweep of every gate alone; models replaces the library line, as for a crossing with its passives."""
+    lines = [title or f"* threshold study at {section} {temperature} C"]
+    lines += models or [f".lib \"{sizes.library()}\" {section}"]
+    lines += [f".temp {temperature}",
+              f"VDD vdd 0 {vdd}",
+              "VIN vin 0 0"]
     for index, sizing in enumerate(sizings):
         lines += gate_lines(index, sizing)
     lines.append(".save " + " ".join(f"v(out_c{index})" for index, _ in enumerate(sizings)))
-    lines += [".control", f"dc vin {SPAN[0]} {SPAN[1]} {step}"]
+    lines += [".control", f"dc vin {SPAN[0]} {vdd} {step}"]
     for index, _ in enumerate(sizings):
-        lines.append(f"meas dc vgth_c{index} when v(out_c{index})={VDD / 2} fall=1")
+        lines.append(f"meas dc vgth_c{index} when v(out_c{index})={vdd / 2} fall=1")
     for index, _ in enumerate(sizings):
         lines.append(f"echo \"vgth_c{index} = $&vgth_c{index}\"")
     lines += ["quit", ".endc", ".end", ""]
@@ -454,7 +455,8 @@ def targets():
     return found
 
 
-def write_table(path, chosen, command):
+def write_table(path, chosen, command, booster=None, driver=()):
+    """The size table; booster adds each gate's booster and driver the stages of CTL's standby driver."""
     rule = "# " + "-" * 76
     lines = [rule, f"# {path.name}  threshold-gate sizes of the 21 levels and CTL", rule,
              f"# Written by {command}, do not edit.", ""]
@@ -469,8 +471,13 @@ def write_table(path, chosen, command):
                   f"lp       = {sizing.lp:g}",
                   f"lvt      = {'true' if sizing.lvt else 'false'}",
                   f"vgth_27  = {values[NOMINAL]:.4f}",
-                  f"drift_mv = {drift(values) * 1000:.1f}",
-                  ""]
+                  f"drift_mv = {drift(values) * 1000:.1f}"]
+        if booster:
+            lines.append(f"booster  = \"n {booster['wn']:g}/{booster['ln']:g}, p {booster['wp']:g}/{booster['lp']:g}\"")
+        lines.append("")
+    for index, stage in enumerate(driver, 1):
+        lines += ["[[driver]]", f"stage    = {index}", f"wn       = {stage['wn']:g}", f"ln       = {stage['ln']:g}",
+                  f"wp       = {stage['wp']:g}", f"lp       = {stage['lp']:g}", ""]
     path.write_text("\n".join(lines))
 
 
