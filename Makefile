@@ -8,15 +8,16 @@ CONFIGS := signoff/prims.toml signoff/adc5.toml signoff/digital.toml
 
 LATCHES  = $(shell $(PYTHON) -m mouse_ladder list | grep '^latch_')
 LADDERS  = $(shell $(PYTHON) -m mouse_ladder list | grep '^ladder_')
+GATES    = $(shell $(PYTHON) -m mouse_ladder list --layer cells | grep -v '^dtcomp$$')
 PRIMS    = $(shell $(PYTHON) -m mouse_ladder list --layer primitives)
 
 DIGITAL  = build/digital
 RESULTS  = $(DIGITAL)/results/sky130hd/digital/base
 CELLS    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all deps build prims views digital digital-views leakage signoff balance taps test clean
+.PHONY: all deps build prims views digital digital-views leakage signoff balance taps gates test clean
 
-all: deps build digital signoff balance taps leakage
+all: deps build digital signoff balance taps gates leakage
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -65,6 +66,11 @@ balance: build
 taps: build
 	signoff extract signoff/prims.toml $(LADDERS)
 	$(PYTHON) -m mouse_ladder taps $(LADDERS)
+
+# Gate-cell levels, CTL margins, standby and settling, on the netlists that signoff extracts
+gates: build
+	signoff extract signoff/adc5.toml $(GATES)
+	$(PYTHON) -m mouse_ladder.measure.gates --jobs $(JOBS)
 
 test: deps build
 	$(PYTHON) -m pytest -q --durations=12 tests

@@ -10,7 +10,7 @@ from pathlib import Path
 from .cells import instances as cell_instances
 from .flow import cpus, layout, sizes, xschem
 from .flow.sizes import SizeError
-from .measure import balance, benches, decision, taps
+from .measure import balance, benches, decision, gates, taps
 from .primitives import instances as primitive_instances
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,7 +115,7 @@ def main(argv=None):
         folder = Path(args.build) / "benches"
         for path in benches.write(folder, primitive_instances.INSTANCES, primitive_instances.GENERATORS):
             print(f"wrote {path}")
-        for path in decision.write(folder):
+        for path in decision.write(folder) + gates.write(folder):
             print(f"wrote {path}")
         return 0
     cells = args.cells or list(INSTANCES)

@@ -46,3 +46,10 @@ def elements(blocks):
         _, devices = block.module.schematic(block.params)
         found += [renamed(device, block.name, dict(block.nets)) for device in devices]
     return found
+
+
+def schematic(ports, blocks):
+    """Ports and devices of a cell, written from its primitives' own schematics."""
+    from ..flow.xschem import Port
+
+    return [Port(name, direction) for name, direction in ports], elements(blocks)

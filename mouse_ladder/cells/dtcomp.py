@@ -108,7 +108,4 @@ def layout(cell, params):
 # ----------------------------------------------------------------------------
 
 def schematic(params):
-    """Ports and devices, written from the primitives' own schematics."""
-    from ..flow.xschem import Port
-
-    return [Port(name, direction) for name, direction in PORTS], compose.elements(blocks(params))
+    return compose.schematic(PORTS, blocks(params))

@@ -743,6 +743,8 @@ def _reach(pin, x):
 def lane(router, strap, rail, net):
     """Via stacks at both corners of a ring strap, and m3 along it out to the rail.
 
+    A lane closer to another of its net than the m3 spacing is joined to it.
+
     The stacks stand at the corners, beyond the ends of every bus, so that
     the lowest bus of a block does not run beside rail m2 that its partner
     on the other side of the row would not see.
@@ -760,25 +762,46 @@ def lane(router, strap, rail, net):
     reach_left = min(left - VIA2_M3, rail.left)
     reach_right = max(right + VIA2_M3, rail.right)
     metal = Box(reach_left, y - LANE // 2, reach_right, y + LANE // 2)
-    if not router.room.clear("m3", metal, net):
+    fillers = router.room.fill("m3", metal, net)
+    if fillers is None:
         raise FloorplanError(f"the {net} lane of a ring at y = {y} nm collides with other wiring")
-    router.add("m3", metal, net)
-    router.add("via3", Box(rail.left + RAIL_INSET, y - VIA3_AREA // 2, rail.right - RAIL_INSET, y + VIA3_AREA // 2),
-               net)
+    for box in [metal] + fillers:
+        router.add("m3", box, net)
+
+    # A lane that overlaps another reaches the rail through that one's cuts where its own would stand too close.
+    via = Box(rail.left + RAIL_INSET, y - VIA3_AREA // 2, rail.right - RAIL_INSET, y + VIA3_AREA // 2)
+    near = [owner for other, owner in router.room._near("via3", via, net, ())
+            if 0 < max(_gaps(via, other)) < VIA3_SPACE]
+    if not near:
+        router.add("via3", via, net)
+    elif any(owner != net for owner in near):
+        raise FloorplanError(f"the {net} lane of a ring at y = {y} nm finds no room for its cuts to the rail")
 
 
 def tie(router, pin, ring):
-    """An m2 run from a rail-net bus to both upright straps of its own ring."""
-    y = _snap(pin.port.centre_y)
-    half = pin.port.height // 2
+    """An m2 run from a rail-net bus to both upright straps of its own ring.
+
+    The bus is the pin's labelled one, unless that lies outside the ring and
+    another bus joined to it lies inside, as the standby bus of a gate's
+    nfet row does when the gate is tied off to VDD.
+    """
+    bus = pin.port
+    if not ring.bottom.bottom <= bus.centre_y <= ring.top.top:
+        inside = [box for box in pin.boxes if box.width > box.height
+                  and ring.bottom.top <= box.bottom and box.top <= ring.top.bottom]
+        if not inside:
+            raise FloorplanError(f"block {pin.block}: no {pin.net} bus lies inside the ring of its net")
+        bus = inside[0]
+    y = _snap(bus.centre_y)
+    half = bus.height // 2
     for upright in (Box(ring.bottom.left, ring.bottom.top, ring.bottom.left + RING_M1, ring.top.bottom),
                     Box(ring.bottom.right - RING_M1, ring.bottom.top, ring.bottom.right, ring.top.bottom)):
         inset = (RING_M1 - VIA1_AREA) // 2
         via = Box(upright.left + inset, y - VIA1_AREA // 2, upright.right - inset, y + VIA1_AREA // 2)
-        if upright.left < pin.port.left:
-            metal = Box(via.left - VIA1_PAST, y - half, pin.port.left, y + half)
+        if upright.left < bus.left:
+            metal = Box(via.left - VIA1_PAST, y - half, bus.left, y + half)
         else:
-            metal = Box(pin.port.right, y - half, via.right + VIA1_PAST, y + half)
+            metal = Box(bus.right, y - half, via.right + VIA1_PAST, y + half)
         if not router.room.clear("m2", metal, pin.net):
             raise FloorplanError(f"block {pin.block}: the {pin.net} bus cannot reach its ring in m2")
         router.add("m2", metal, pin.net)
@@ -894,6 +917,29 @@ def wire(cell, blocks, ports, rows=None):
 
 def build(cell, blocks, ports, rows):
     placed, channels = place(blocks, rows)
+    frame = extent(placed)
+    canvas, router, pins = start(cell, placed, frame, channels)
+
+    # Signal nets
+    by_net = {}
+    for pin in pins:
+        if pin.net not in RAILS:
+            by_net.setdefault(pin.net, []).append(pin)
+    route_all(router, by_net, dict(ports))
+
+    finish(canvas, router, ports)
+    return Floorplan(canvas, placed, router.trunks, router.wiring)
+
+
+def extent(placed):
+    frame = placed[0].extent()
+    for block in placed[1:]:
+        frame = frame.union(block.extent())
+    return frame
+
+
+def start(cell, placed, frame, channels=()):
+    """The placed blocks painted, rails at the frame's edges and every ring tied to its rail."""
     canvas = Canvas(cell)
     for block in placed:
         for layer, box in block.shapes():
@@ -902,9 +948,6 @@ def build(cell, blocks, ports, rows):
         canvas.paint("nwell", bridge)
 
     # Frame and rails
-    frame = placed[0].extent()
-    for block in placed[1:]:
-        frame = frame.union(block.extent())
     rails = {net: Box(frame.left, frame.bottom, frame.left + RAIL, frame.top) if side == "left"
              else Box(frame.right - RAIL, frame.bottom, frame.right, frame.top) for net, side in RAILS.items()}
     router = Router(frame, rails, channels)
@@ -936,24 +979,17 @@ def build(cell, blocks, ports, rows):
                 if not own:
                     raise FloorplanError(f"block {block.block.name}: the {pin.net} bus has no ring of its net")
                 tie(router, pin, own[0])
+    return canvas, router, pins
 
-    # Signal nets
-    by_net = {}
-    for pin in pins:
-        if pin.net not in RAILS:
-            by_net.setdefault(pin.net, []).append(pin)
-    route_all(router, by_net, dict(ports))
 
-    # Wiring, metal before the vias that join it
+def finish(canvas, router, ports):
+    """The wiring painted, metal before the vias that join it, and the ports in the cell's order."""
     for stage in (("m2", "m3", "m4"), ("via1",), ("via2",), ("via3",)):
         for layer, box, _ in router.wiring:
             if layer in stage:
                 canvas.paint(layer, box)
-
-    # Ports in the cell's order
     for name, direction in ports:
         if name not in router.labels:
             raise FloorplanError(f"cell port {name} was not brought out")
         layer, box = router.labels[name]
         canvas.port(name, layer, box, direction)
-    return Floorplan(canvas, placed, router.trunks, router.wiring)

@@ -544,7 +544,7 @@ def bank_lines(named, vin="vin", vdd="vdd"):
     return lines
 
 
-def settle_deck(named, name, level, case=Case(SETTLE_POINT)):
+def steps(level):
     """VIN from the far end of the range to half an LSB past the level, rising and then falling."""
     low, high = INPUT_RANGE
     edges = [(STEP_AT, low, level + LSB / 2), (STEP_AT + STEP_GAP, level + LSB / 2, high),
@@ -552,14 +552,22 @@ def settle_deck(named, name, level, case=Case(SETTLE_POINT)):
     points = [f"0 {low:.5f}"]
     for time, before, after in edges:
         points += [f"{time * 1e9:.3f}n {before:.5f}", f"{time * 1e9 + 0.05:.3f}n {after:.5f}"]
+    return f"VIN vin 0 pwl({' '.join(points)})"
+
+
+def settle_control(output, measures=()):
+    """The transient over the three steps, the output written to settle.txt."""
     stop = STEP_AT + 3 * STEP_GAP
+    return [".save v(" + output + ")", ".control", f"tran 10p {stop * 1e9:.1f}n",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata settle.txt v({output})",
+            *measures, "quit", ".endc", ".end", ""]
+
+
+def settle_deck(named, name, level, case=Case(SETTLE_POINT)):
     output = "t_ctl" if name == CONTROL else f"out_{_tag(name)}"
-    lines = _head(f"settling of {name}", case) + [f"VIN vin 0 pwl({' '.join(points)})"]
+    lines = _head(f"settling of {name}", case) + [steps(level)]
     lines += bank_lines(named)
-    lines += [".save v(" + output + ")", ".control", f"tran 10p {stop * 1e9:.1f}n",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata settle.txt v({output})",
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + settle_control(output))
 
 
 def settle_times(times, values, vdd=VDD, band=SETTLE_BAND):

@@ -481,13 +481,17 @@ def write_table(path, chosen, command, booster=None, driver=()):
     path.write_text("\n".join(lines))
 
 
-def load_table(path=TABLE):
-    """The committed size table as [(name, level, Sizing)], in its order."""
+def _read_table(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"cannot read the size table {path}: {error}") from None
+
+
+def load_table(path=TABLE):
+    """The committed size table as [(name, level, Sizing)], in its order."""
+    path, data = _read_table(path)
     gates = data.get("gate")
     if not isinstance(gates, list) or not gates:
         raise StudyError(f"the size table {path} holds no [[gate]]")
@@ -500,6 +504,31 @@ def load_table(path=TABLE):
         except (KeyError, TypeError, ValueError) as error:
             raise StudyError(f"a [[gate]] of {path} is incomplete or garbled: {error!r}") from None
     return found
+
+
+STAGE = re.compile(r"^n ([0-9.]+)/([0-9.]+), p ([0-9.]+)/([0-9.]+)$")
+
+
+def load_stages(path=TABLE):
+    """The booster of each gate as {name: stage}, and the standby driver as [stage], each stage in um."""
+    path, data = _read_table(path)
+    boosters = {}
+    for entry in data.get("gate", []):
+        match = STAGE.match(str(entry.get("booster", "")))
+        if not match:
+            raise StudyError(f"{entry.get('name', 'a [[gate]]')} of {path} gives no booster as 'n W/L, p W/L'")
+        boosters[str(entry.get("name"))] = dict(zip(("wn", "ln", "wp", "lp"), map(float, match.groups())))
+    driver = []
+    for index, entry in enumerate(data.get("driver", []), 1):
+        try:
+            if int(entry["stage"]) != index:
+                raise ValueError(f"stage {entry['stage']} stands in place {index}")
+            driver.append({key: float(entry[key]) for key in ("wn", "ln", "wp", "lp")})
+        except (KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"a [[driver]] of {path} is incomplete or garbled: {error!r}") from None
+    if not boosters or not driver:
+        raise StudyError(f"the size table {path} gives no booster or no standby driver")
+    return boosters, driver
 
 
 # ----------------------------------------------------------------------------
