@@ -99,9 +99,12 @@ listed below.
        long, and each block has a leakage budget (sections 4.3 and 4.7).
      - At the gate, the ``gate_standby`` bench of ``prims``, which read at
        most 0.023 nA for any gate at ff 85 C (threshold-gate study,
-       section 6). For the converter, the ``pd`` bench at ff 85 C printing
-       current per supply. Pending rows ``brief:adc5:tgcomp``,
-       ``brief:adc5:ctlgate`` and ``brief:adc5:top``.
+       section 6). On the 23 extracted gate cells wired as in the
+       converter, ``make gates`` reads 1.49 nA in all at ff 85 C with PD
+       high, once the boosters and driver stages that rest low draw their
+       pfets at L = 0.35 um (gate cells, section 8). For the converter,
+       the ``pd`` bench at ff 85 C printing current per supply. Pending
+       rows ``brief:adc5:tgcomp`` and ``brief:adc5:top``.
    * - L3
      - With PD falling 0.2 ns before an edge, D is correct only at the fourth
        edge, and a frozen output passes when VIN did not move during PD.
@@ -172,8 +175,9 @@ listed below.
      - ``pd`` bench at ff 85 C in CI and a crossing run at ff 85 C and 1.89 V,
        with the PD-open fault showing that the row can fail. The double-tail
        comparator as built leaks 262 nA at ff 85 C with CLK stopped low.
-       Pending rows ``brief:adc5:top``, ``brief:adc5:crossings`` and
-       ``brief:adc5:fault_pd_open``.
+       The leakage list holds the gate cells so far (PD leakage list,
+       section 2). Pending rows ``brief:adc5:top``,
+       ``brief:adc5:crossings`` and ``brief:adc5:fault_pd_open``.
 
 3. Second review
 ================
@@ -393,6 +397,9 @@ The findings answered so far are listed below.
      - The gate-bank study reports CTL against T9 to T12 at the nine
        points and four crossings. CTL reads 0.8877 V at tt 27 C and keeps
        at least 0.95 LSB over T9 and 0.57 LSB under T12; it lies 0.04 LSB
-       above T11 at ss -40 C (gate-bank study, section 8). The window's
-       ends are tested just inside and just past them. The seam bench on
-       the extracted cells has not run. Pending row ``brief:adc5:ctlgate``.
+       above T11 at ss -40 C (gate-bank study, section 8). On the extracted
+       gate cells at tt, ss and ff, ``make gates`` keeps CTL at least
+       1.17 LSB over T9 and 1.38 LSB under T12, and within 0.17 LSB of T10
+       at ff (gate cells, section 7). The window's ends are tested just
+       inside and just past them. The seam bench on the extracted cells has
+       not run. Pending row ``brief:adc5:ctlgate``.

@@ -28,7 +28,6 @@ SLOT_GAP         = 400     # cell's ring to the first slot, and last slot to the
 # Outline
 # ----------------------------------------------------------------------------
 
-
 def inner_box(placed):
     """The inside of the cell's ring around the blocks, before the slots are added above them."""
     keep = [(block.bounds("tap"), TAP_SPACE) for block in placed]

@@ -17,8 +17,11 @@ the common-centroid input pair, the cross-coupled latch pair, the
 res_high_po ladder segment and the threshold gates with standby, whose VIN
 pull-ups may be drawn in pfet_01v8_lvt.
 doc/primitives.rst describes them and lists their signed-off instances. The
-first converter cell is the double-tail comparator `dtcomp`, which
-doc/dtcomp.rst describes. The digital block, with the encoder, the capture
+converter cells drawn so far are the double-tail comparator `dtcomp`, which
+doc/dtcomp.rst describes, and the gate cells `tgcomp_1` to `tgcomp_21`,
+`ctlgate` and `replica`, which stand in one column and which
+doc/gate_cells.rst describes. doc/leakage_list.rst lists the devices that
+hold off a supply in PD. The digital block, with the encoder, the capture
 registers and the seam trim count, is Verilog hardened by
 OpenROAD-flow-scripts into a macro, which doc/digital.rst describes.
 
@@ -28,7 +31,7 @@ The project needs the `signoff` command of this machine. It judges each
 configuration in `signoff/` against its specification, `signoff/*.limits.toml`,
 with DRC, LVS, extraction, benches and planted faults. `signoff/prims.toml`
 signs off the primitive instances and `signoff/adc5.toml` the converter's
-cells, which so far are the double-tail comparator alone.
+cells, which so far are the double-tail comparator and the 23 gate cells.
 `signoff/digital.toml` signs off the digital block, from its RTL and bench to
 its routed layout. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items,
@@ -64,12 +67,13 @@ on a fresh machine.
 
 | Command                                                   | Does                                                                                                                                                     |
 |-----------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make`                                                    | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance and tap checks |
+| `make`                                                    | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration, and runs the balance, tap and gate-cell checks |
 | `make test`                                               | installs the Python packages, builds, and runs the tests                                                                                                 |
 | `make prims`                                              | builds the primitive instances alone, as the faults of prims need                                                                                        |
 | `make views`                                              | renews the committed xschem views and bench decks after a generator change                                                                               |
 | `make balance`                                            | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
 | `make taps`                                               | checks the tap ratio and current of the extracted ladder segments                                                                                        |
+| `make gates`                                              | runs the extracted gate cells for their levels, CTL margins, standby currents, leakage list and settling, with two self-checks (gate cells, sections 5 to 10) |
 | `make digital`                                            | hardens the digital block from `rtl/digital.v` into `build/digital` and writes its views                                                                 |
 | `make digital-views`                                      | renews the committed views of the digital block in `views/digital/`                                                                                      |
 | `make leakage`                                            | estimates the PD leakage of the routed digital block from the kit's ff Liberty                                                                           |
@@ -91,7 +95,7 @@ on a fresh machine.
 CI runs `.ci/run`. It installs the Python packages, builds every layout,
 netlist and bench deck, runs `make test`, hardens the digital block, runs
 `signoff run` on each configuration and then the balance, tap and leakage
-checks. It prints `signoff/pending` and the time of each step, and fails when
+checks and `make gates`. It prints `signoff/pending` and the time of each step, and fails when
 any of them fails. The plan gives the whole run 60 minutes on two cores
 (architecture, section 6.5).
 
@@ -157,17 +161,17 @@ The folders are listed below.
 | Folder                     | Holds                                                                                                              |
 |----------------------------|--------------------------------------------------------------------------------------------------------------------|
 | `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                                               |
-| `mouse_ladder/cells/`      | converter cells, their instance table and the floorplan that places and wires their blocks                         |
+| `mouse_ladder/cells/`      | converter cells, their instance table, the comparator's floorplan and the gate cells' column                       |
 | `mouse_ladder/measure/`    | own checks and bench writers, the figures that benches and sign-off print                                          |
 | `mouse_ladder/studies/`    | sizing studies (threshold, seam, trim, kick) and the size tables that they write                                   |
 | `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share                             |
 | `xschem/`                  | generated schematics and symbols, committed views                                                                  |
-| `benches/`                 | bench decks, written from the instance table and the comparator's bench writer                                     |
+| `benches/`                 | bench decks, written from the instance table and the comparator's and gate cells' bench writers                    |
 | `signoff/`                 | configurations, the locked specification and `pending`                                                             |
 | `rtl/`, `tb/`              | the digital block's Verilog and its SystemVerilog bench                                                            |
 | `digital/`                 | OpenROAD-flow-scripts set-up, SDC and view writer of the digital block                                             |
 | `views/digital/`           | routed netlists and abstract of the digital block, written by `make digital-views`                                 |
 | `runs/`                    | the recorded sign-off figures of the digital block                                                                 |
 | `tests/`                   | tests, own cases in `tests/cases/`, faults in `tests/faults/`                                                      |
-| `doc/`                     | primitive guide, comparator and digital block datasheets, threshold-gate, seam and gate-bank studies, design review |
+| `doc/`                     | primitive guide, comparator, gate-cell and digital block datasheets, PD leakage list, threshold-gate, seam and gate-bank studies, design review |
 | `build/`                   | everything built, never committed                                                                                  |
