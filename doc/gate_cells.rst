@@ -394,12 +394,14 @@ The figures of this datasheet are product code with tests in
 ``tests/test_gates.py``: each limit is tried just inside and just past it,
 each worst-case pick with unequal values in both orders, and each reader
 with a missing or garbled input, which fails. ``make gates`` fails on two
-self-checks. The extracted level of ``tgcomp_21`` at tt is compared with
-its schematic carrying the extracted capacitances as written-in
-capacitors, within 0.5 mV, and both read 1.15397 V. The standby current of
-``tgcomp_21`` is compared with the sum of its blocking devices simulated
-alone (section 8). Unmet design figures are printed with their count and
-do not fail the command, since ``signoff/pending`` lists them.
+self-checks. The extracted DC level of ``tgcomp_21`` at tt, 1.15397 V, is
+compared within 0.5 mV with a second simulation, a ramp of VIN over 20 mV
+in 2 us on its schematic carrying the extracted capacitances as
+written-in capacitors, read from the written wave where OUT first rises
+through half the supply, 1.15408 V. The standby current of ``tgcomp_21``
+is compared with the sum of its blocking devices simulated alone
+(section 8). Unmet design figures are printed with their count and do not
+fail the command, since ``signoff/pending`` lists them.
 
 11. Left open
 =============

@@ -202,6 +202,20 @@ def test_a_capacitance_on_an_unknown_net_fails():
         gates.with_capacitances(SCHEMATIC, [("OUT", "somewhere", 1e-15)])
 
 
+def test_rising_crossing_interpolates_between_samples():
+    assert gates.rising_crossing([1.0, 1.1, 1.2], [0.0, 0.6, 1.8], 0.9) == pytest.approx(1.125)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([1.0, 1.1, 1.2], [1.8, 0.6, 0.0]),
+    ([1.0, 1.1, 1.2], [0.0, 0.2, 0.4]),
+    ([1.0, 1.1], [0.0, 0.2, 1.8]),
+])
+def test_rising_crossing_refuses_a_falling_flat_or_ragged_wave(inputs, outputs):
+    with pytest.raises(GateError):
+        gates.rising_crossing(inputs, outputs, 0.9)
+
+
 def test_a_schematic_without_its_ends_fails():
     with pytest.raises(GateError):
         gates.with_capacitances(SCHEMATIC.replace(".ends\n", ""), [("OUT", "GATE", 1e-15)])

@@ -30,7 +30,7 @@ LEVEL_LIMIT    = LSB / 8                  # V, extracted level against the table
 CONTROL_GUARD  = 0.125                    # LSB, CTL inside T9 and T12 by at least this
 STANDBY_INPUTS = (0.625, 1.025, 1.425)    # V
 SETTLE_AIM     = bank.SETTLE_AIM
-HAND_LIMIT     = 0.5e-3                   # V, extracted level against the schematic with its capacitances
+HAND_LIMIT     = 0.5e-3                   # V, extracted DC level against the ramp on the schematic
 LEAK_LIMIT     = 0.2                      # of the cell's standby current, the sum of its blocking devices
 SECOND_LIMIT   = 50e-12                   # s, settling from the wave against ngspice's last crossing
 EXTRACTED      = Path("build/extracted")
@@ -156,9 +156,14 @@ def _volts(value, what):
 # ----------------------------------------------------------------------------
 # Second simulation of one level
 # ----------------------------------------------------------------------------
-# The extracted level of one cell is compared with its schematic netlist
-# carrying the extracted capacitances, written into the subcircuit as
-# capacitors between the same nets.
+# The extracted DC level of one cell is compared with a slow transient ramp
+# of VIN across it, run on the cell's schematic netlist with the extracted
+# capacitances written into the subcircuit as capacitors between the same
+# nets. The ramp's level is VIN where OUT first rises through half the
+# supply, read from the written wave rather than by ngspice's measure.
+
+RAMP_SPAN      = 10e-3     # V, either side of the DC level
+RAMP_TIME      = 2e-6      # s, from one end of the span to the other
 
 CAPACITOR = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$")
 
@@ -216,14 +221,45 @@ def with_capacitances(text, capacitors):
     return "\n".join(body[:-1] + lines + [body[-1]]) + "\n"
 
 
+def ramp_deck(cell, case, folder, level):
+    lines = head(f"slow ramp across {cell}", case, [cell], folder)
+    lines += [f"VDD vdd 0 {case.point.vdd:g}",
+              f"VIN vin 0 pwl(0 {level - RAMP_SPAN:.6f} {RAMP_TIME * 1e6:g}u {level + RAMP_SPAN:.6f})"]
+    lines += free_lines([cell])
+    lines += [".control", f"tran 1n {RAMP_TIME * 1e6:g}u", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata ramp.txt v(vin) v(out_{cell})", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rising_crossing(inputs, outputs, threshold):
+    """The input where the output first rises through the threshold, interpolated between samples."""
+    if len(inputs) != len(outputs) or len(inputs) < 2:
+        raise GateError(f"{len(inputs)} inputs for {len(outputs)} outputs")
+    if outputs[0] >= threshold:
+        raise GateError(f"the output starts at {outputs[0]:.3f} V, already above {threshold:g} V")
+    for index in range(1, len(outputs)):
+        low, high = outputs[index - 1], outputs[index]
+        if low < threshold <= high:
+            share = (threshold - low) / (high - low)
+            return inputs[index - 1] + share * (inputs[index] - inputs[index - 1])
+    raise GateError(f"the output never rises through {threshold:g} V")
+
+
 def hand_check(cell=SEAM, case=CORNERS["tt"], extracted=EXTRACTED, schematic=SCHEMATIC, work=WORK / "hand"):
-    """(extracted level, level of the schematic with the extracted capacitances), in V."""
+    """(extracted DC level, ramp level of the schematic with the extracted capacitances), in V."""
     capacitors = capacitances((Path(extracted) / f"{cell}.spice").read_text())
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{cell}.spice").write_text(with_capacitances((Path(schematic) / f"{cell}.spice").read_text(),
                                                           capacitors))
-    return levels([cell], case, extracted)[cell], levels([cell], case, work)[cell]
+    level = levels([cell], case, extracted)[cell]
+    run(ramp_deck(cell, case, work, level), f"the ramp across {cell}", work)
+    try:
+        waves = trim.parse_waves(work / "ramp.txt")
+        (_, inputs), (_, outputs) = waves["vin"], waves[f"out_{cell}"]
+    except (trim.TrimError, KeyError) as error:
+        raise GateError(f"the ramp across {cell}: {error!r}") from None
+    return level, rising_crossing(inputs, outputs, case.point.vdd / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -556,8 +592,8 @@ def report(args):
     # Second simulation
     measured, second = hand_check(SEAM, CORNERS["tt"], extracted, schematic)
     agrees = abs(measured - second) <= HAND_LIMIT
-    print(f"3. {SEAM} at tt, extracted {measured:.5f} V, schematic with the extracted capacitances {second:.5f} V, "
-          f"{'agree' if agrees else 'DISAGREE'} within {HAND_LIMIT * 1e3:g} mV")
+    print(f"3. {SEAM} at tt, extracted DC level {measured:.5f} V, slow ramp on the schematic with the extracted "
+          f"capacitances {second:.5f} V, {'agree' if agrees else 'DISAGREE'} within {HAND_LIMIT * 1e3:g} mV")
     failed += not agrees
     print()
 
