@@ -31,8 +31,8 @@ drawing with all stages at L = 0.15 um, put through the standby run of
 section 8 before it was committed, drew 135 nA in each NAND-type cell and
 542 nA in ``ctlgate``. Those pfets are therefore drawn at L = 0.35 um, the
 plan's length for devices that block a supply, and wider by the same
-factor. The stages that rest high keep the table's L = 0.15 um, since
-their nfets leak a few tens of pA.
+factor. The stages that rest high keep the table's L = 0.15 um, where
+their nfets leak 0.03 to 0.1 nA each.
 
 The blocks of the cells are listed below, with widths per device in um.
 
@@ -398,7 +398,8 @@ self-checks. The extracted DC level of ``tgcomp_21`` at tt, 1.15397 V, is
 compared within 0.5 mV with a second simulation, a ramp of VIN over 20 mV
 in 2 us on its schematic carrying the extracted capacitances as
 written-in capacitors, read from the written wave where OUT first rises
-through half the supply, 1.15408 V. The standby current of ``tgcomp_21``
+through half the supply, 1.15408 V, in ``make gates`` on commit 75d01c4.
+The standby current of ``tgcomp_21``
 is compared with the sum of its blocking devices simulated alone
 (section 8). Unmet design figures are printed with their count and do not
 fail the command, since ``signoff/pending`` lists them.
