@@ -373,3 +373,15 @@ def test_garbled_cache_entry_is_recomputed(monkeypatch, tmp_path):
     (tmp_path / "model_check.json").write_text('{"nfet_01v8 W=1 L=0.15": {"tt": "fast"}}')
     currents = sizes.model_currents("nfet_01v8", 1.0, 0.15)
     assert all(currents[section] > 0 for section in sizes.SECTIONS)
+
+
+def test_output_raises_the_given_error_on_a_failed_run():
+    with pytest.raises(ValueError, match="a broken deck"):
+        spice.output("* broken\nV1 a 0 1\nXbad a b nosuchcell\n.control\nop\n.endc\n.end\n", "a broken deck",
+                     ValueError)
+
+
+def test_output_returns_the_printout_of_a_good_run():
+    text = spice.output("* fine\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\nquit\n.endc\n.end\n", "a fine deck")
+    assert "v(a) = 1" in text
+

@@ -24,6 +24,14 @@ def run(deck, what, error=RuntimeError, folder=None):
         return _run_in(deck, what, error, Path(work), "deck.cir")
 
 
+def output(deck, what, error=RuntimeError, folder=None):
+    """Standard output of one batch run; a run that ngspice fails raises error with the run's tail."""
+    stdout, stderr, code = run(deck, what, error, folder)
+    if code != 0:
+        raise error(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")
+    return stdout
+
+
 def _run_in(deck, what, error, folder, name):
     (folder / name).write_text(deck)
 

@@ -112,10 +112,7 @@ def level_deck(cells, case, folder):
 
 
 def run(text, what, folder=None):
-    stdout, stderr, code = spice.run(text, what, GateError, folder)
-    if code != 0:
-        raise GateError(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")
-    return stdout
+    return spice.output(text, what, GateError, folder)
 
 
 def levels(cells, case, folder):
@@ -135,7 +132,7 @@ def level_rows(table, schematic, extracted):
     rows = []
     for cell in CELLS:
         reference = table[SEAM if cell == "replica" else cell]
-        values = [_volts(value, f"{cell}") for value in (reference, schematic[cell], extracted[cell])]
+        values = [_number(value, f"the level of {cell}") for value in (reference, schematic[cell], extracted[cell])]
         difference = (values[2] - values[0]) / LSB
         rows.append((cell, *values, difference, abs(difference) <= LEVEL_LIMIT / LSB + 1e-9))
     return rows
@@ -147,10 +144,11 @@ def control_margins(extracted):
     return margins, bank.control_inside(margins, CONTROL_GUARD)
 
 
-def _volts(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise GateError(f"{what}: {value!r} is not a level")
-    return float(value)
+def _number(value, what):
+    try:
+        return linearity._number(value, what)
+    except linearity.LinearityError as error:
+        raise GateError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -541,17 +539,17 @@ def check_second(cell, found, second, limit=SECOND_LIMIT):
 
 def slowest(settles):
     """(cell, sense, time) of the slowest step of any cell; the first named where two are equal."""
-    if not settles:
-        raise GateError("no settling times")
-    worst = None
+    steps = {}
     for cell, times in settles.items():
         for sense in ("rising", "falling"):
             if sense not in times:
                 raise GateError(f"{cell} gives no {sense} settling")
-            value = _volts(times[sense], f"{cell} {sense} settling")
-            if worst is None or value > worst[2]:
-                worst = (cell, sense, value)
-    return worst
+            steps[cell, sense] = times[sense]
+    try:
+        (cell, sense), time = linearity.slowest(steps)
+    except linearity.LinearityError as error:
+        raise GateError(str(error)) from None
+    return cell, sense, float(time)
 
 
 # ----------------------------------------------------------------------------

@@ -179,10 +179,7 @@ def _tag(name):
 # ----------------------------------------------------------------------------
 
 def _run(text, what):
-    stdout, stderr, code = spice.run(text, what, BankError)
-    if code != 0:
-        raise BankError(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")
-    return stdout
+    return spice.output(text, what, BankError)
 
 
 def read(text, prefix, tags):
@@ -595,10 +592,7 @@ def settling(named, case_levels, jobs=None, work=WORK / "settle"):
     def one(item):
         name, level = item
         folder = Path(work) / name
-        stdout, stderr, code = spice.run(settle_deck(named, name, level), f"the settling of {name}", BankError,
-                                         folder)
-        if code != 0:
-            raise BankError(f"ngspice failed on the settling of {name}:\n{(stdout + stderr)[-1500:]}")
+        spice.output(settle_deck(named, name, level), f"the settling of {name}", BankError, folder)
         try:
             (times, values), = trim.parse_waves(folder / "settle.txt").values()
         except (trim.TrimError, ValueError) as error:

@@ -37,10 +37,8 @@ def deck(cell_text, cell, section, temperature):
 
 
 def figures(cell_text, cell, section, temperature):
-    stdout, stderr, code = spice.run(deck(cell_text, cell, section, temperature),
-                                     f"the delay bench of {cell} at {section}", KickError)
-    if code != 0:
-        raise KickError(f"ngspice failed on {cell} at {section}:\n{(stdout + stderr)[-1500:]}")
+    stdout = spice.output(deck(cell_text, cell, section, temperature), f"the delay bench of {cell} at {section}",
+                          KickError)
     try:
         found, _, _ = decision.delay_figures(*decision.read_cycles(stdout.splitlines()), VDD)
     except decision.DecisionError as error:

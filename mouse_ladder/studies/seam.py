@@ -154,10 +154,7 @@ def parse(text, tags, prefix="level", error=SeamError):
 
 
 def _run(text, what):
-    stdout, stderr, code = spice.run(text, what, SeamError)
-    if code != 0:
-        raise SeamError(f"ngspice failed on {what}:\n{(stdout + stderr)[-1500:]}")
-    return stdout
+    return spice.output(text, what, SeamError)
 
 
 def run_point(gates, point):

@@ -159,10 +159,7 @@ def parse(text, count):
 
 
 def run(sizings, temperature, section="tt", step=STEP):
-    stdout, stderr, code = spice.run(deck(sizings, temperature, section, step),
-                                     f"the sweep at {temperature} C", StudyError)
-    if code != 0:
-        raise StudyError(f"ngspice failed at {temperature} C:\n{(stdout + stderr)[-1500:]}")
+    stdout = spice.output(deck(sizings, temperature, section, step), f"the sweep at {temperature} C", StudyError)
     return parse(stdout, len(sizings))
 
 
