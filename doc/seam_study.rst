@@ -632,6 +632,13 @@ misnamed call, ``study.loadseam._simple``, which this run set back to
 ``study.load_table``. Every other column of the run agrees with the run of
 section 8.1 to the last digit listed.
 
+Both INL columns were read from the levels T1 to T31 in order of k. The
+linearity code now reads INL from the transitions that the encoder gives,
+by code density, as it reads DNL, so two neighbouring levels that stand
+out of order read no INL. Where a point holds such a pair its INL would
+read differently today. The trim study was not run again with that
+reading.
+
 =====================  ====  ======  ================  ===========  =================  =================  ===========  ============
 Point                  Code  DNL 21  Worst DNL (code)  One code up  Endpoint INL (at)  Absolute INL (at)  Ladder (mW)  Replica (uA)
 =====================  ====  ======  ================  ===========  =================  =================  ===========  ============

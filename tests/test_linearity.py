@@ -265,10 +265,83 @@ def test_missing_codes_refuse_an_empty_range():
 # INL
 # ----------------------------------------------------------------------------
 
+def level_inl(levels, lsb=LSB):
+    """Absolute INL of the levels in index order, right only for levels in order."""
+    return [(value - (0.625 + k * lsb)) / lsb for k, value in enumerate(levels, 1)]
+
+
+def test_levels_in_order_are_their_own_transitions():
+    generator = random.Random(31)
+    cases = [ideal(), ideal((16, 0.010)), ideal((31, 0.030))]
+    for _ in range(20):
+        cases.append(sorted(0.625 + LSB * (k + generator.uniform(-0.45, 0.45)) for k in range(1, 32)))
+    for levels in cases:
+        assert linearity.density_transitions(levels) == pytest.approx(levels, abs=1e-12)
+        assert linearity.inl_absolute(levels) == pytest.approx(level_inl(levels), abs=1e-9)
+
+
+def test_swap_of_neighbours_reads_no_inl():
+    levels = ideal()
+    levels[20], levels[21] = levels[21], levels[20]
+    assert linearity.density_transitions(levels) == pytest.approx(ideal(), abs=1e-12)
+    assert max(abs(value) for value in linearity.inl_absolute(levels)) < 1e-9
+    assert max(abs(value) for value in linearity.inl_endpoint(levels)) < 1e-9
+    assert level_inl(levels)[20:22] == pytest.approx([1.0, -1.0])
+
+
+def test_swap_anywhere_reads_as_the_sorted_levels():
+    generator = random.Random(21)
+    for k in range(1, 31):
+        ordered = sorted(0.625 + LSB * (index + generator.uniform(-0.4, 0.4)) for index in range(1, 32))
+        swapped = list(ordered)
+        swapped[k - 1], swapped[k] = swapped[k], swapped[k - 1]
+        assert linearity.density_transitions(swapped) == pytest.approx(ordered, abs=1e-12)
+        assert linearity.inl_absolute(swapped) == pytest.approx(linearity.inl_absolute(ordered), abs=1e-9)
+        assert linearity.inl_endpoint(swapped) == pytest.approx(linearity.inl_endpoint(ordered), abs=1e-9)
+        assert level_inl(swapped)[k - 1] != pytest.approx(level_inl(ordered)[k - 1], abs=1e-3)
+
+
+def test_lowest_level_in_either_place():
+    # T5 at 0.600 V, under T1. Alone it is a bubble that the vote clears, so
+    # code 0 runs on to T1 at 0.650 V. From T3 at 0.700 V the vote fills T4
+    # and reads code 4, code 3 gets nothing, and T4 and T5 sit 1 LSB low.
+    first, second = ideal(), ideal()
+    second[0], second[1] = second[1], second[0]
+    assert linearity.density_transitions(first)[0] == pytest.approx(0.650)
+    assert linearity.density_transitions(second)[0] == pytest.approx(0.650)
+    levels = ideal()
+    levels[4] = 0.600
+    assert linearity.code_widths(levels)[0] == pytest.approx(0.050)
+    assert linearity.density_transitions(levels)[:6] == pytest.approx([0.650, 0.675, 0.700, 0.700, 0.725, 0.775])
+    assert linearity.inl_absolute(levels)[2:6] == pytest.approx([0.0, -1.0, -1.0, 0.0], abs=1e-9)
+
+
+def test_shifted_levels_by_hand():
+    levels = [value + 0.2 * LSB for value in ideal()]
+    assert linearity.inl_absolute(levels) == pytest.approx([0.2] * 31)
+    assert linearity.inl_endpoint(levels) == pytest.approx([0.0] * 31, abs=1e-9)
+
+
+def test_t1_raised_by_hand():
+    levels = ideal((1, 0.3 * LSB))
+    absolute = linearity.inl_absolute(levels)
+    endpoint = linearity.inl_endpoint(levels)
+    assert absolute == pytest.approx([0.3] + [0.0] * 30, abs=1e-9)
+    assert endpoint == pytest.approx([0.0] + [(0.3 * (k - 1) / 30 - 0.3) / (1 - 0.3 / 30) for k in range(2, 32)],
+                                     abs=1e-9)
+    assert linearity.worst_inl(endpoint) == (2, pytest.approx((0.3 / 30 - 0.3) / (1 - 0.3 / 30)))
+    assert linearity.worst_inl(absolute) == (1, pytest.approx(0.3))
+
+
 def test_absolute_inl_by_hand():
+    # T21 lowered by 50 mV onto T19 at 1.100 V. From there the vote fills the
+    # clear T20 and reads code 20 up to 1.125 V, then code 21 up to T22, so
+    # code 19 gets nothing and the encoder's T20 and T21 each sit 1 LSB low.
     values = linearity.inl_absolute(ideal((21, -0.050)))
-    assert values[20] == pytest.approx(-2.0)
-    assert max(abs(value) for index, value in enumerate(values) if index != 20) < 1e-9
+    assert values[19:21] == pytest.approx([-1.0, -1.0])
+    assert max(abs(value) for index, value in enumerate(values) if index not in (19, 20)) < 1e-9
+    assert linearity.worst_inl(values) == (20, pytest.approx(-1.0))
+    assert level_inl(ideal((21, -0.050)))[20] == pytest.approx(-2.0)
 
 
 def test_endpoint_inl_by_hand():
@@ -300,11 +373,30 @@ def test_one_level_moved_reads_alike_both_ways():
     assert linearity.inl_absolute(levels)[15] == pytest.approx(0.4)
 
 
-def test_endpoint_inl_refuses_a_falling_line():
+def test_endpoint_inl_refuses_a_flat_line():
+    flat = [1.0] * 31
+    rising = [1.0] * 30 + [1.0 + 1e-6]
+    assert linearity.density_transitions(flat) == flat
+    with pytest.raises(LinearityError, match="not above T1"):
+        linearity.inl_endpoint(flat)
+    endpoint = linearity.inl_endpoint(rising)
+    assert endpoint == pytest.approx([-(k - 1.0) for k in range(1, 31)] + [0.0], abs=1e-6)
+    assert linearity.worst_inl(endpoint) == (30, pytest.approx(-29.0, abs=1e-6))
+
+
+def test_t31_dropped_onto_t1_reads_the_codes_that_are_left():
+    # T31 at T1, 0.650 V. Code 29 is never given and code 30 takes the span
+    # from T29 at 1.350 V to T30 at 1.375 V, so the encoder's T30 and T31
+    # sit 1 LSB low and its line through T1 and T31 still rises.
     levels = ideal()
     levels[30] = levels[0]
-    with pytest.raises(LinearityError, match="not above T1"):
-        linearity.inl_endpoint(levels)
+    step = (1.375 - 0.650) / 30
+    expected = [(k - 1) * (LSB - step) / step for k in range(1, 30)] + [(28 * LSB - 29 * step) / step, 0.0]
+    assert linearity.missing_codes(levels) == (1, [29])
+    assert linearity.density_transitions(levels)[28:] == pytest.approx([1.350, 1.350, 1.375])
+    assert linearity.inl_endpoint(levels) == pytest.approx(expected, abs=1e-9)
+    assert linearity.worst_inl(linearity.inl_endpoint(levels)) == (29, pytest.approx(28 / 29))
+    assert linearity.worst_inl(linearity.inl_absolute(levels)) == (30, pytest.approx(-1.0))
 
 
 def test_worst_inl_in_both_orders():
@@ -315,7 +407,7 @@ def test_worst_inl_in_both_orders():
 
 
 def test_inl_refuses_a_short_or_garbled_list():
-    for inl in (linearity.inl_absolute, linearity.inl_endpoint):
+    for inl in (linearity.inl_absolute, linearity.inl_endpoint, linearity.density_transitions):
         with pytest.raises(LinearityError, match="29 transitions"):
             inl(ideal()[:29])
         with pytest.raises(LinearityError, match="T3"):
@@ -345,7 +437,8 @@ def test_numpy_levels_are_numbers():
 def test_missing_lists_fail():
     calls = [lambda: linearity.dnl(None), lambda: linearity.code_widths(None),
              lambda: linearity.missing_codes(None), lambda: linearity.inl_absolute(None),
-             lambda: linearity.inl_endpoint(None), lambda: linearity.worst_inl(None),
+             lambda: linearity.inl_endpoint(None), lambda: linearity.density_transitions(None),
+             lambda: linearity.worst_inl(None),
              lambda: linearity.worst_dnl(None), lambda: linearity.dnl_misses(None),
              lambda: linearity.transitions(None, ideal()[21:30], 1.4),
              lambda: linearity.transitions(ideal()[:21], None, 1.4),
@@ -367,7 +460,7 @@ def test_garbled_level_fails(garbled):
     levels = ideal()
     levels[21] = garbled
     for figure in (linearity.dnl, linearity.code_widths, linearity.missing_codes, linearity.inl_absolute,
-                   linearity.inl_endpoint):
+                   linearity.inl_endpoint, linearity.density_transitions):
         with pytest.raises(LinearityError, match="T22"):
             figure(levels)
 
@@ -376,7 +469,7 @@ def test_garbled_list_fails():
     for levels in ("0.65 0.675", b"0.65", {k: value for k, value in enumerate(ideal(), 1)}, 0.65,
                    ideal() + [1.425], ideal()[:-1]):
         for figure in (linearity.dnl, linearity.code_widths, linearity.missing_codes, linearity.inl_absolute,
-                       linearity.inl_endpoint):
+                       linearity.inl_endpoint, linearity.density_transitions):
             with pytest.raises(LinearityError):
                 figure(levels)
 

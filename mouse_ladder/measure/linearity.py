@@ -185,18 +185,33 @@ def dnl_misses(values, aim=DNL_AIM):
 # INL
 # ----------------------------------------------------------------------------
 
+def density_transitions(levels):
+    """T1 to T31 of the transfer function that the encoder gives, in V, from its code widths.
+
+    The transitions are counted up from the lowest level, code 0 first, so
+    two levels out of order that the vote sorts read as if they were in order.
+    """
+    values = _levels(levels)
+    widths = code_widths(values)
+    out = [min(values) + widths[0]]
+    for code in range(1, encoder.TRANSITIONS):
+        out.append(out[-1] + widths[code])
+    return out
+
+
 def inl_absolute(levels, lsb=LSB, bottom=BOTTOM):
-    """Each of T1 to T31 less its place on the transfer function, bottom + k LSB, in LSB."""
+    """Each transition that the encoder gives less its ideal place, bottom + k LSB, in LSB."""
     lsb, bottom = _lsb(lsb), _number(bottom, "the bottom of the range")
-    return [(value - (bottom + k * lsb)) / lsb for k, value in enumerate(_levels(levels), 1)]
+    return [(value - (bottom + k * lsb)) / lsb for k, value in enumerate(density_transitions(levels), 1)]
 
 
 def inl_endpoint(levels):
-    """Each of T1 to T31 less the line through T1 and T31, in LSB of that line."""
-    values = _levels(levels)
+    """Each transition that the encoder gives less the line through its T1 and T31, in LSB of that line."""
+    values = density_transitions(levels)
     step = (values[-1] - values[0]) / (encoder.TRANSITIONS - 1)
     if step <= 0:
-        raise LinearityError(f"T31 at {values[-1]:.4f} V is not above T1 at {values[0]:.4f} V")
+        raise LinearityError(f"T31 at {values[-1]:.4f} V is not above T1 at {values[0]:.4f} V "
+                             f"on the transfer function that the encoder gives")
     return [(value - (values[0] + (k - 1) * step)) / step for k, value in enumerate(values, 1)]
 
 
