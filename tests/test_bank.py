@@ -372,9 +372,23 @@ def test_table_holds_boosters_and_driver(tmp_path):
             ("tgcomp_21", 1.15, NAND, {-40: 1.10, 27: 1.15, 85: 1.20})]
     study.write_table(path, rows, "test", seam.BOOSTER, bank.STANDBY_DRIVER)
     text = path.read_text()
-    assert text.count('booster  = "n 0.42/0.15, p 1/0.15"') == 2
+    assert text.count('booster  = ["n 0.42/0.15, p 1/0.15"]') == 2
     assert text.count("[[driver]]") == 2
     assert [name for name, _, _ in study.load_table(path)] == ["tgcomp_1", "tgcomp_21"]
+    boosters, driver = study.load_stages(path)
+    assert boosters["tgcomp_21"] == [seam.BOOSTER] and len(driver) == 2
+
+
+def test_table_holds_a_chain_of_its_own_for_each_gate(tmp_path):
+    from mouse_ladder.studies import drawn, study
+
+    path = tmp_path / "gate_sizes.toml"
+    rows = [("tgcomp_1", 0.65, NOR, {-40: 0.66, 27: 0.65, 85: 0.64}),
+            ("tgcomp_21", 1.15, NAND, {-40: 1.10, 27: 1.15, 85: 1.20})]
+    study.write_table(path, rows, "test", lambda name: drawn.CHAIN["nor" if name == "tgcomp_1" else "nand"],
+                      bank.STANDBY_DRIVER)
+    boosters, _ = study.load_stages(path)
+    assert boosters == {"tgcomp_1": list(drawn.CHAIN["nor"]), "tgcomp_21": list(drawn.CHAIN["nand"])}
 
 
 def test_release_by_hand():

@@ -9,6 +9,7 @@ import pytest
 
 from mouse_ladder.cells import column, ctlgate, instances, tgcomp
 from mouse_ladder.cells.floorplan import FloorplanError
+from mouse_ladder.flow import sizes
 from mouse_ladder.flow.sizes import SizeError
 from mouse_ladder.measure import gates
 from mouse_ladder.measure.gates import GateError
@@ -24,16 +25,20 @@ TABLE = {"wn": 0.42, "ln": 0.15, "wp": 1.0, "lp": 0.15}
 # Stages and cells
 # ----------------------------------------------------------------------------
 
-def test_stage_resting_high_keeps_the_table_pfet_and_doubles_the_stacked_nfet():
+def test_stage_resting_high_draws_a_plain_inverter_with_its_nfet_at_the_blocking_length():
     found = tgcomp.stage(TABLE, "high")
-    assert (found.kind, found.k, found.wn, found.ln, found.wp, found.lp) == ("nand", 1, 0.84, 0.15, 1.0, 0.15)
+    assert (found.k, found.standby, found.clamp) == (1, False, False)
+    assert (found.ln, found.wn) == (0.35, pytest.approx(0.42 * 0.35 / 0.15, abs=0.005))
+    assert (found.wp, found.lp) == (1.0, 0.15)
 
 
-def test_stage_resting_low_draws_its_pfets_at_the_blocking_length():
+def test_stage_resting_low_draws_its_pfet_at_the_blocking_length():
     found = tgcomp.stage(TABLE, "low")
     assert (found.lp, found.wp) == (0.35, pytest.approx(1.0 * 0.35 / 0.15, abs=0.005))
-    wide = tgcomp.stage(TABLE, "low", "nor")
-    assert (wide.kind, wide.wn, wide.wp) == ("nor", 0.42, pytest.approx(2 * 0.35 / 0.15, abs=0.005))
+    assert (found.wn, found.ln, found.standby) == (0.42, 0.15, False)
+    gated = tgcomp.stage(TABLE, "low", "nor")
+    assert (gated.kind, gated.standby, gated.wn) == ("nor", True, 0.42)
+    assert gated.wp == pytest.approx(2 * 0.35 / 0.15, abs=0.005)
 
 
 def test_stage_already_long_is_left_as_drawn():
@@ -41,10 +46,20 @@ def test_stage_already_long_is_left_as_drawn():
     assert (found.wp, found.lp) == (1.0, 0.5)
 
 
-@pytest.mark.parametrize("rests, kind", [("middle", "nand"), ("low", "xor")])
+@pytest.mark.parametrize("rests, kind", [("middle", None), ("low", "xor")])
 def test_stage_refuses_an_unknown_rest_or_kind(rests, kind):
     with pytest.raises(SizeError):
         tgcomp.stage(TABLE, rests, kind)
+
+
+def test_stages_rest_alternately_from_the_forced_gate():
+    assert tgcomp.rests("nor") == ["high", "low", "high"]
+    assert tgcomp.rests("nand") == ["low", "high", "low"]
+
+
+def test_chain_of_the_wrong_length_fails():
+    with pytest.raises(SizeError):
+        tgcomp.chain([TABLE, TABLE], "nor")
 
 
 def test_replica_is_c21_drawn_by_the_same_call_with_input_b():
@@ -55,19 +70,36 @@ def test_replica_is_c21_drawn_by_the_same_call_with_input_b():
     assert [port for port, _ in tgcomp.ports(replica)][0] == "B"
 
 
-def test_bank_boosters_rest_high_below_ctl_and_low_above():
+def test_every_blocking_device_of_the_chains_is_long():
     for index in range(1, 22):
         _, params = instances.INSTANCES[f"tgcomp_{index}"]
-        long = params.booster.lp >= tgcomp.BLOCKING_LENGTH
-        assert long == (params.gate.kind == "nand"), f"tgcomp_{index}"
+        for stage, rest in zip(params.chain, tgcomp.rests(params.gate.kind)):
+            length = stage.ln if rest == "high" else stage.lp
+            assert length >= tgcomp.BLOCKING_LENGTH, f"tgcomp_{index}"
 
 
-def test_tgcomp_refuses_an_unknown_input_name_and_a_wide_booster():
+def test_tgcomp_refuses_an_unknown_input_a_gated_stage_and_a_short_chain():
     _, params = instances.INSTANCES["tgcomp_21"]
     with pytest.raises(ValueError):
         tgcomp.blocks(dataclasses.replace(params, input="VREF"))
+    gated = dataclasses.replace(params.chain[0], standby=True)
     with pytest.raises(ValueError):
-        tgcomp.blocks(dataclasses.replace(params, booster=dataclasses.replace(params.booster, k=2)))
+        tgcomp.blocks(dataclasses.replace(params, chain=(gated,) + params.chain[1:]))
+    with pytest.raises(ValueError):
+        tgcomp.blocks(dataclasses.replace(params, chain=params.chain[:2]))
+    with pytest.raises(ValueError):
+        tgcomp.blocks(dataclasses.replace(params, gate=dataclasses.replace(params.gate, folded=False)))
+
+
+def test_comparator_cell_clamps_gate_with_a_narrow_device_of_the_parallel_polarity():
+    for cell, polarity, rail in (("tgcomp_1", "n", "VSS"), ("tgcomp_21", "p", "VDD")):
+        _, params = instances.INSTANCES[cell]
+        found = {block.name: block for block in tgcomp.blocks(params)}
+        clamp = found["clamp"]
+        assert (clamp.params.polarity, clamp.params.w, clamp.params.fingers) == (polarity, 0.42, 2)
+        assert dict(clamp.nets) == {"D": "GATE", "G": "STBY", "S": rail, "B": rail}
+        assert not found["gate"].params.clamp and found["gate"].params.out_side == "facing"
+        assert found["stage1"].params.out_side == "far"
 
 
 def test_ctlgate_refuses_gates_that_pd_cannot_force():
@@ -76,10 +108,33 @@ def test_ctlgate_refuses_gates_that_pd_cannot_force():
         ctlgate.blocks(dataclasses.replace(params, gate=dataclasses.replace(params.gate, kind="nand")))
     with pytest.raises(ValueError):
         ctlgate.blocks(dataclasses.replace(params, upper=dataclasses.replace(params.upper, kind="nand")))
+    with pytest.raises(ValueError):
+        ctlgate.blocks(dataclasses.replace(params, upper=dataclasses.replace(params.upper, standby=False,
+                                                                             clamp=False)))
 
 
 def test_table_without_a_booster_fails(tmp_path):
-    text = study.TABLE.read_text().replace('booster  = "n 0.42/0.15, p 1/0.15"', 'booster  = "n 0.42"', 1)
+    first = next(line for line in study.TABLE.read_text().splitlines() if line.startswith("booster"))
+    text = study.TABLE.read_text().replace(first, 'booster  = "n 0.42"', 1)
+    path = tmp_path / "gate_sizes.toml"
+    path.write_text(text)
+    with pytest.raises(study.StudyError):
+        instances.bank(path)
+
+
+def test_table_with_a_garbled_booster_stage_fails(tmp_path):
+    first = next(line for line in study.TABLE.read_text().splitlines() if line.startswith("booster"))
+    text = study.TABLE.read_text().replace(first, 'booster  = ["n 0.42/0.35, p 0.42", "n 1/0.15, p 2/0.35", '
+                                                  '"n 1/0.35, p 2/0.15"]', 1)
+    path = tmp_path / "gate_sizes.toml"
+    path.write_text(text)
+    with pytest.raises(study.StudyError):
+        instances.bank(path)
+
+
+def test_table_with_two_stages_for_a_comparator_fails(tmp_path):
+    first = next(line for line in study.TABLE.read_text().splitlines() if line.startswith("booster"))
+    text = study.TABLE.read_text().replace(first, 'booster  = ["n 0.42/0.35, p 0.42/0.15", "n 1/0.15, p 2/0.35"]', 1)
     path = tmp_path / "gate_sizes.toml"
     path.write_text(text)
     with pytest.raises(study.StudyError):
@@ -115,12 +170,32 @@ def test_every_column_cell_has_the_pitch_and_its_ports_in_the_same_slots():
         assert mine == slots, cell
 
 
+def tallest_gate_width(params, step=0.2):
+    """The widest nfet, on a coarse grid, with which the cell still stands within the pitch.
+
+    The widths tried are drawn without their model check, which only a
+    chosen size needs.
+    """
+    width = params.gate.wn
+    with sizes.gathering():
+        while True:
+            wider = round(width + step, 2)
+            try:
+                tgcomp.layout("tgcomp_tall", dataclasses.replace(params, gate=dataclasses.replace(params.gate,
+                                                                                                  wn=wider)))
+            except FloorplanError:
+                return width, wider
+            width = wider
+
+
 def test_a_cell_one_step_taller_than_the_pitch_fails():
     _, params = instances.INSTANCES["tgcomp_2"]
-    gate = params.gate
-    taller = dataclasses.replace(params, gate=dataclasses.replace(gate, wn=round(gate.wn + 0.6, 2)))
-    with pytest.raises(FloorplanError, match="pitch"):
-        tgcomp.layout("tgcomp_tall", taller)
+    fits, taller = tallest_gate_width(params)
+    with sizes.gathering():
+        tgcomp.layout("tgcomp_fits", dataclasses.replace(params, gate=dataclasses.replace(params.gate, wn=fits)))
+        with pytest.raises(FloorplanError, match="pitch"):
+            tgcomp.layout("tgcomp_tall", dataclasses.replace(params, gate=dataclasses.replace(params.gate,
+                                                                                              wn=taller)))
 
 
 # ----------------------------------------------------------------------------
@@ -160,11 +235,13 @@ def test_level_rows_refuse_a_missing_level():
 
 def test_control_just_inside_and_just_past_its_guard():
     found = levels_with()
-    found[gates.CONTROL] = found["tgcomp_9"] + 0.125 * LSB + 1e-6
+    found[gates.CONTROL] = found["tgcomp_9"] + 0.25 * LSB + 1e-6
     assert gates.control_margins(found)[1]
-    found[gates.CONTROL] = found["tgcomp_9"] + 0.125 * LSB - 1e-6
+    found[gates.CONTROL] = found["tgcomp_9"] + 0.25 * LSB - 1e-6
     assert not gates.control_margins(found)[1]
-    found[gates.CONTROL] = found["tgcomp_12"] - 0.125 * LSB + 1e-6
+    found[gates.CONTROL] = found["tgcomp_12"] - 0.25 * LSB - 1e-6
+    assert gates.control_margins(found)[1]
+    found[gates.CONTROL] = found["tgcomp_12"] - 0.25 * LSB + 1e-6
     assert not gates.control_margins(found)[1]
 
 
@@ -186,9 +263,17 @@ XMBOOSTER_N1 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 
 
 def test_capacitances_are_written_into_the_subcircuit():
-    found = gates.with_capacitances(SCHEMATIC, gates.capacitances("X0 a b c d m\nCw0 OUT gate 9.5e-16\n"))
+    found, left = gates.with_capacitances(SCHEMATIC, gates.capacitances("X0 a b c d m\nCw0 OUT gate 9.5e-16\n"))
     lines = found.splitlines()
-    assert lines[-2] == "Chand0 OUT GATE 9.5e-16" and lines[-1] == ".ends"
+    assert lines[-2] == "Chand0 OUT GATE 9.5e-16" and lines[-1] == ".ends" and left == 0.0
+
+
+def test_capacitances_on_unnamed_stack_nodes_are_counted_up_to_their_limit():
+    small = [("OUT", "GATE", 1e-15), ("net_17_85_n3_275", "VSS", 0.02e-15), ("GATE", "net_18_7_n3_275", 0.03e-15)]
+    found, left = gates.with_capacitances(SCHEMATIC, small)
+    assert left == pytest.approx(0.05e-15) and "net_" not in found
+    with pytest.raises(GateError):
+        gates.with_capacitances(SCHEMATIC, small + [("net_1_n2_3", "VSS", 0.001e-15)])
 
 
 @pytest.mark.parametrize("text", ["Cw0 OUT gate\n", "Cw0 OUT gate lots\n", "X0 a b c d m\n", "Cw0 OUT gate -1e-15\n"])
@@ -337,3 +422,140 @@ def test_second_reading_just_inside_and_just_past():
     gates.check_second("a", found, {"rising": 5.049e-9, "falling": 6.0e-9})
     with pytest.raises(GateError, match="falling"):
         gates.check_second("a", found, {"rising": 5.0e-9, "falling": 6.051e-9})
+
+
+# ----------------------------------------------------------------------------
+# Settling misses against the pending list
+# ----------------------------------------------------------------------------
+
+PENDING = """brief:adc5:tgcomp              drawn; C10 settles in 5.40 ns falling at ss 85 C
+brief:adc5:ctlgate             LOWER settles in 5.19 ns after VIN rises
+brief:adc5:trim                C1 named here, settling too, but under another row
+"""
+
+
+def test_a_miss_counts_as_listed_only_where_its_own_row_names_the_cell_and_its_settling():
+    assert gates.listed("tgcomp_10", PENDING)
+    assert gates.listed("ctlgate", PENDING.replace("LOWER settles", "CTL settles"))
+    assert not gates.listed("ctlgate", PENDING)
+    assert not gates.listed("tgcomp_1", PENDING)
+    assert not gates.listed("tgcomp_10", PENDING.replace("settles", "levels"))
+    assert not gates.listed("tgcomp_10", "")
+
+
+def test_settle_misses_take_each_step_just_past_the_aim():
+    settles = {"tgcomp_10": {"rising": 5.0e-9, "falling": 5.0001e-9}, "tgcomp_3": {"rising": 5.2e-9, "falling": 1e-9}}
+    found = gates.settle_misses(settles, PENDING)
+    assert found == [("tgcomp_10", "falling", 5.0001e-9, True), ("tgcomp_3", "rising", 5.2e-9, False)]
+    turned = dict(reversed(list(settles.items())))
+    assert sorted(gates.settle_misses(turned, PENDING)) == sorted(found)
+
+
+@pytest.mark.parametrize("settles", [{"a": {"rising": 1e-9}}, {"a": {"rising": "fast", "falling": 1e-9}}])
+def test_settle_misses_refuse_missing_or_garbled_times(settles):
+    with pytest.raises(GateError):
+        gates.settle_misses(settles, PENDING)
+
+
+# ----------------------------------------------------------------------------
+# Folded gate, plain stages and the clamp's drain side
+# ----------------------------------------------------------------------------
+
+GATE = threshold_gate.Params("nand", 2, 1.12, 3.58, 0.56, 0.56, 1, lvt=True, folded=True, clamp=False,
+                             out_side="facing")
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_folded_rows_end_on_rail_columns_with_out_between_halves(polarity):
+    fingers, columns, rail, _, _ = threshold_gate.row_plan(GATE, polarity)
+    assert columns[:2] == [rail, rail] and columns[-2:] == [rail, rail]
+    assert [finger.side for finger in (fingers[0], fingers[-1])] == ["dummy", "dummy"]
+    assert columns.count("OUT") == (2 if polarity == "p" else 1)
+    assert "STBY" not in [finger.net for finger in fingers] or polarity == "n"
+
+
+def test_folded_schematic_draws_every_device_as_two_halves():
+    _, elements = threshold_gate.schematic(GATE)
+    widths = {element.name: dict(element.attributes)["W"] for element in elements}
+    assert widths["MP1A"] == widths["MP1B"] == "1.79" and "MPSTBY" not in widths and "MPSTBYA" not in widths
+    assert [name for name in widths if name.startswith("MNSTBY")] == ["MNSTBY1A", "MNSTBY1B"]
+    dummies = [element for element in elements if element.name.startswith("MDUMMY")]
+    assert all({net for *_, net in element.pins} <= {"VDD", "VSS"} for element in dummies)
+
+
+def test_quiet_gate_runs_out_and_vin_on_opposite_sides():
+    fingers, *_ = threshold_gate.row_plan(GATE, "p")
+    assert threshold_gate.bus_order(GATE, fingers) == {"facing": ["OUT"], "far": ["VIN"]}
+    fingers, *_ = threshold_gate.row_plan(GATE, "n")
+    assert threshold_gate.bus_order(GATE, fingers) == {"facing": ["STBY", "OUT"], "far": ["VIN"]}
+    stage = dataclasses.replace(tgcomp.stage(TABLE, "high"), out_side="far")
+    fingers, *_ = threshold_gate.row_plan(stage, "n")
+    assert threshold_gate.bus_order(stage, fingers) == {"facing": ["VIN"], "far": ["OUT"]}
+
+
+def test_gate_without_standby_has_no_stby_port_or_device():
+    stage = tgcomp.stage(TABLE, "low")
+    ports, elements = threshold_gate.schematic(stage)
+    assert [port.name for port in ports] == ["VIN", "OUT", "VDD", "VSS"]
+    assert all("STBY" not in element.name for element in elements)
+    assert "STBY" not in [port.name for port in threshold_gate.layout("stage", stage).ports]
+
+
+@pytest.mark.parametrize("change", [dict(clamp=True), dict(out_side="sideways"), dict(wn=1.115),
+                                    dict(clamp=True, out_side=None, standby=False), dict(folded="yes")])
+def test_gate_options_that_cannot_be_drawn_fail(change):
+    with pytest.raises(SizeError):
+        threshold_gate.check(dataclasses.replace(GATE, **change))
+
+
+@pytest.mark.parametrize("side, top, bottom", [(None, ["D", "G"], ["S"]), ("top", ["D"], ["G", "S"]),
+                                               ("bottom", ["G", "S"], ["D"])])
+def test_clamp_drain_stands_alone_on_its_side(side, top, bottom):
+    from mouse_ladder.primitives import clocked_tail
+
+    params = clocked_tail.Params("n", 0.42, 0.15, 2, drain_side=side)
+    drawn = clocked_tail.layout("clamp", params)
+    heights = {port.name: port.box.centre_y for port in drawn.ports if port.layer == "m2"}
+    middle = (min(heights.values()) + max(heights.values())) / 2
+    assert sorted(name for name, y in heights.items() if y > middle) == sorted(top)
+    with pytest.raises(SizeError):
+        clocked_tail.check(dataclasses.replace(params, drain_side="left"))
+
+
+# ----------------------------------------------------------------------------
+# Straight joins
+# ----------------------------------------------------------------------------
+
+def pin(block, box):
+    from mouse_ladder.cells.floorplan import Pin
+
+    return Pin(block, "GATE", box, [box], box)
+
+
+def router_with(*others):
+    from mouse_ladder.cells.floorplan import Router
+    from mouse_ladder.flow.layout import Box
+
+    rails = {"VSS": Box(-4000, -5000, -2000, 5000), "VDD": Box(20000, -5000, 22000, 5000)}
+    router = Router(Box(-4000, -5000, 22000, 5000), rails)
+    for box, net in others:
+        router.add("m2", box, net)
+    return router
+
+
+def test_buses_at_one_height_are_joined_by_a_straight_run():
+    from mouse_ladder.flow.layout import Box
+
+    router = router_with()
+    first, second = pin("a", Box(0, 0, 320, 320)), pin("b", Box(5000, 0, 5320, 320))
+    groups = column.join(router, [second, first])
+    assert len(groups) == 1 and ("m2", Box(320, 0, 5000, 320), "GATE") in router.wiring
+
+
+def test_buses_at_different_heights_or_behind_another_net_stay_apart():
+    from mouse_ladder.flow.layout import Box
+
+    router = router_with()
+    assert len(column.join(router, [pin("a", Box(0, 0, 320, 320)), pin("b", Box(5000, 10, 5320, 330))])) == 2
+    router = router_with((Box(2000, -1000, 2320, 1000), "VIN"))
+    assert len(column.join(router, [pin("a", Box(0, 0, 320, 320)), pin("b", Box(5000, 0, 5320, 320))])) == 2

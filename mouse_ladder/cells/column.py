@@ -69,13 +69,17 @@ def tie(router, strap, rail, net):
 # ----------------------------------------------------------------------------
 # The blocks stand side by side with the bottoms of their n-wells level, so
 # that every pair of neighbouring wells is bridged over the full height of
-# the shorter one.
+# the shorter one. A block without an n-well stands with the top of its
+# ring level with those of the nfet rows beside it.
 
-def place(blocks):
+def place(blocks, mirrored=()):
     placed = []
     for block in blocks:
-        item = floorplan.Placed(block)
-        item.dy = -item.local["nwell"].bottom
+        item = floorplan.Placed(block, mirrored=block.name in mirrored)
+        if "nwell" in item.local:
+            item.dy = -item.local["nwell"].bottom
+        else:
+            item.dy = -WELL_SPACE - item.local["tap"].top
         item.dx = -item.local["tap"].left
         if placed:
             item.dx += floorplan._clearance(placed, [item], "x") or 0
@@ -85,13 +89,53 @@ def place(blocks):
 
 
 # ----------------------------------------------------------------------------
+# Straight joins
+# ----------------------------------------------------------------------------
+# Where two blocks bring an inner net out on buses at the same height, the
+# buses are joined by a straight run of m2 between them, and the net takes
+# no trunk if that joins all of its pins. A gate's output meets its clamp
+# and its first booster stage this way, so that it carries no m3 or m4.
+
+def join(router, pins):
+    """Groups of pins that straight m2 runs join, the runs added to the router."""
+    groups = [[pin] for pin in pins]
+
+    def group_of(pin):
+        return next(group for group in groups if pin in group)
+
+    for first in pins:
+        for second in pins:
+            if first.block >= second.block or group_of(first) is group_of(second):
+                continue
+            for one in first.boxes:
+                for other in second.boxes:
+                    if (one.bottom, one.top) != (other.bottom, other.top) or one.width < one.height:
+                        continue
+                    left, right = (one, other) if one.right < other.left else (other, one)
+                    if left.right >= right.left:
+                        continue
+                    run = Box(left.right, one.bottom, right.left, one.top)
+                    if router.fits([("m2", run)], first.net, []) is None:
+                        continue
+                    router.add("m2", run, first.net)
+                    merged = group_of(first) + group_of(second)
+                    groups[:] = [group for group in groups if group is not group_of(first)
+                                 and group is not group_of(second)] + [merged]
+                    break
+                else:
+                    continue
+                break
+    return groups
+
+
+# ----------------------------------------------------------------------------
 # Assembly
 # ----------------------------------------------------------------------------
 
-def assemble(cell, blocks, ports):
+def assemble(cell, blocks, ports, mirrored=()):
     """Blocks side by side in one row, their nets on m4 trunks, ports on the left edge."""
     floorplan.check_nets(blocks, ports)
-    placed = place(blocks)
+    placed = place(blocks, mirrored)
     blocks_frame = floorplan.extent(placed)
     signals = [name for name, _ in ports if name not in RAILS]
 
@@ -118,7 +162,15 @@ def assemble(cell, blocks, ports):
         if pin.net not in RAILS:
             by_net.setdefault(pin.net, []).append(pin)
     inner_nets = sorted(net for net in by_net if net not in signals)
+    for net in inner_nets:
+        groups = join(router, by_net[net])
+        if len(groups) > 1:
+            by_net[net] = [group[0] for group in groups]
+        else:
+            by_net[net] = None
     for net in inner_nets + signals:
+        if by_net[net] is None:
+            continue
         preferred = sum(pin.port.centre_x for pin in by_net[net]) / len(by_net[net])
         router.route(net, by_net[net], preferred, column=net in signals)
 

@@ -24,7 +24,8 @@ def check_blocks(blocks):
     if len(set(names)) != len(names):
         raise ValueError(f"two blocks share a name: {names}")
     for block in blocks:
-        ports = [port for port, _ in block.module.PORTS]
+        given = getattr(block.module, "ports", None)
+        ports = [port for port, _ in (given(block.params) if given else block.module.PORTS)]
         mapped = [port for port, _ in block.nets]
         if sorted(ports) != sorted(mapped):
             raise ValueError(f"block {block.name} maps {mapped}, and its primitive has {ports}")

@@ -27,12 +27,14 @@ STANDBY        = bank.Case(seam.Point("ff", 85), "low")
 SETTLE         = bank.Case(bank.SETTLE_POINT, "high")
 SWEEP          = (0.45, 1.6, 0.25e-3)     # V, start, stop and step of the level sweep
 LEVEL_LIMIT    = LSB / 8                  # V, extracted level against the table's schematic level
-CONTROL_GUARD  = 0.125                    # LSB, CTL inside T9 and T12 by at least this
+CONTROL_GUARD  = 0.25                     # LSB, CTL inside T9 and T12 by at least this (plan, section 4.2)
 STANDBY_INPUTS = (0.625, 1.025, 1.425)    # V
 SETTLE_AIM     = bank.SETTLE_AIM
 HAND_LIMIT     = 0.5e-3                   # V, extracted DC level against the ramp on the schematic
 LEAK_LIMIT     = 0.2                      # of the cell's standby current, the sum of its blocking devices
 SECOND_LIMIT   = 50e-12                   # s, settling from the wave against ngspice's last crossing
+PENDING        = Path("signoff/pending")
+BRIEF          = {"ctlgate": "brief:adc5:ctlgate"}   # pending row of each cell; the others stand under tgcomp
 EXTRACTED      = Path("build/extracted")
 SCHEMATIC      = Path("build/netlist")
 WORK           = Path("build/gates")
@@ -204,19 +206,34 @@ def schematic_nets(text):
     return nets
 
 
-def with_capacitances(text, capacitors):
-    """The schematic netlist with the capacitors written in before its .ends."""
+UNNAMED   = re.compile(r"^net_[0-9n_]+$")   # a node that Magic names by its place, inside a series stack
+SET_ASIDE = 0.05e-15                          # F, the most wiring on such nodes that the ramp leaves out
+
+
+def with_capacitances(text, capacitors, limit=SET_ASIDE):
+    """(the schematic netlist with the capacitors written in before its .ends, the capacitance left out).
+
+    Magic names the nodes inside a folded series stack by their place, so
+    their few attofarads cannot be written onto a schematic net. They are
+    left out and counted, and more than limit of them fails.
+    """
     nets = schematic_nets(text)
-    lines = []
+    lines, left = [], 0.0
     for index, (first, second, value) in enumerate(capacitors):
-        for net in (first, second):
-            if net.upper() not in nets:
-                raise GateError(f"extracted net {net} is no net of the schematic")
+        unknown = [net for net in (first, second) if net.upper() not in nets]
+        if any(not UNNAMED.match(net) for net in unknown):
+            raise GateError(f"extracted net {unknown[0]} is no net of the schematic")
+        if unknown:
+            left += value
+            continue
         lines.append(f"Chand{index} {first.upper()} {second.upper()} {value:.6g}")
+    if left > limit:
+        raise GateError(f"{left * 1e15:.3f} fF on nodes that the schematic does not name, more than "
+                        f"{limit * 1e15:g} fF")
     body = text.rstrip().splitlines()
     if not body or body[-1].strip().lower() != ".ends":
         raise GateError("the schematic netlist does not end its subcircuit")
-    return "\n".join(body[:-1] + lines + [body[-1]]) + "\n"
+    return "\n".join(body[:-1] + lines + [body[-1]]) + "\n", left
 
 
 def ramp_deck(cell, case, folder, level):
@@ -244,12 +261,12 @@ def rising_crossing(inputs, outputs, threshold):
 
 
 def hand_check(cell=SEAM, case=CORNERS["tt"], extracted=EXTRACTED, schematic=SCHEMATIC, work=WORK / "hand"):
-    """(extracted DC level, ramp level of the schematic with the extracted capacitances), in V."""
+    """(extracted DC level, ramp level of the schematic with the extracted capacitances in V, F left out)."""
     capacitors = capacitances((Path(extracted) / f"{cell}.spice").read_text())
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / f"{cell}.spice").write_text(with_capacitances((Path(schematic) / f"{cell}.spice").read_text(),
-                                                          capacitors))
+    written, left = with_capacitances((Path(schematic) / f"{cell}.spice").read_text(), capacitors)
+    (work / f"{cell}.spice").write_text(written)
     level = levels([cell], case, extracted)[cell]
     run(ramp_deck(cell, case, work, level), f"the ramp across {cell}", work)
     try:
@@ -257,7 +274,7 @@ def hand_check(cell=SEAM, case=CORNERS["tt"], extracted=EXTRACTED, schematic=SCH
         (_, inputs), (_, outputs) = waves["vin"], waves[f"out_{cell}"]
     except (trim.TrimError, KeyError) as error:
         raise GateError(f"the ramp across {cell}: {error!r}") from None
-    return level, rising_crossing(inputs, outputs, case.point.vdd / 2)
+    return level, rising_crossing(inputs, outputs, case.point.vdd / 2), left
 
 
 # ----------------------------------------------------------------------------
@@ -537,6 +554,37 @@ def check_second(cell, found, second, limit=SECOND_LIMIT):
                             f"crossing {second[sense] * 1e9:.3f} ns")
 
 
+def brief(cell):
+    """The pending row under which a cell's misses stand."""
+    return BRIEF.get(cell, "brief:adc5:tgcomp")
+
+
+def short(cell):
+    return cell.replace("tgcomp_", "C").replace(CONTROL, "CTL")
+
+
+def listed(cell, text):
+    """Whether signoff/pending lists a settling miss of this cell: its row names the cell and its settling."""
+    for line in text.splitlines():
+        parts = line.split(None, 1)
+        if len(parts) < 2 or parts[0] != brief(cell):
+            continue
+        if re.search(rf"\b{re.escape(short(cell))}\b", parts[1]) and "settl" in parts[1]:
+            return True
+    return False
+
+
+def settle_misses(settles, text, aim=SETTLE_AIM):
+    """[(cell, sense, time, listed)] of every step past the aim."""
+    found = []
+    for cell, times in settles.items():
+        for sense in ("rising", "falling"):
+            time = _number(times.get(sense), f"the {sense} settling of {cell}")
+            if time > aim:
+                found.append((cell, sense, time, listed(cell, text)))
+    return found
+
+
 def slowest(settles):
     """(cell, sense, time) of the slowest step of any cell; the first named where two are equal."""
     steps = {}
@@ -557,14 +605,14 @@ def slowest(settles):
 # ----------------------------------------------------------------------------
 
 def report(args):
-    """Prints every figure; returns the count of failed self-checks, which unmet design figures are not."""
+    """Prints every figure; returns the count of failed self-checks and unlisted settling misses."""
     failed = unmet = 0
     extracted, schematic = Path(args.extracted), Path(args.schematic)
     cases = list(CORNERS.items())
 
     # Levels at the corners of the specification
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        tables = list(pool.map(lambda item: table_levels(item[1]), cases))
+        tables = list(pool.map(lambda item: table_levels(item[1], max(1, args.jobs // len(cases))), cases))
         drawn = list(pool.map(lambda item: levels(CELLS, item[1], schematic), cases))
         found = list(pool.map(lambda item: levels(CELLS, item[1], extracted), cases))
     print("1. Levels (V), the size table's schematic, the cell's schematic and the extracted cell")
@@ -588,10 +636,11 @@ def report(args):
     print()
 
     # Second simulation
-    measured, second = hand_check(SEAM, CORNERS["tt"], extracted, schematic)
+    measured, second, left = hand_check(SEAM, CORNERS["tt"], extracted, schematic)
     agrees = abs(measured - second) <= HAND_LIMIT
     print(f"3. {SEAM} at tt, extracted DC level {measured:.5f} V, slow ramp on the schematic with the extracted "
-          f"capacitances {second:.5f} V, {'agree' if agrees else 'DISAGREE'} within {HAND_LIMIT * 1e3:g} mV")
+          f"capacitances {second:.5f} V, {'agree' if agrees else 'DISAGREE'} within {HAND_LIMIT * 1e3:g} mV; "
+          f"{left * 1e15:.3f} fF on stack nodes that the schematic does not name left out")
     failed += not agrees
     print()
 
@@ -629,7 +678,16 @@ def report(args):
     cell, sense, time = slowest(settles)
     verdict = "meets" if time <= SETTLE_AIM else "misses"
     print(f"slowest {cell} {sense} {time * 1e9:.2f} ns, {verdict} {SETTLE_AIM * 1e9:g} ns")
-    unmet += time > SETTLE_AIM
+    if not Path(args.pending).exists():
+        raise GateError(f"no pending list at {args.pending}")
+    for cell, sense, time, known in settle_misses(settles, Path(args.pending).read_text()):
+        if known:
+            print(f"{cell} {sense} {time * 1e9:.2f} ns past {SETTLE_AIM * 1e9:g} ns, listed under {brief(cell)}")
+            unmet += 1
+        else:
+            print(f"FAIL {cell} {sense} {time * 1e9:.2f} ns past {SETTLE_AIM * 1e9:g} ns, not listed in "
+                  f"{args.pending}")
+            failed += 1
     print()
     print(f"{unmet} design figures unmet, as signoff/pending lists them")
     return failed
@@ -643,6 +701,7 @@ def main(argv=None):
                                      epilog="'mismatch' alone runs as the post step of the tg_mismatch bench")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--jobs", type=int, default=cpus.count())
     args = parser.parse_args(argv)
     try:
@@ -650,7 +709,7 @@ def main(argv=None):
     except (GateError, bank.BankError, seam.SeamError, study.StudyError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-    print(f"{failed} self-checks failed" if failed else "both self-checks passed")
+    print(f"{failed} checks failed" if failed else "both self-checks passed and no settling miss stands unlisted")
     return 1 if failed else 0
 
 

@@ -19,6 +19,7 @@ class Params:
     fingers: int = 4
     ring_width: float = 0.41
     contact_pitch: float = 0.5
+    drain_side: str = None     # "top" or "bottom": the D bus alone on that side, G and S on the other
 
 
 # ----------------------------------------------------------------------------
@@ -27,6 +28,8 @@ class Params:
 
 def check(params):
     sizes.check_polarity(params.polarity)
+    if params.drain_side not in (None, "top", "bottom"):
+        raise sizes.SizeError("drain_side", f"drain_side: {params.drain_side!r} is neither 'top' nor 'bottom'")
     sizes.check_count("fingers", params.fingers, 1, mos_row.ROW_FINGERS)
     sizes.check_mos(f"{params.polarity}fet_01v8", params.w, params.l)
 
@@ -39,12 +42,21 @@ def end_drain(params):
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
+# A switch whose drain must meet a neighbour's bus at the row's edge draws
+# D alone on that side, so that it is the outermost bus there.
 
 def layout(cell, params):
     check(params)
-    fingers = [Finger("B", "dummy")] + [Finger("G", "top")] * params.fingers + [Finger("B", "dummy")]
+    strap = "bottom" if params.drain_side == "top" else "top"
+    fingers = [Finger("B", "dummy")] + [Finger("G", strap)] * params.fingers + [Finger("B", "dummy")]
     columns = ["B"] + [("S", "D")[index % 2] for index in range(params.fingers + 1)] + ["B"]
-    return mos_row.cell(cell, params, fingers, columns, ["D", "G"], ["S"], PORTS)
+    if params.drain_side is None:
+        top, bottom = ["D", "G"], ["S"]
+    elif params.drain_side == "top":
+        top, bottom = ["D"], ["G", "S"]
+    else:
+        top, bottom = ["G", "S"], ["D"]
+    return mos_row.cell(cell, params, fingers, columns, top, bottom, PORTS)
 
 
 # ----------------------------------------------------------------------------

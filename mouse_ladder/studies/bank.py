@@ -921,8 +921,12 @@ def main(argv=None):
             level = CONTROL_LEVEL if name == CONTROL else LEVELS[seam.gate_index(name) - 1]
             values = {case.point.temp: alone[sizing.name][case] for case in typical}
             chosen_rows.append((name, level, sizing, values))
-        study.write_table(Path(args.table), chosen_rows, "python3 -m mouse_ladder.studies.bank", seam.BOOSTER,
-                          STANDBY_DRIVER)
+        # The table carries the drawn booster chains, which the drawn study sizes the bank on again.
+        from . import drawn
+
+        sizings = dict(named)
+        study.write_table(Path(args.table), chosen_rows, "python3 -m mouse_ladder.studies.bank",
+                          lambda name: drawn.chain_of(name, sizings[name]), STANDBY_DRIVER)
         print(f"wrote {args.table}")
     except (BankError, study.StudyError, sizes.SizeError, linearity.LinearityError, trim.TrimError) as error:
         print(f"FAIL {error}", file=sys.stderr)

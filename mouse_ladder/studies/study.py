@@ -453,7 +453,8 @@ def targets():
 
 
 def write_table(path, chosen, command, booster=None, driver=()):
-    """The size table; booster adds each gate's booster and driver the stages of CTL's standby driver."""
+    """The size table; booster adds each gate's booster chain, one stage, a list of stages or a function
+    of the gate's name, and driver the stages of CTL's standby driver."""
     rule = "# " + "-" * 76
     lines = [rule, f"# {path.name}  threshold-gate sizes of the 21 levels and CTL", rule,
              f"# Written by {command}, do not edit.", ""]
@@ -470,7 +471,8 @@ def write_table(path, chosen, command, booster=None, driver=()):
                   f"vgth_27  = {values[NOMINAL]:.4f}",
                   f"drift_mv = {drift(values) * 1000:.1f}"]
         if booster:
-            lines.append(f"booster  = \"n {booster['wn']:g}/{booster['ln']:g}, p {booster['wp']:g}/{booster['lp']:g}\"")
+            stages = booster(name) if callable(booster) else [booster] if isinstance(booster, dict) else booster
+            lines.append("booster  = [" + ", ".join(f"\"{stage_text(stage)}\"" for stage in stages) + "]")
         lines.append("")
     for index, stage in enumerate(driver, 1):
         lines += ["[[driver]]", f"stage    = {index}", f"wn       = {stage['wn']:g}", f"ln       = {stage['ln']:g}",
@@ -506,15 +508,27 @@ def load_table(path=TABLE):
 STAGE = re.compile(r"^n ([0-9.]+)/([0-9.]+), p ([0-9.]+)/([0-9.]+)$")
 
 
+def stage_text(stage):
+    return f"n {stage['wn']:g}/{stage['ln']:g}, p {stage['wp']:g}/{stage['lp']:g}"
+
+
+def read_stage(text, what):
+    match = STAGE.match(str(text))
+    if not match:
+        raise StudyError(f"{what} gives a booster stage {text!r}, not 'n W/L, p W/L'")
+    return dict(zip(("wn", "ln", "wp", "lp"), map(float, match.groups())))
+
+
 def load_stages(path=TABLE):
-    """The booster of each gate as {name: stage}, and the standby driver as [stage], each stage in um."""
+    """The booster chain of each gate as {name: [stage]}, and the standby driver as [stage], each stage in um."""
     path, data = _read_table(path)
     boosters = {}
     for entry in data.get("gate", []):
-        match = STAGE.match(str(entry.get("booster", "")))
-        if not match:
-            raise StudyError(f"{entry.get('name', 'a [[gate]]')} of {path} gives no booster as 'n W/L, p W/L'")
-        boosters[str(entry.get("name"))] = dict(zip(("wn", "ln", "wp", "lp"), map(float, match.groups())))
+        name = str(entry.get("name", "a [[gate]]"))
+        given = entry.get("booster")
+        if not isinstance(given, list) or not given:
+            raise StudyError(f"{name} of {path} gives no booster chain as a list of 'n W/L, p W/L'")
+        boosters[name] = [read_stage(text, f"{name} of {path}") for text in given]
     driver = []
     for index, entry in enumerate(data.get("driver", []), 1):
         try:
