@@ -8,7 +8,7 @@ import pytest
 
 from mouse_ladder.cells import instances
 from mouse_ladder.flow import sizes
-from mouse_ladder.studies import drawn, study
+from mouse_ladder.studies import bank, drawn, study
 from mouse_ladder.studies.study import Sizing
 
 AIM = 5e-9
@@ -67,10 +67,48 @@ def test_next_bank_speeds_up_only_the_runs_that_missed():
     settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
     settles["tgcomp_4"]["falling"] = 6e-9
     found, factors = drawn.next_bank(named, settles)
-    assert factors[drawn.RUNS[1]] == pytest.approx(6 / 5 * drawn.MARGIN)
-    assert all(factor == 1.0 for run, factor in factors.items() if run != drawn.RUNS[1])
+    assert factors[drawn.RUNS[1]] == (1.0, pytest.approx(6 / 5 * drawn.MARGIN))
+    assert all(pair == (1.0, 1.0) for run, pair in factors.items() if run != drawn.RUNS[1])
     before, after = dict(named), dict(found)
     assert after["tgcomp_1"] == before["tgcomp_1"] and after["tgcomp_2"] != before["tgcomp_2"]
+
+
+def test_next_bank_scales_a_run_just_past_the_sigma_bound_for_matching():
+    named = drawn.start()
+    settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
+    spreads = {name: 3e-3 for name, _ in named}
+    spreads["tgcomp_1"] = bank.SIGMA_BOUND
+    found, factors = drawn.next_bank(named, settles, spreads)
+    assert factors[drawn.RUNS[0]] == (1.0, 1.0) and dict(found)["tgcomp_1"] == dict(named)["tgcomp_1"]
+    spreads["tgcomp_1"] = bank.SIGMA_BOUND * 1.01
+    found, factors = drawn.next_bank(named, settles, spreads)
+    assert factors[drawn.RUNS[0]][0] == pytest.approx(bank.SIGMA_BOUND * 1.01 / bank.SIGMA_TARGET)
+    before, after = dict(named)["tgcomp_1"], dict(found)["tgcomp_1"]
+    assert after.wn * after.ln > before.wn * before.ln * 1.05
+    assert after.wn / after.ln == pytest.approx(before.wn / before.ln, rel=0.05)
+
+
+def test_faster_stops_at_the_widest_tuned_device():
+    wide = Sizing("inv", 20.0, 1.0, 1.0, 0.5, True)
+    found = drawn.faster(wide, 3.0)
+    assert found.wn == pytest.approx(drawn.WIDEST) and found.wp == pytest.approx(1.43)
+    assert drawn.room(wide) == pytest.approx(max(drawn.WIDEST / 20.0, 0.5 / drawn.LVT_SHORTEST))
+
+
+def test_control_factor_just_inside_and_just_past_its_share():
+    share = AIM * drawn.CONTROL_SHARE
+    inside = {drawn.CONTROL: {"rising": share, "falling": share * 0.5}}
+    assert drawn.control_factor(inside) == 1.0
+    past = {drawn.CONTROL: {"rising": share * 0.5, "falling": share * 1.01}}
+    assert drawn.control_factor(past) == pytest.approx(1.01 * drawn.MARGIN)
+    swapped = {drawn.CONTROL: {"rising": share * 1.01, "falling": share * 0.5}}
+    assert drawn.control_factor(swapped) == drawn.control_factor(past)
+    assert drawn.control_factor({drawn.CONTROL: {"rising": 100 * share, "falling": 0.0}}) == drawn.FASTEST
+
+
+def test_control_factor_refuses_a_missing_step():
+    with pytest.raises(KeyError):
+        drawn.control_factor({drawn.CONTROL: {"rising": 1e-9}})
 
 
 # ----------------------------------------------------------------------------

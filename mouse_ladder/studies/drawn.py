@@ -27,6 +27,7 @@ TRIES         = 3                    # banks drawn, extracted and settled
 MARGIN        = 1.08                 # speed asked of a run beyond what its last settling missed by
 LVT_SHORTEST  = 0.35                 # um, pfet_01v8_lvt
 SHORTEST      = 0.15                 # um, nfet_01v8 and pfet_01v8
+WIDEST        = 32.0                 # um, the widest tuned device, drawn as two folded halves
 CONTROL_GUARD = 0.25                 # LSB, CTL inside T9 and T12 by at least this (plan, section 4.2)
 SWEEP         = (0.55, 1.3, 0.25e-3) # V, start, stop and step of the level sweep
 CHUNK         = 6                    # comparators in one level run
@@ -184,7 +185,7 @@ def tune(named, jobs=None, refuse=True):
         first = measure(list({sizing.name: sizing for _, _, sizing in group}.values()))
         starts = [(level_of(name), sizing) for _, name, sizing in group]
         found = study.tune(starts, {name: {"nominal": value} for name, value in first.items()}, jobs,
-                           nominal="nominal", measure=measure, widest=bank.WIDEST)
+                           nominal="nominal", measure=measure, widest=WIDEST)
         for (index, name, _), sizing in zip(group, found):
             done[index] = (name, sizing)
     refused = [name for name, sizing in done.values() if sizing is None]
@@ -209,8 +210,8 @@ CONTROL_LENGTHS = ((0.35, 0.5, 0.75, 1.0, 1.5), (0.35, 0.5, 0.75, 1.0))   # um, 
 CONTROL_APART   = 0.25                                                   # LSB, from T10 and T11 at ss 85 C
 
 
-def control_shapes():
-    return [Sizing(kind, 1.0, 1.0, ln, lp, True) for kind in CONTROL_KINDS for ln in CONTROL_LENGTHS[0]
+def control_shapes(width=1.0):
+    return [Sizing(kind, width, width, ln, lp, True) for kind in CONTROL_KINDS for ln in CONTROL_LENGTHS[0]
             for lp in CONTROL_LENGTHS[1]]
 
 
@@ -226,10 +227,10 @@ def control_score(bank_levels, control_levels, guard=CONTROL_GUARD):
     return least
 
 
-def choose_control(bank_levels, jobs=None, shapes=None, settle_case=None):
+def choose_control(bank_levels, jobs=None, shapes=None, settle_case=None, width=1.0):
     """(CTL Sizing, its levels by case, its least distance to T10 and T11, the shapes tuned)."""
     settle_case = settle_case or bank.Case(bank.SETTLE_POINT)
-    shapes = shapes or control_shapes()
+    shapes = shapes or control_shapes(width)
     tuned = [sizing for _, sizing in tune([(CONTROL, sizing) for sizing in shapes], jobs, refuse=False)
              if sizing is not None]
     found = levels([(CONTROL, sizing) for sizing in tuned], list(bank_levels), jobs)
@@ -257,7 +258,7 @@ def choose_control(bank_levels, jobs=None, shapes=None, settle_case=None):
 # matching. A device already at its shortest drawable length keeps its
 # size, and the other takes the whole factor.
 
-FASTEST = 3.0   # the largest factor of one try
+FASTEST = 2.0   # the largest factor of one try
 
 
 def _length(value):
@@ -272,8 +273,8 @@ def shortest(sizing):
 def faster(sizing, factor):
     """Both devices made faster by factor at their own area, each no shorter than it may be drawn."""
     least_n, least_p = shortest(sizing)
-    own_n = max(1.0, min(factor, sizing.ln / least_n))
-    own_p = max(1.0, min(factor, sizing.lp / least_p))
+    own_n = max(1.0, min(factor, sizing.ln / least_n, WIDEST / sizing.wn))
+    own_p = max(1.0, min(factor, sizing.lp / least_p, WIDEST / sizing.wp))
     return Sizing(sizing.kind, study._grid(sizing.wn * own_n), study._grid(sizing.wp * own_p),
                   _length(sizing.ln / own_n), _length(sizing.lp / own_p), sizing.lvt)
 
@@ -281,7 +282,7 @@ def faster(sizing, factor):
 def room(sizing):
     """The largest factor that either device can still take."""
     least_n, least_p = shortest(sizing)
-    return max(sizing.ln / least_n, sizing.lp / least_p)
+    return max(min(sizing.ln / least_n, WIDEST / sizing.wn), min(sizing.lp / least_p, WIDEST / sizing.wp))
 
 
 def speed_factor(slowest, aim, sizings, margin=MARGIN, most=FASTEST):
@@ -406,13 +407,13 @@ def capacitance(folder, vin, replica_input, case=NOMINAL, frequency=1e6):
 # One try
 # ----------------------------------------------------------------------------
 
-def attempt(named, index, jobs=None):
+def attempt(named, index, jobs=None, control_width=1.0):
     """Every figure of one bank: levels, neighbours, CTL, mismatch, settling, power, load and yield."""
     named = tune([item for item in named if item[0] != CONTROL], jobs)
     names = [name for name, _ in named]
     by_case = levels(named, CASES, jobs)
     case_levels = {case: dict(zip(names, values)) for case, values in by_case.items()}
-    control, control_levels, score, tried = choose_control(case_levels, jobs)
+    control, control_levels, score, tried = choose_control(case_levels, jobs, width=control_width)
     for case in CASES:
         case_levels[case][CONTROL] = control_levels[case]
     named.append((CONTROL, control))
@@ -430,7 +431,7 @@ def attempt(named, index, jobs=None):
     yields = {case: bank.dnl_yield(case_levels[case], spreads_by_gate, case) for case in CASES}
     return {"named": named, "levels": case_levels, "sigma": spreads, "settles": settles, "wiring": wiring,
             "power": bank_power, "loads": loads, "yields": yields, "folder": folder,
-            "control": (control, score, tried)}
+            "control": (control, score, tried), "control_width": control_width}
 
 
 def slowest(settles, cells):
@@ -439,18 +440,42 @@ def slowest(settles, cells):
     return max(found, key=lambda item: (item[2], -found.index(item)))
 
 
-def next_bank(named, settles, aim=bank.SETTLE_AIM):
-    """The bank of the next try: each run that missed the aim made faster at the same area, and the factors."""
+def next_bank(named, settles, spreads=None, aim=bank.SETTLE_AIM):
+    """The bank of the next try and each run's (matching, speed) factors.
+
+    A run whose worst gate spreads past the bound is first scaled in W and L
+    for matching, then a run that missed the aim is made faster at its new
+    area.
+    """
     sizings = dict(named)
     factors = {}
     for run in RUNS:
+        found = [spreads[name] for name in run] if spreads else []
+        matching = bank.scale_factor(found) if any(value > bank.SIGMA_BOUND for value in found) else 1.0
+        if matching > 1.0:
+            for name in run:
+                sizings[name] = bank.scale(sizings[name], matching)
         cell, _, time = slowest(settles, run)
         factor = speed_factor(time, aim, [sizings[name] for name in run])
-        factors[run] = factor
+        factors[run] = (matching, factor)
         if factor > 1.0:
             for name in run:
                 sizings[name] = faster(sizings[name], factor)
     return [(name, sizings[name]) for name, _ in named], factors
+
+
+# Every release from standby waits for CTL, so CTL is given half the window
+# and widened at its lengths until LOWER settles within it.
+CONTROL_SHARE = 0.5
+
+
+def control_factor(settles, aim=bank.SETTLE_AIM, margin=MARGIN, most=FASTEST):
+    """Width factor of CTL for the next try, from the slower settling of LOWER."""
+    time = max(settles[CONTROL]["rising"], settles[CONTROL]["falling"])
+    share = aim * CONTROL_SHARE
+    if time <= share:
+        return 1.0
+    return min(most, time / share * margin)
 
 
 # ----------------------------------------------------------------------------
@@ -542,9 +567,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         named = start(args.table)
+        control_width = 1.0
         tries = []
         for index in range(1, args.tries + 1):
-            item = attempt(named, index, args.jobs)
+            item = attempt(named, index, args.jobs, control_width)
             tries.append(item)
             detail(item, index)
             cell, sense, time = slowest(item["settles"], list(GATES) + [CONTROL])
@@ -552,10 +578,13 @@ def main(argv=None):
                   f"{bank.SETTLE_AIM * 1e9:g} ns\n")
             if time <= bank.SETTLE_AIM:
                 break
-            named, factors = next_bank(item["named"], item["settles"])
-            print("next try, speed factors at the same area: "
-                  + ", ".join(f"{short(run[0])}{'..' + short(run[-1]) if len(run) > 1 else ''} {factor:.2f}"
-                              for run, factor in factors.items()) + "\n")
+            named, factors = next_bank(item["named"], item["settles"], item["sigma"])
+            width = control_factor(item["settles"])
+            control_width = study._grid(control_width * width)
+            print("next try, matching and speed factors: "
+                  + ", ".join(f"{short(run[0])}{'..' + short(run[-1]) if len(run) > 1 else ''} "
+                              f"{matching:.2f} and {factor:.2f}" for run, (matching, factor) in factors.items())
+                  + f", CTL widths from {control_width:g} um\n")
         report(tries)
         chosen = min(range(len(tries)), key=lambda index: (
             round(slowest(tries[index]["settles"], list(GATES) + [CONTROL])[2], 12), index))
