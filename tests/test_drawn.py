@@ -88,6 +88,38 @@ def test_next_bank_scales_a_run_just_past_the_sigma_bound_for_matching():
     assert after.wn / after.ln == pytest.approx(before.wn / before.ln, rel=0.05)
 
 
+def test_next_bank_takes_the_root_of_a_factor_that_cannot_be_tuned():
+    named = drawn.start()
+    settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
+    settles["tgcomp_1"]["falling"] = 8e-9
+    wanted = 8 / 5 * drawn.MARGIN
+    seen = []
+
+    def check(run):
+        seen.extend(sizing for name, sizing in run if name == "tgcomp_1")
+        return [(name, None if sizing.ln < dict(named)[name].ln / 1.5 else sizing) for name, sizing in run]
+
+    found, factors = drawn.next_bank(named, settles, check=check)
+    assert factors[drawn.RUNS[0]] == (1.0, pytest.approx(wanted ** 0.5))
+    assert dict(found)["tgcomp_1"] == seen[-1]
+
+
+def test_next_bank_keeps_a_run_that_no_factor_can_tune():
+    named = drawn.start()
+    settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
+    settles["tgcomp_1"]["falling"] = 8e-9
+    calls = []
+
+    def check(run):
+        calls.append(run)
+        return [(name, None) for name, _ in run]
+
+    found, factors = drawn.next_bank(named, settles, check=check)
+    assert factors[drawn.RUNS[0]] == (1.0, 1.0)
+    assert dict(found)["tgcomp_1"] == dict(named)["tgcomp_1"]
+    assert len([run for run in calls if run[0][0] == "tgcomp_1"]) == drawn.REDUCTIONS + 1
+
+
 def test_faster_stops_at_the_widest_tuned_device():
     wide = Sizing("inv", 20.0, 1.0, 1.0, 0.5, True)
     found = drawn.faster(wide, 3.0)

@@ -40,8 +40,8 @@ SAMPLES       = bank.SAMPLES
 SEED          = bank.SEED
 
 # Booster chain of each family, as the table's inverters from GATE on. The
-# first stage is small and favours the direction in which its gate leaves
-# standby, GATE rising from VSS below CTL and falling from VDD above it.
+# first stage is small, and each stage's device that holds off a supply in
+# PD is drawn at the blocking length.
 CHAIN = {
     "nor":  ({"wn": 0.84, "ln": 0.35, "wp": 0.42, "lp": 0.15},
              {"wn": 0.84, "ln": 0.15, "wp": 1.68, "lp": 0.35},
@@ -440,28 +440,43 @@ def slowest(settles, cells):
     return max(found, key=lambda item: (item[2], -found.index(item)))
 
 
-def next_bank(named, settles, spreads=None, aim=bank.SETTLE_AIM):
+def next_bank(named, settles, spreads=None, aim=bank.SETTLE_AIM, check=None):
     """The bank of the next try and each run's (matching, speed) factors.
 
     A run whose worst gate spreads past the bound is first scaled in W and L
     for matching, then a run that missed the aim is made faster at its new
-    area.
+    area. check, where given, tunes a run's sizings back to their levels and
+    gives None for one that no width brings there; the speed factor is then
+    taken down to its square root, at most REDUCTIONS times, and a run that
+    still cannot be tuned keeps its sizes.
     """
     sizings = dict(named)
     factors = {}
     for run in RUNS:
         found = [spreads[name] for name in run] if spreads else []
         matching = bank.scale_factor(found) if any(value > bank.SIGMA_BOUND for value in found) else 1.0
-        if matching > 1.0:
-            for name in run:
-                sizings[name] = bank.scale(sizings[name], matching)
-        cell, _, time = slowest(settles, run)
-        factor = speed_factor(time, aim, [sizings[name] for name in run])
+        scaled = {name: bank.scale(sizings[name], matching) if matching > 1.0 else sizings[name] for name in run}
+        _, _, time = slowest(settles, run)
+        factor = speed_factor(time, aim, list(scaled.values()))
+        chosen = None
+        for _ in range(REDUCTIONS + 1):
+            trial = [(name, faster(scaled[name], factor)) for name in run]
+            if check is None:
+                chosen = trial
+                break
+            tuned = check(trial)
+            if all(sizing is not None for _, sizing in tuned):
+                chosen = tuned
+                break
+            factor = math.sqrt(factor)
+        if chosen is None:
+            matching, factor, chosen = 1.0, 1.0, [(name, sizings[name]) for name in run]
         factors[run] = (matching, factor)
-        if factor > 1.0:
-            for name in run:
-                sizings[name] = faster(sizings[name], factor)
+        sizings.update(chosen)
     return [(name, sizings[name]) for name, _ in named], factors
+
+
+REDUCTIONS = 2   # square roots taken of a run's speed factor that cannot be tuned
 
 
 # Every release from standby waits for CTL, so CTL is given half the window
@@ -578,7 +593,8 @@ def main(argv=None):
                   f"{bank.SETTLE_AIM * 1e9:g} ns\n")
             if time <= bank.SETTLE_AIM:
                 break
-            named, factors = next_bank(item["named"], item["settles"], item["sigma"])
+            named, factors = next_bank(item["named"], item["settles"], item["sigma"],
+                                       check=lambda run: tune(run, args.jobs, refuse=False))
             width = control_factor(item["settles"])
             control_width = study._grid(control_width * width)
             print("next try, matching and speed factors: "
