@@ -152,6 +152,19 @@ def test_table_with_driver_stages_out_of_order_fails(tmp_path):
 # Column
 # ----------------------------------------------------------------------------
 
+def test_a_tall_cell_sets_the_pitch_of_the_whole_column():
+    found = instances.bank()
+    generator, params = found["tgcomp_2"]
+    tall = dataclasses.replace(params, gate=dataclasses.replace(params.gate, wn=30.0, ln=0.55))
+    pitched = instances.pitched({**found, "tgcomp_2": (generator, tall)})
+    pitches = {params.pitch for _, params in pitched.values()}
+    assert len(pitches) == 1 and pitches.pop() == tgcomp.height(tall) > column.PITCH
+    tgcomp.layout("tall", pitched["tgcomp_2"][1])
+    with pytest.raises(FloorplanError, match="too small"):
+        tgcomp.layout("tall", dataclasses.replace(pitched["tgcomp_2"][1], pitch=tgcomp.height(tall) - 200))
+    assert {params.pitch for _, params in instances.pitched(found).values()} == {column.PITCH}
+
+
 def test_every_column_cell_has_the_pitch_and_its_ports_in_the_same_slots():
     slots = None
     for cell, (generator, params) in instances.INSTANCES.items():
@@ -159,7 +172,7 @@ def test_every_column_cell_has_the_pitch_and_its_ports_in_the_same_slots():
             continue
         drawn = instances.GENERATORS[generator].layout(cell, params)
         extent = drawn.extent()
-        assert extent.height == column.PITCH, cell
+        assert extent.height == params.pitch >= column.PITCH, cell
         leads = [(port.box.bottom, port.box.left) for port in drawn.ports if port.layer == "m3"]
         assert all(left == extent.left for _, left in leads), cell
         heights = sorted((bottom for bottom, _ in leads), reverse=True)

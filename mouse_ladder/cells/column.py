@@ -16,7 +16,8 @@ from .floorplan import (FEEDER, M3_AREA, M3_SPACE, RAILS, VIA1_AREA, VIA1_PAST, 
 # leave the left edge at the same heights, one slot each, counted down from
 # the top of the cell.
 
-PITCH            = 25800   # the tallest cell, tgcomp_2, with its port slots and ring
+PITCH            = 25800   # the least pitch; a bank with a taller cell takes that cell's height
+PITCH_STEP       = 100     # pitch rounded up to this
 RING_WIDTH       = 0.41    # um, the cell's own ptap ring
 RING_PITCH       = 0.5     # um
 SLOT             = FEEDER + M3_SPACE
@@ -132,7 +133,18 @@ def join(router, pins):
 # Assembly
 # ----------------------------------------------------------------------------
 
-def assemble(cell, blocks, ports, mirrored=()):
+def height(blocks, ports, mirrored=()):
+    """The least cell height in nm that holds these blocks, their port slots and the ring, at least PITCH."""
+    placed = place(blocks, mirrored)
+    width = round(RING_WIDTH * 1000)
+    around = inner_box(placed)
+    count = len([name for name, _ in ports if name not in RAILS])
+    inner_top = floorplan.extent(placed).top + 2 * SLOT_GAP + SLOT + max(0, count - 1) * SLOT
+    needed = max(inner_top, around.top) - around.bottom + 2 * width
+    return max(PITCH, -(-needed // PITCH_STEP) * PITCH_STEP)
+
+
+def assemble(cell, blocks, ports, mirrored=(), pitch=PITCH):
     """Blocks side by side in one row, their nets on m4 trunks, ports on the left edge."""
     floorplan.check_nets(blocks, ports)
     placed = place(blocks, mirrored)
@@ -143,13 +155,13 @@ def assemble(cell, blocks, ports, mirrored=()):
     width = round(RING_WIDTH * 1000)
     around = inner_box(placed)
     bottom = around.bottom - width
-    top = bottom + PITCH
+    top = bottom + pitch
     inner = Box(around.left, around.bottom, around.right, top - width)
     heights = slots(inner.top, len(signals))
     needed = blocks_frame.top + SLOT_GAP + SLOT // 2
     if heights and heights[-1] < needed:
         raise FloorplanError(f"{cell}: the blocks reach {(needed - heights[-1]) / 1000:.2f} um into the port "
-                             f"slots; the column pitch of {PITCH / 1000:g} um is too small")
+                             f"slots; the column pitch of {pitch / 1000:g} um is too small")
     outer = inner.grow(width)
 
     # Blocks, rails and rings

@@ -19,6 +19,7 @@ class Params:
     drive:   threshold_gate.Params
     lower:   threshold_gate.Params   # each of the two halves
     upper:   threshold_gate.Params   # each of the two halves
+    pitch:   int = column.PITCH      # nm, the column's cell height
 
 
 # ----------------------------------------------------------------------------
@@ -63,8 +64,15 @@ def blocks(params):
     return found
 
 
+MIRRORED = ("booster",)
+
+
+def height(params):
+    return column.height(blocks(params), PORTS, MIRRORED)
+
+
 def layout(cell, params):
-    return column.assemble(cell, blocks(params), PORTS, ("booster",))
+    return column.assemble(cell, blocks(params), PORTS, MIRRORED, params.pitch)
 
 
 def schematic(params):

@@ -56,11 +56,17 @@ def cells(sizings, boosters, driver):
                 found[name] = ("tgcomp", tgcomp.Params(gate, tgcomp.chain(boosters[name], gate.kind)))
             except SizeError as error:
                 raise study.StudyError(f"{name}: {error}") from None
-    if SEAM not in found:
-        return found
-    generator, seam = found[SEAM]
-    found["replica"] = (generator, dataclasses.replace(seam, input="B"))
-    return found
+    if SEAM in found:
+        generator, seam = found[SEAM]
+        found["replica"] = (generator, dataclasses.replace(seam, input="B"))
+    return pitched(found)
+
+
+def pitched(found):
+    """The cells with the height of the tallest, so that they stack by abutment in one column."""
+    modules = {"tgcomp": tgcomp, "ctlgate": ctlgate}
+    pitch = max(modules[generator].height(params) for generator, params in found.values())
+    return {cell: (generator, dataclasses.replace(params, pitch=pitch)) for cell, (generator, params) in found.items()}
 
 
 INSTANCES = {

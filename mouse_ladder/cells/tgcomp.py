@@ -17,6 +17,7 @@ class Params:
     gate:  threshold_gate.Params   # folded, its clamp drawn apart
     chain: tuple                   # booster stages from GATE to OUT, each a one-input gate
     input: str = "VIN"
+    pitch: int = column.PITCH      # nm, the column's cell height
 
 
 def ports(params):
@@ -147,8 +148,12 @@ def blocks(params):
 MIRRORED = ("stage1", "stage3")
 
 
+def height(params):
+    return column.height(blocks(params), ports(params), MIRRORED)
+
+
 def layout(cell, params):
-    return column.assemble(cell, blocks(params), ports(params), MIRRORED)
+    return column.assemble(cell, blocks(params), ports(params), MIRRORED, params.pitch)
 
 
 def schematic(params):

@@ -579,10 +579,11 @@ def main(argv=None):
     parser.add_argument("--table", default=str(study.TABLE), help="size table read first and written from the choice")
     parser.add_argument("--jobs", type=int, default=cpus.count())
     parser.add_argument("--tries", type=int, default=TRIES)
+    parser.add_argument("--control-width", type=float, default=1.0, help="um, CTL's widths before tuning")
     args = parser.parse_args(argv)
     try:
         named = start(args.table)
-        control_width = 1.0
+        control_width = args.control_width
         tries = []
         for index in range(1, args.tries + 1):
             item = attempt(named, index, args.jobs, control_width)
