@@ -282,9 +282,9 @@ def test_capacitances_are_written_into_the_subcircuit():
 
 
 def test_capacitances_on_unnamed_stack_nodes_are_counted_up_to_their_limit():
-    small = [("OUT", "GATE", 1e-15), ("net_17_85_n3_275", "VSS", 0.02e-15), ("GATE", "net_18_7_n3_275", 0.03e-15)]
+    small = [("OUT", "GATE", 1e-15), ("net_17_85_n3_275", "VSS", 0.4e-15), ("GATE", "net_18_7_n3_275", 0.6e-15)]
     found, left = gates.with_capacitances(SCHEMATIC, small)
-    assert left == pytest.approx(0.05e-15) and "net_" not in found
+    assert left == pytest.approx(gates.SET_ASIDE) and "net_" not in found
     with pytest.raises(GateError):
         gates.with_capacitances(SCHEMATIC, small + [("net_1_n2_3", "VSS", 0.001e-15)])
 

@@ -122,11 +122,14 @@ def levels(cells, case, folder):
     return seam.parse(run(level_deck(cells, case, folder), f"the levels at {case.label}"), cells, "level", GateError)
 
 
-def table_levels(case):
-    """{cell: level in V} of the size table's own schematic, gate and plain booster, at one corner."""
-    gates = [(name, sizing) for name, _, sizing in study.load_table()]
-    found = bank.levels(gates, [case], jobs=1)[case]
-    return {name: found[name] for name, _ in gates}
+def table_levels(case, jobs=1):
+    """{cell: level in V} at one corner as the drawn-bank study reads the size table, where GATE crosses the
+    first booster stage of each cell's own schematic."""
+    from ..studies import drawn
+
+    named = [(name, sizing) for name, _, sizing in study.load_table()]
+    found = drawn.levels(named, [case], jobs)[case]
+    return {name: value for (name, _), value in zip(named, found)}
 
 
 def level_rows(table, schematic, extracted):
@@ -207,15 +210,18 @@ def schematic_nets(text):
 
 
 UNNAMED   = re.compile(r"^net_[0-9n_]+$")   # a node that Magic names by its place, inside a series stack
-SET_ASIDE = 0.05e-15                          # F, the most wiring on such nodes that the ramp leaves out
+SET_ASIDE = 1e-15                             # F, the most wiring on such nodes that the ramp leaves out
+
+# At the ramp's 10 mV/us, 1 fF left out draws 10 pA, against the tens of
+# microamperes that the gate draws at its level, so it cannot move the level.
 
 
 def with_capacitances(text, capacitors, limit=SET_ASIDE):
     """(the schematic netlist with the capacitors written in before its .ends, the capacitance left out).
 
     Magic names the nodes inside a folded series stack by their place, so
-    their few attofarads cannot be written onto a schematic net. They are
-    left out and counted, and more than limit of them fails.
+    their wiring cannot be written onto a schematic net. It is left out and
+    counted, and more than limit of it fails.
     """
     nets = schematic_nets(text)
     lines, left = [], 0.0
