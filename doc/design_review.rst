@@ -5,7 +5,7 @@ Design review findings
 1. Scope
 ========
 
-This document lists the findings of four reviews of the mouse-ladder
+This document lists the findings of five reviews of the mouse-ladder
 architecture and states how the project answers each one. For every finding
 it gives the failing case, its severity, the fix that the plan now carries
 and the test or run that must cover it. A finding stays open as a pending row
@@ -394,6 +394,7 @@ The findings answered so far are listed below.
      - CTL is held between T9 + 0.125 LSB and T12 - 0.125 LSB, 0.853 to
        0.922 V at the nominal levels, and its distance to T10 and T11 is
        reported at every corner and crossing (section 4.2).
+       Finding R8 of section 7 widens the guard to 0.25 LSB.
      - The gate-bank study reports CTL against T9 to T12 at the nine
        points and four crossings. CTL reads 0.8877 V at tt 27 C and keeps
        at least 0.95 LSB over T9 and 0.57 LSB under T12; it lies 0.04 LSB
@@ -403,3 +404,83 @@ The findings answered so far are listed below.
        at ff (gate cells, section 7). The window's ends are tested just
        inside and just past them. The seam bench on the extracted cells has
        not run. Pending row ``brief:adc5:ctlgate``.
+
+7. Gate cells after extraction review
+=====================================
+
+The first drawn gate column missed its settling aim after extraction, so
+section 4.2 of the architecture was revised, and one more review read the
+change (design review of the architecture, section 8). Its findings enter
+the table below with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The bank was sized on netlists without junction areas or wiring.
+       After extraction C1 took 12.26 ns to settle at ss 85 C, against
+       5 ns, and every cell missed in one direction.
+     - critical
+     - GATE is kept small: the gate is folded with GATE between its
+       fingers, the standby device on GATE is a separate two-finger clamp
+       of 0.42/0.15 um, the first of three booster stages stands against
+       the clamp and is small, and slow gates get more current at the same
+       W x L. The bank is sized again on the drawn cells, with levels read
+       where GATE crosses the first stage and settling on the extracted
+       column.
+     - ``make gates`` on commit 10d7fbf settles every cell within 5 ns at
+       ss 85 C but C1 falling (6.08 ns), C11 rising (5.70 ns) and C12
+       rising (5.04 ns), after three tries of the drawn-bank study (gate
+       cells, section 9, and gate-bank study, sections 15 and 19). The
+       GATE net still carries 4.6 to 8.2 fF of wiring. Pending row
+       ``brief:adc5:tgcomp``.
+   * - R8, leakage
+     - The small first booster stage of a NAND-type cell rests with its
+       output low in PD, and a pfet_01v8 0.84/0.15 um there drew 27.1 nA at
+       ff 85 C.
+     - major
+     - Every device of the chain that holds off a supply in PD is drawn at
+       L >= 0.35 um, and all three stages stand on the PD leakage list.
+     - The standby run of ``make gates`` on commit 10d7fbf lists all three
+       stages of every cell, each blocking device at 0.35 um drawing
+       0.002 to 0.012 nA alone at ff 85 C, and the column draws 1.33 nA
+       (PD leakage list, section 2). The pd row of the converter has not
+       run. Pending row ``adc5:spec:pd_current``.
+   * - R8, window
+     - The 5 ns aim used the whole half cycle, leaving nothing for the
+       capture flop's setup, for CTL before a step across the standby
+       boundary or for a code narrowed to 0.6 LSB.
+     - major
+     - The track-and-hold tracks for 2.5 ns after each rising edge and
+       holds 7.5 ns before the next capture, the alternate bench steps VIN
+       at that point, and the 5 ns aim at 0.5 LSB stays (architecture,
+       sections 4.2, 5 and 6.1).
+     - The alternate row at every corner. The bench is not written yet.
+       Pending row ``brief:adc5:bench_alternate``.
+   * - R8, CTL
+     - CTL at T9 + 0.125 LSB leaves code 9 3.1 mV wide, which the CI ramp
+       at 6.25 mV a sample finds in half of its phases only.
+     - major
+     - CTL is held between T9 + 0.25 LSB and T12 - 0.25 LSB, and its
+       distance from T10 and T11 is reported at every point and crossing.
+     - The drawn-bank study keeps CTL at least 0.93 LSB over T9 and
+       0.40 LSB under T12 at every point and crossing (gate-bank study,
+       section 17), and ``make gates`` on commit 10d7fbf at least 1.29 and
+       1.42 LSB on the extracted cells at tt, ss and ff (gate cells,
+       section 7). Both guards are tested just inside and just past
+       0.25 LSB. The ramp is not written yet. Pending row
+       ``adc5:spec:dnl``.
+   * - R8, lag
+     - The gates lag the sampled taps on the CI ramp by about 7.4 ns,
+       0.09 LSB at code 21, which the seam budget did not hold.
+     - major
+     - The seam budget counts the lag per code, 0.64 LSB at code 21
+       against 0.75 LSB (architecture, section 4.4).
+     - The seam bench on the extracted converter. Not written yet.
+       Pending row ``brief:adc5:bench_seam``.

@@ -219,11 +219,12 @@ stayed as the search chose them.
 5. Size table
 =============
 
-The committed size table, ``mouse_ladder/studies/gate_sizes.toml``, is
-written by the run of section 4 and is listed below. Every VIN pull-up is
-pfet_01v8_lvt. The 27 C column is the gate's own threshold at tt, where
-its output falls through half the supply, and the drift runs from -40 to
-85 C at tt. Every comparator's booster is an nfet of 0.42/0.15 um and a
+The size table that the run of section 4 wrote is listed below. The
+committed table, ``mouse_ladder/studies/gate_sizes.toml``, has since been
+written again by the drawn-bank sizing of sections 14 to 16, which
+starts from this one. Every VIN pull-up is pfet_01v8_lvt. The 27 C column
+is the gate's own threshold at tt, where its output falls through half the
+supply, and the drift runs from -40 to 85 C at tt. Every comparator's booster is an nfet of 0.42/0.15 um and a
 pfet of 1/0.15 um, and the table also holds CTL's standby driver of
 section 2.3.
 
@@ -558,5 +559,235 @@ leaves standby slowest because at 0.65 V its nfet is driven only about
 needs the widest pull-down of the bank for its length. Its release meets 5 ns at 0.35 um (try 3), which costs the
 standby boundary its tracking. The standby driver of CTL and the booster
 sizes are first cuts for the cells.
-The study ran at schematic level only, and the extracted cells are judged
-in the next step.
+The study ran at schematic level only. The drawn cells missed 5 ns after
+extraction, and sections 14 to 19 size the bank again on them.
+
+14. Drawn sizing
+================
+
+The first drawn column settled in up to 12.26 ns after extraction, because
+the study above sized each gate on its schematic, without the junction
+areas of its devices or the wiring on GATE (design review, R7).
+``python3 -m mouse_ladder.studies.drawn`` sizes the bank again on the cells
+as the build draws them, starting from the committed table. Each try runs
+the steps below.
+
+1. Every gate is tuned at tt 27 C until GATE crosses the switching point
+   of the drawn first booster stage at its level, with the cell's own
+   schematic from the generator. Widths are tuned up to 32 um, drawn as
+   two folded halves of up to 16 um.
+2. The levels are swept at the nine points and the four crossings, and
+   the neighbour differences are read as in section 7.
+3. CTL is chosen among 60 NOR-type shapes (inverter, nor2 and nor3, nfet
+   lengths 0.35 to 1.5 um and lvt pfet lengths 0.35 to 1 um), each tuned to
+   the middle of code 10. A shape must keep CTL inside T9 + 0.25 LSB and
+   T12 - 0.25 LSB at every point and crossing (design review, R8). Of
+   those, the shapes that stand at least 0.25 LSB from T10 and T11 at
+   ss 85 C come first, then the shortest longer length, then the largest
+   distance from T10 and T11 over the cases.
+4. Each cell with its whole booster chain is run over 40 tt_mm samples
+   with the study's seed, and its sigma is read from the spread of its
+   level.
+5. The 23 cells are drawn and extracted with ``signoff extract``, and
+   ``make gates``'s own settling bench steps VIN on the wired column at
+   ss 85 C with high passives. The same column gives the bank's power and
+   its VIN load, and the DNL yield draw takes the levels and sigmas of the
+   try.
+
+Between tries, the bank is changed by runs of gates, C1, C2 to C9, C10 and
+C11 to C21, so that neighbours keep one shape. A run whose worst sigma is
+past 4.2 mV is scaled in W and L as in section 6. A run whose slowest step
+misses 5 ns then gets a speed factor f, the miss times 1.08, at most 2:
+each device's width is multiplied by f and its length divided by it, so
+that its area and its matching hold, down to 0.15 um for nfet_01v8 and
+0.35 um for pfet_01v8_lvt. Where the tuning cannot bring a run back to its
+levels, f is taken down to its square root, at most twice. CTL keeps its
+lengths and widens by the time LOWER took over 2.5 ns, half of the aim,
+because every release from standby waits for it. The study stops when a
+try meets 5 ns or after three tries, and writes the table of the try with
+the least slowest step.
+
+15. Drawn tries
+===============
+
+Three banks were drawn, extracted and settled. Try 1 ran in
+``python3 -m mouse_ladder.studies.drawn --tries 3`` on commit 29b7676,
+from the size table of section 5 with CTL at 1 um widths. That run stopped
+when the second bank's C2, a 31.99 um nfet, did not fit the column pitch of
+25.8 um, which the cells now take from the tallest cell. Tries 2 and 3 ran
+in ``python3 -m mouse_ladder.studies.drawn --tries 2 --control-width 2`` on
+commit dcc360f, from the bank that try 1's factors gave, tuned again by the
+same code. The figures of each try are listed below. The neighbour columns
+give the largest difference and where it lies, and power is the mean over
+a uniform input at tt 27 C.
+
+===  ====================  =====================  ============================  ================  ==========  =============  ===============
+Try  Slowest (ns)          Worst at the points    Worst at the crossings        Worst sigma (mV)  Power (mW)  VIN load (fF)  Least yield (%)
+===  ====================  =====================  ============================  ================  ==========  =============  ===============
+1    10.86 (C10 falling)   +0.57 (T10, ff 85 C)   -0.61 (T9, ss -40 C 1.71 V)   5.62 (C17)        0.303       1153           0.0 (ff 85 C)
+2    6.08 (C1 falling)     +0.52 (T9, ff 85 C)    -0.64 (T9, ss -40 C 1.71 V)   3.85 (C17)        1.290       2017           0.0 (ff 85 C)
+3    none, see below       ..                     ..                            ..                ..          ..             ..
+===  ====================  =====================  ============================  ================  ==========  =============  ===============
+
+Try 1 drew the gates of section 5, each tuned again to its level at the
+drawn first stage, with CTL an inverter of 1/1 um and 1/0.5 um. Its CTL
+took 6.96 ns to move LOWER, and every release from standby waited for it,
+so C10 fell in 10.86 ns. Its NAND-type gates spread by up to 5.62 mV, past
+the 4.2 mV bound. Try 2 scaled C2 to C9 by 1.07, C10 by 1.21 and C11 to
+C21 by 1.41 in W and L for matching, and then made C1 faster by 1.41, C2
+to C9 by 1.90, C10 by 2.00 and C11 to C21 by 1.94 at the new areas. No width
+brought C1 back to its level at its first factor of 2.00, so it took the
+square root. CTL started from 2 um and became a nor3 of 2/0.35 um
+and 18.08/0.35 um. Try 2 settles everywhere but C1 falling (6.08 ns), C11
+rising (5.70 ns) and C12 rising (5.04 ns), and its sigmas all meet the
+bound, but the extra current takes the bank's power to 1.290 mW.
+
+Try 3 made C1 faster by 1.31 more and C11 to C21 by 1.23, with CTL from
+3.01 um. Its settling run stopped, because C1's level at ss 85 C fell below
+0.625 V, the bottom of the input range. The rising step from there starts
+above the level, so OUT never left the supply, ngspice found no crossing
+for the second reading, and the bench failed as it must. Its levels,
+neighbours, mismatch and power were run but not printed. A faster C1 must
+also keep its level inside the range at ss 85 C, which the n-well bias of
+the plan would hold (section 13). The study's table is therefore that of
+try 2.
+
+16. Drawn size table
+====================
+
+The committed size table, ``mouse_ladder/studies/gate_sizes.toml``, holds
+the sizes of try 2 and the levels that its first try printed, written by
+the study's own table writer. It is listed below. Every VIN pull-up is
+pfet_01v8_lvt. The 27 C column is the level at tt where GATE crosses the
+drawn first booster stage, and the drift runs from -40 to 85 C at tt.
+
+====  =========  =====  ===========  ===========  ========  ==========
+Gate  Level (V)  Kind   wn/ln (um)   wp/lp (um)   27 C (V)  Drift (mV)
+====  =========  =====  ===========  ===========  ========  ==========
+C1    0.6500     inv    13.35/0.35   1.41/0.71    0.6499    -66.2
+C2    0.6750     inv    31.99/0.62   2.16/0.35    0.6751    -53.0
+C3    0.7000     inv    20.69/0.62   2.16/0.35    0.7001    -45.5
+C4    0.7250     inv    14.01/0.62   2.17/0.35    0.7249    -37.5
+C5    0.7500     inv    10.04/0.62   2.11/0.35    0.7501    -32.5
+C6    0.7750     inv    7.3/0.62     2.09/0.35    0.7751    -24.7
+C7    0.8000     inv    5.53/0.62    2.11/0.35    0.8001    -16.5
+C8    0.8250     inv    4.27/0.62    2.11/0.35    0.8249    -8.0
+C9    0.8500     inv    3.37/0.62    2.11/0.35    0.8499    +0.3
+C10   0.8750     inv    3.72/0.91    2.38/0.35    0.8751    +16.5
+C11   0.9000     nand2  14.71/0.41   3.3/0.41     0.9001    +28.0
+C12   0.9250     nand2  11.91/0.41   3.36/0.41    0.9251    +37.2
+C13   0.9500     nand2  9.62/0.41    3.36/0.41    0.9499    +45.8
+C14   0.9750     nand2  7.85/0.41    3.36/0.41    0.9749    +54.8
+C15   1.0000     nand2  6.48/0.41    3.38/0.41    1.0001    +63.7
+C16   1.0250     nand2  5.35/0.41    3.41/0.41    1.0249    +73.2
+C17   1.0500     nand2  4.36/0.41    3.43/0.41    1.0501    +83.5
+C18   1.0750     nand2  4.18/0.41    4.09/0.41    1.0749    +93.2
+C19   1.1000     nand2  4.31/0.41    5.33/0.41    1.1001    +103.5
+C20   1.1250     nand2  4.55/0.41    7.18/0.41    1.1251    +115.3
+C21   1.1500     nand2  4.79/0.41    9.76/0.41    1.1499    +127.2
+CTL   0.8875     nor3   2/0.35       18.08/0.35   0.8874    +10.3
+====  =========  =====  ===========  ===========  ========  ==========
+
+Each comparator's booster chain is held in the table as three inverters,
+n 0.84/0.35 and p 0.42/0.15, n 0.84/0.15 and p 1.68/0.35, and n 1/0.35 and
+p 2/0.15 um in C1 to C10, and n 0.42/0.15 and p 0.84/0.35, n 0.84/0.35 and
+p 1.68/0.15, and n 1/0.15 and p 2/0.35 um in C11 to C21, each device that
+blocks a supply in PD at 0.35 um. CTL's booster is one inverter of
+n 0.42/0.35 and p 0.42/0.15 um before the standby driver of section 2.3.
+The build checks every device size of the table in tt, ss, ff, sf and
+fs.
+
+17. Control gate
+================
+
+CTL of try 2 was chosen among the 51 shapes that its tuning brought to
+0.8875 V. It keeps T9 + 0.25 LSB to T12 - 0.25 LSB at every point and
+crossing, and stands 0.65 LSB over T10 and 0.36 LSB under T11 at ss 85 C.
+Its distances in LSB are listed below.
+
+=====================  =======  =======  ========  =========  =========  ==============
+case                   CTL (V)  over T9  over T10  under T11  under T12  inside by 0.25
+=====================  =======  =======  ========  =========  =========  ==============
+tt -40 C               0.8831   +1.26    +0.60     +0.17      +0.97      yes
+tt 27 C                0.8874   +1.50    +0.49     +0.51      +1.51      yes
+tt 85 C                0.8934   +1.66    +0.35     +0.88      +2.05      yes
+ss -40 C               0.8721   +1.17    +0.68     -0.18      +0.52      yes
+ss 27 C                0.8791   +1.53    +0.71     +0.05      +0.94      yes
+ss 85 C                0.8866   +1.75    +0.65     +0.36      +1.42      yes
+ff -40 C               0.8904   +1.29    +0.47     +0.57      +1.47      yes
+ff 27 C                0.8931   +1.45    +0.25     +0.98      +2.09      yes
+ff 85 C                0.8974   +1.53    +0.01     +1.44      +2.71      yes
+ss -40 C 1.71 V        0.8416   +0.93    +0.57     -0.20      +0.40      yes
+ff 85 C 1.71 V         0.8684   +1.37    +0.03     +1.30      +2.47      yes
+tt 27 C high passives  0.8874   +1.50    +0.49     +0.51      +1.51      yes
+tt 27 C low passives   0.8874   +1.50    +0.49     +0.51      +1.51      yes
+=====================  =======  =======  ========  =========  =========  ==============
+
+CTL lies above T11 at ss -40 C and at ss -40 C 1.71 V, by 0.18 and
+0.20 LSB, and 0.01 LSB over T10 at ff 85 C. In both cases it stays inside
+the window of the plan, and code 10 or 11 narrows by that much (design
+review, R5 and R8).
+
+18. Power, load and yield
+=========================
+
+Over a uniform input from 0.625 to 1.425 V at tt 27 C the wired bank of
+try 2 with CTL, the standby driver and the replica draws 1.290 mW on
+average and 2.177 mW at most, against its share of 1.2 mW (architecture,
+section 4.8). The bank of try 1 drew 0.303 mW, and the difference is the
+crowbar current of the faster gates. The plan's remedy, the replica
+enabled for a few cycles of each 64-cycle tracking window, is not built.
+The extracted column loads VIN with 1590 fF at 0.625 V, 2017 fF at
+1.025 V and 1646 fF at 1.425 V, from the AC current at 1 MHz.
+
+The DNL yield of 1,000 behavioural converters at each case, drawn with the
+levels and sigmas of try 2 and read by code density, is listed below in %.
+
+=====================  =====
+case                   yield
+=====================  =====
+tt -40 C               99.2
+tt 27 C                100.0
+tt 85 C                3.0
+ss -40 C               86.7
+ss 27 C                99.6
+ss 85 C                81.4
+ff -40 C               100.0
+ff 27 C                100.0
+ff 85 C                0.0
+ss -40 C 1.71 V        92.8
+ff 85 C 1.71 V         0.0
+tt 27 C high passives  100.0
+tt 27 C low passives   100.0
+=====================  =====
+
+The causes are those of section 11. At ff 85 C and tt 85 C C1 lies at
+0.6146 V and 0.6214 V, below the bottom of the input range, so code 0 is
+missing. At ss -40 C node B follows C21 down to 1.032 V, and T9 to T10
+and T10 to T11 part by -0.51 and -0.50 LSB.
+
+19. Misses of the drawn bank
+============================
+
+The aims that the drawn bank misses are listed below with the best figure
+of the three tries.
+
+==========================================  ====================================  ==================================
+Aim                                         Chosen bank (try 2)                   Best of the tries
+==========================================  ====================================  ==================================
+Settling within 5 ns at ss 85 C             6.08 ns, C1 falling                   6.08 ns, try 2
+GATE wiring under 1 fF                      4.60 to 8.17 fF                       4.22 to 5.80 fF, try 1
+Bank power within 1.2 mW                    1.290 mW                              0.303 mW, try 1, met
+Neighbours within 0.4 LSB at the points     +0.52 LSB, T9 at ff 85 C              +0.52 LSB, try 2
+Neighbours within 0.5 LSB at the crossings  -0.64 LSB, T9 at ss -40 C 1.71 V      -0.61 LSB, try 1
+No missing code at the nine points          code 0 at ff 85 C and tt 85 C         the same in both tries
+==========================================  ====================================  ==================================
+
+The settling of tries 1 and 2 shows what the factor buys: C1 went from
+9.27 to 6.08 ns for 1.41 at the same area, and C2 to C9 from up to 8.81 to
+4.64 ns for 1.90. C1 cannot take the factor that it would need, about 1.3
+more, without leaving the input range at ss 85 C (try 3). Its release
+would need either a smaller GATE, which the wiring of the folded drain
+bounds today, or the n-well bias of the plan, which would hold its level
+in the range. The power share then needs the replica's part-time enable.
+These stand in the pending row ``brief:adc5:tgcomp``.

@@ -14,25 +14,35 @@ lies above T(k). ``ctlgate`` is the control gate CTL at the middle of code
 ``replica`` is ``tgcomp_21`` drawn by the same generator call, with its
 input named B for the seam node.
 
-Every cell is built from the threshold-gate and guard-ring primitives only.
-``mouse_ladder/cells/instances.py`` reads the size table
+Every cell is built from the threshold-gate, clocked-tail and guard-ring
+primitives only. ``mouse_ladder/cells/instances.py`` reads the size table
 (``mouse_ladder/studies/gate_sizes.toml``) and makes one generator call per
 level, ``mouse_ladder/cells/tgcomp.py`` and ``mouse_ladder/cells/ctlgate.py``
 list the blocks and write the schematics, and
 ``mouse_ladder/cells/column.py`` places and wires them. All 23 cells are
 listed in ``signoff/adc5.toml`` beside ``dtcomp``.
 
-The table gives each booster and driver stage as a plain inverter at
-L = 0.15 um. A cell draws it as a one-input threshold gate whose standby
-device is tied on, in series with the input device, which is drawn twice
-as wide. Where a stage's output rests low in PD, its pfets hold off VDD. A
-pfet_01v8 at L = 0.15 um leaks about 40 nA a micron at ff 85 C. A first
-drawing with all stages at L = 0.15 um, put through the standby run of
-section 8 before it was committed, drew 135 nA in each NAND-type cell and
-542 nA in ``ctlgate``. Those pfets are therefore drawn at L = 0.35 um, the
-plan's length for devices that block a supply, and wider by the same
-factor. The stages that rest high keep the table's L = 0.15 um, where
-their nfets leak 0.03 to 0.1 nA each.
+The gate's output node GATE sets the settling time, because the gate's
+small net current near its level slews it from a rail to the first booster
+stage's switching point (architecture, section 4.2). The cells keep it
+small in four ways. The gate is folded into two half-width fingers with
+GATE between them, so that its drain diffusion is shared, and the end
+dummies of each row sit against source terminals. Its parallel standby
+device is not part of the gate but a separate clamp of two 0.42/0.15 um
+fingers, the narrowest that holds GATE in standby, whose drain alone faces
+the gate. The first booster stage stands against the clamp and the gate,
+so that GATE runs from one to the next in straight m2 along the device
+rows. The booster is a chain of three inverters, and the first is small.
+
+Each booster stage of the table is drawn as a plain inverter. Where a
+stage's output rests low in PD its pfet holds off VDD, and where it rests
+high its nfet holds off VSS. That device is drawn at L = 0.35 um, the
+plan's length for devices that block a supply (architecture, section
+4.7), and the size table already gives every stage so. A DC sweep of the
+two first stages alone at ss 85 C, an ngspice probe outside the project's
+code, put both switching points at 0.80 V. GATE leaves standby rising from
+VSS in the NOR-type cells and falling from VDD in the NAND-type cells, so
+the NAND-type release swings GATE by 1.0 V and the NOR-type one by 0.8 V.
 
 The blocks of the cells are listed below, with widths per device in um.
 
@@ -46,46 +56,62 @@ The blocks of the cells are listed below, with widths per device in um.
      - Nets
    * - ``tgcomp_1`` to ``tgcomp_10``
      - gate
-     - NOR-type threshold gate of the table, inverter kind
+     - NOR-type threshold gate of the table, inverter kind, folded, with
+       its series standby pfet
      - VIN to GATE, standby STBY
    * -
-     - booster
-     - nand, k = 1, wn 0.84/0.15, wp 1/0.15
-     - GATE to OUT, standby tied to VDD
+     - clamp
+     - clocked tail, nfet, two fingers of 0.42/0.15
+     - GATE to VSS, gate STBY
+   * -
+     - stage1, stage2, stage3
+     - inverters n 0.84/0.35 p 0.42/0.15, n 0.84/0.15 p 1.68/0.35,
+       n 1/0.35 p 2/0.15
+     - GATE to STAGE1 to STAGE2 to OUT
    * - ``tgcomp_11`` to ``tgcomp_21``, ``replica``
      - gate
-     - NAND-type threshold gate of the table, nand2 kind
+     - NAND-type threshold gate of the table, nand2 kind, folded, with its
+       series standby nfet
      - VIN (B) to GATE, standby STBY
    * -
-     - booster
-     - nand, k = 1, wn 0.84/0.15, wp 2.33/0.35
-     - GATE to OUT, standby tied to VDD
+     - clamp
+     - clocked tail, pfet, two fingers of 0.42/0.15
+     - GATE to VDD, gate STBY
+   * -
+     - stage1, stage2, stage3
+     - inverters n 0.42/0.15 p 0.84/0.35, n 0.84/0.35 p 1.68/0.15,
+       n 1/0.15 p 2/0.35
+     - GATE to STAGE1 to STAGE2 to OUT
    * - ``ctlgate``
      - gate
-     - nor2 of the table, 1/0.5 and 6.13/0.5, pfet_01v8_lvt pull-ups
+     - NOR-type gate of the table, folded, pfet_01v8_lvt pull-ups, with its
+       series standby pfet
      - VIN to GATE, standby PD
    * -
+     - clamp
+     - clocked tail, nfet, two fingers of 0.42/0.15
+     - GATE to VSS, gate PD
+   * -
      - booster
-     - nand, k = 1, wn 0.84/0.15, wp 1/0.15
+     - inverter, n 0.42/0.35 p 0.42/0.15
      - GATE to CONTROL
    * -
      - drive
-     - nand, k = 1, wn 2/0.15, wp 4.67/0.35
+     - inverter, n 1/0.15 p 4.67/0.35
      - CONTROL to CONTROLB
    * -
      - lower_1, lower_2
-     - nor, k = 1, wn 2/0.15, wp 8/0.15, two halves
-     - CONTROLB to LOWER, standby tied to VSS
+     - inverter, n 4.67/0.35 p 4/0.15, each half folded
+     - CONTROLB to LOWER
    * -
      - upper_1, upper_2
-     - nor, k = 1, wn 1/0.15, wp 9.33/0.35, two halves
+     - one-input NOR gate, n 1/0.15 p 9.33/0.35, each half folded
      - CONTROLB to UPPER, standby PD
 
 The drive stage is the table's first driver stage. LOWER gets the table's
-whole last stage. UPPER gets half of it, because the eleven NAND-type gates
-that it holds have under half the standby gate area of the ten below. Each
-last stage is drawn as two halves, since a whole one would stand taller
-than the column pitch.
+whole last stage, and UPPER half of it, because the eleven NAND-type gates
+that it holds have under half the standby gate area of the ten below.
+From GATE to LOWER the control gate also has three stages.
 
 2. Ports
 ========
@@ -166,134 +192,132 @@ PD             high     low      standby, OUT high      standby, OUT low
 The cells stand in one column ordered by level, with the VIN bus along its
 left edge. Each cell has its own ptap ring tied to VSS where the VSS rail
 crosses it, an m4 VSS rail along its left edge and an m4 VDD rail along its
-right edge, both over the full height. Every cell is 25.8 um tall, the
-height of the tallest, ``tgcomp_2``, with its port slots and ring, so the
-rails of stacked cells join by abutment. The signal ports leave the left
-edge in m3 at the same heights in every cell, one slot each, counted down
-from the top in the order of section 2.
+right edge, both over the full height. Every cell takes the height of the
+tallest cell of the bank, at least 25.8 um, with its port slots and ring,
+so the rails of stacked cells join by abutment. The signal ports leave the
+left edge in m3 at the same heights in every cell, one slot each, counted
+down from the top in the order of section 2. With the committed table the
+tallest cell is ``tgcomp_2``, whose 31.99 um nfet stands in two folded
+halves, and the pitch is 30.15 um.
 
-The cell sizes from the LVS figures of ``signoff run signoff/adc5.toml`` on
-commit f55ad8d are listed below.
+The cell sizes of the layouts that ``signoff run signoff/adc5.toml`` signed
+off in DRC and LVS on commit 10d7fbf are listed below.
 
 ====================  ===========  ===========  ============
 Cell                  Width (um)   Height (um)  Area (um2)
 ====================  ===========  ===========  ============
-``tgcomp_1``          13.10        25.8         337.87
-``tgcomp_2`` to 9     13.00        25.8         335.26 each
-``tgcomp_10``         14.61        25.8         376.94
-``tgcomp_11`` to 21   12.98        25.8         335.00 each
-``ctlgate``           33.18        25.8         856.00
-``replica``           12.98        25.8         335.00
-column, 23 cells      33.18 most   593.4        8272.89
+``tgcomp_1``          25.26        30.15        761.59
+``tgcomp_2`` to 9     23.10        30.15        696.47 each
+``tgcomp_10``         23.56        30.15        710.33
+``tgcomp_11`` to 21   24.61        30.15        741.99 each
+``ctlgate``           42.73        30.15        1288.31
+``replica``           24.61        30.15        741.99
+column, 23 cells      42.73 most   693.45       17235.87
 ====================  ===========  ===========  ============
 
-The column pitch is the cell height, 25.8 um. ``ctlgate`` is the one wide
-cell, and it stands between C10 and C11 by its level.
+``ctlgate`` is the one wide cell, and it stands between C10 and C11 by its
+level.
 
 5. Cells
 ========
 
 Every figure of sections 5 to 9 is on the extracted cells of commit
-f55ad8d. The levels, CTL margins, standby currents and settling times come
+10d7fbf. The levels, CTL margins, standby currents and settling times come
 from ``make gates``, which extracts the cells with ``signoff extract`` and
-runs ``python3 -m mouse_ladder.measure.gates``. The mismatch figures come
-from ``signoff run signoff/adc5.toml`` on the same commit. Sigma is the
-gate-bank study's one-sigma spread of each gate's schematic over 40 tt_mm
-samples (gate-bank study, section 6), except for C21, where it is the
-extracted cell's (section 7). The standby current is at ff 85 C with PD
-high, the largest of VIN at 0.625, 1.025 and 1.425 V.
+runs ``python3 -m mouse_ladder.measure.gates``. The mismatch row comes from
+``signoff run signoff/adc5.toml`` on the same commit. Sigma and the wiring
+on GATE are the drawn-bank study's, from the try whose sizes the table
+holds (gate-bank study, section 16). Sigma is the one-sigma spread of the
+cell with its whole booster chain over 40 tt_mm samples, and the GATE
+figure is all the extracted capacitance of the GATE net other than that of
+the devices themselves. The standby current is at ff 85 C with PD high, the
+largest of VIN at 0.625, 1.025 and 1.425 V.
 
 The cell table is listed below. Levels are in V, at tt 27 C, at ss 85 C
 with high passives and at ff -40 C with low passives, all at 1.8 V.
 
-=======  =====  ====================  =======  =======  =======  ==========  =========
-Cell     Kind   Gate wn/ln, wp/lp     tt       ss       ff       Sigma (mV)  PD (nA)
-=======  =====  ====================  =======  =======  =======  ==========  =========
-C1       inv    6.97/0.5, 1/1         0.6505   0.6310   0.6789   2.24        0.07
-C2       inv    11.86/1.1, 1.19/0.55  0.6754   0.6569   0.7005   1.55        0.07
-C3       inv    7.87/1.1, 1.19/0.55   0.7007   0.6844   0.7229   1.81        0.07
-C4       inv    5.67/1.1, 1.2/0.55    0.7256   0.7109   0.7456   2.09        0.07
-C5       inv    4.05/1.1, 1.17/0.55   0.7506   0.7379   0.7677   2.43        0.07
-C6       inv    2.99/1.1, 1.16/0.55   0.7754   0.7658   0.7881   2.79        0.07
-C7       inv    2.28/1.1, 1.17/0.55   0.8012   0.7933   0.8111   3.17        0.07
-C8       inv    1.78/1.1, 1.17/0.55   0.8263   0.8201   0.8333   3.57        0.07
-C9       inv    1.42/1.1, 1.17/0.55   0.8512   0.8469   0.8552   3.98        0.07
-C10      inv    1.38/1.5, 1/0.5       0.8764   0.8717   0.8802   4.14        0.07
-C11      nand2  4.25/0.56, 1.21/0.56  0.9027   0.9004   0.9041   2.51        0.04
-C12      nand2  3.43/0.56, 1.23/0.56  0.9281   0.9276   0.9267   2.71        0.04
-C13      nand2  2.74/0.56, 1.23/0.56  0.9533   0.9547   0.9491   2.93        0.03
-C14      nand2  2.19/0.56, 1.23/0.56  0.9784   0.9820   0.9709   3.16        0.03
-C15      nand2  1.77/0.56, 1.24/0.56  1.0038   1.0099   0.9928   3.40        0.03
-C16      nand2  1.44/0.56, 1.25/0.56  1.0290   1.0377   1.0146   3.65        0.02
-C17      nand2  1.18/0.56, 1.26/0.56  1.0538   1.0651   1.0359   3.90        0.02
-C18      nand2  1.11/0.56, 1.5/0.56   1.0789   1.0927   1.0573   3.87        0.02
-C19      nand2  1.11/0.56, 1.96/0.56  1.1036   1.1194   1.0787   3.68        0.02
-C20      nand2  1.11/0.56, 2.63/0.56  1.1289   1.1461   1.1009   3.44        0.02
-C21      nand2  1.11/0.56, 3.58/0.56  1.1540   1.1733   1.1231   3.12        0.02
-CTL      nor2   1/0.5, 6.13/0.5       0.8881   0.8931   0.8844   3.22        0.48
-replica  nand2  1.11/0.56, 3.58/0.56  1.1540   1.1733   1.1231   as C21      0.02
-=======  =====  ====================  =======  =======  =======  ==========  =========
+=======  =====  =======================  =======  =======  =======  ==========  ==========  =========
+Cell     Kind   Gate wn/ln, wp/lp        tt       ss       ff       Sigma (mV)  GATE (fF)   PD (nA)
+=======  =====  =======================  =======  =======  =======  ==========  ==========  =========
+C1       inv    13.35/0.35, 1.41/0.71    0.6499   0.6266   0.6819   1.86        6.11        0.04
+C2       inv    31.99/0.62, 2.16/0.35    0.6751   0.6556   0.7019   1.24        8.17        0.04
+C3       inv    20.69/0.62, 2.16/0.35    0.7001   0.6829   0.7241   1.45        6.77        0.04
+C4       inv    14.01/0.62, 2.17/0.35    0.7249   0.7099   0.7461   1.68        5.93        0.04
+C5       inv    10.04/0.62, 2.11/0.35    0.7501   0.7356   0.7701   1.97        5.43        0.04
+C6       inv    7.3/0.62, 2.09/0.35      0.7751   0.7621   0.7926   2.28        5.09        0.04
+C7       inv    5.53/0.62, 2.11/0.35     0.8001   0.7891   0.8146   2.59        4.87        0.04
+C8       inv    4.27/0.62, 2.11/0.35     0.8249   0.8159   0.8364   2.95        4.71        0.04
+C9       inv    3.37/0.62, 2.11/0.35     0.8499   0.8429   0.8581   3.33        4.60        0.04
+C10      inv    3.72/0.91, 2.38/0.35     0.8751   0.8704   0.8786   3.14        4.67        0.04
+C11      nand2  14.71/0.41, 3.3/0.41     0.9001   0.8956   0.9046   2.60        7.09        0.11
+C12      nand2  11.91/0.41, 3.36/0.41    0.9251   0.9221   0.9271   2.81        6.82        0.09
+C13      nand2  9.62/0.41, 3.36/0.41     0.9499   0.9481   0.9499   3.01        6.59        0.08
+C14      nand2  7.85/0.41, 3.36/0.41     0.9749   0.9746   0.9726   3.20        6.40        0.07
+C15      nand2  6.48/0.41, 3.38/0.41     1.0001   1.0011   0.9951   3.40        6.27        0.07
+C16      nand2  5.35/0.41, 3.41/0.41     1.0249   1.0274   1.0176   3.60        6.16        0.06
+C17      nand2  4.36/0.41, 3.43/0.41     1.0501   1.0546   1.0401   3.85        6.06        0.06
+C18      nand2  4.18/0.41, 4.09/0.41     1.0749   1.0809   1.0624   3.84        6.24        0.06
+C19      nand2  4.31/0.41, 5.33/0.41     1.1001   1.1071   1.0854   3.70        6.59        0.06
+C20      nand2  4.55/0.41, 7.18/0.41     1.1251   1.1334   1.1086   3.55        7.17        0.06
+C21      nand2  4.79/0.41, 9.76/0.41     1.1499   1.1591   1.1319   3.42        7.98        0.06
+CTL      nor3   2/0.35, 18.08/0.35       0.8874   0.8866   0.8904   2.64        7.72        0.12
+replica  nand2  4.79/0.41, 9.76/0.41     1.1499   1.1591   1.1319   as C21      7.98        0.06
+=======  =====  =======================  =======  =======  =======  ==========  ==========  =========
 
-Every VIN pull-up is pfet_01v8_lvt. The column's standby current is
-1.49 nA at ff 85 C, against the analog part's share of 0.5 uA at ff 85 C
+Every VIN pull-up is pfet_01v8_lvt. Every gate spreads by at most 3.85 mV
+one sigma, within the 4.2 mV bound. The column's standby current is
+1.33 nA at ff 85 C, against the analog part's share of 0.5 uA at ff 85 C
 (architecture, section 4.7).
+
+The GATE net carries 4.6 to 8.2 fF of wiring, against the 1 fF that the
+plan aims at for the wire from the gate to its booster. It grows with the
+gate's width, from 4.60 fF on C9, whose nfet is 3.37 um wide, to 8.17 fF
+on C2, whose nfet is 31.99 um wide.
 
 6. Levels after extraction
 ==========================
 
-``make gates`` reads each cell's level where OUT rises through half the
-supply on a DC sweep of VIN in 0.25 mV steps, on three netlists at each
-corner: the size table's own schematic (each gate with the study's plain
-booster), the cell's schematic and the extracted cell. The cell's schematic
-and the extracted cell agree within 0.1 mV at every corner, since a DC
-level does not see the wiring capacitance. The table's level and the
-extracted one are listed below, with the largest difference over the three
-corners.
+``make gates`` reads each cell's level at each corner on three netlists:
+the size table as the drawn-bank study reads it, the cell's schematic and
+the extracted cell. The study and ``make gates`` read a level where GATE
+crosses the switching point of the cell's own first booster stage on a DC
+sweep of VIN in 0.25 mV steps, since the chain's gain then takes OUT
+through half the supply there. The table's level and the extracted one are
+listed below, with the largest difference over the three corners.
 
 =======  ========  ========  ========  ========  ========  ========  ===========
 Cell     tt table  tt drawn  ss table  ss drawn  ff table  ff drawn  Worst (LSB)
 =======  ========  ========  ========  ========  ========  ========  ===========
-C1       0.6501    0.6505    0.6303    0.6310    0.6787    0.6789    +0.028
-C2       0.6750    0.6754    0.6560    0.6569    0.7002    0.7005    +0.033
-C3       0.7002    0.7007    0.6835    0.6844    0.7226    0.7229    +0.034
-C4       0.7251    0.7256    0.7100    0.7109    0.7453    0.7456    +0.036
-C5       0.7500    0.7506    0.7369    0.7379    0.7674    0.7677    +0.039
-C6       0.7748    0.7754    0.7648    0.7658    0.7878    0.7881    +0.043
-C7       0.8005    0.8012    0.7921    0.7933    0.8107    0.8111    +0.046
-C8       0.8256    0.8263    0.8189    0.8201    0.8329    0.8333    +0.049
-C9       0.8504    0.8512    0.8456    0.8469    0.8547    0.8552    +0.052
-C10      0.8756    0.8764    0.8702    0.8717    0.8797    0.8802    +0.058
-C11      0.9000    0.9027    0.8973    0.9004    0.9016    0.9041    +0.123
-C12      0.9252    0.9281    0.9244    0.9276    0.9240    0.9267    +0.128
-C13      0.9503    0.9533    0.9513    0.9547    0.9463    0.9491    +0.134
-C14      0.9752    0.9784    0.9786    0.9820    0.9679    0.9709    +0.139
-C15      1.0005    1.0038    1.0063    1.0099    0.9897    0.9928    +0.144
-C16      1.0256    1.0290    1.0340    1.0377    1.0113    1.0146    +0.149
-C17      1.0503    1.0538    1.0613    1.0651    1.0325    1.0359    +0.153
-C18      1.0753    1.0789    1.0889    1.0927    1.0539    1.0573    +0.154
-C19      1.1000    1.1036    1.1155    1.1194    1.0752    1.0787    +0.154
-C20      1.1253    1.1289    1.1423    1.1461    1.0974    1.1009    +0.153
-C21      1.1501    1.1540    1.1693    1.1733    1.1193    1.1231    +0.162
-CTL      0.8877    0.8881    0.8922    0.8931    0.8843    0.8844    +0.035
-replica  1.1501    1.1540    1.1693    1.1733    1.1193    1.1231    +0.162
+C1       0.6499    0.6499    0.6266    0.6266    0.6819    0.6819    +0.000
+C2       0.6751    0.6751    0.6556    0.6556    0.7019    0.7019    +0.000
+C3       0.7001    0.7001    0.6829    0.6829    0.7241    0.7241    +0.000
+C4       0.7249    0.7249    0.7099    0.7099    0.7461    0.7461    +0.000
+C5       0.7501    0.7501    0.7356    0.7356    0.7701    0.7701    +0.000
+C6       0.7751    0.7751    0.7621    0.7621    0.7926    0.7926    +0.000
+C7       0.8001    0.8001    0.7891    0.7891    0.8146    0.8146    +0.000
+C8       0.8249    0.8249    0.8159    0.8159    0.8364    0.8364    +0.000
+C9       0.8499    0.8499    0.8429    0.8429    0.8581    0.8581    +0.000
+C10      0.8751    0.8751    0.8704    0.8704    0.8786    0.8786    +0.000
+C11      0.9001    0.9001    0.8956    0.8956    0.9046    0.9046    +0.000
+C12      0.9251    0.9251    0.9221    0.9221    0.9271    0.9271    +0.000
+C13      0.9499    0.9499    0.9481    0.9481    0.9499    0.9499    +0.000
+C14      0.9749    0.9749    0.9746    0.9746    0.9726    0.9726    +0.000
+C15      1.0001    1.0001    1.0011    1.0011    0.9951    0.9951    +0.000
+C16      1.0249    1.0249    1.0274    1.0274    1.0176    1.0176    +0.000
+C17      1.0501    1.0501    1.0546    1.0546    1.0401    1.0401    +0.000
+C18      1.0749    1.0749    1.0809    1.0809    1.0624    1.0624    +0.000
+C19      1.1001    1.1001    1.1071    1.1071    1.0854    1.0854    +0.000
+C20      1.1251    1.1251    1.1334    1.1334    1.1086    1.1086    +0.000
+C21      1.1499    1.1499    1.1591    1.1591    1.1319    1.1319    +0.000
+CTL      0.8874    0.8874    0.8866    0.8866    0.8904    0.8904    +0.000
+replica  1.1499    1.1499    1.1591    1.1591    1.1319    1.1319    +0.000
 =======  ========  ========  ========  ========  ========  ========  ===========
 
-C12 to C21 and the replica stand more than 0.125 LSB above the table, by
-up to 0.162 LSB (4.1 mV, C21 at ss). The cause is the booster of the
-NAND-type cells. Its pfets are drawn at L = 0.35 um against leakage
-(section 1), and a pfet_01v8 at that length has a higher threshold than at
-0.15 um, so the booster switches lower than the table's inverter. An
-ngspice probe of the two boosters alone, outside the project's code, put
-their switching points at 0.75 V and 0.89 V at tt 27 C. No pfet_01v8 width
-up to 6 um at L = 0.35 um, and no weaker nfet, brought the drawn booster
-above 0.81 V in that probe, and the same probe leaked 0.38 uA a micron
-through a pfet_01v8_lvt at L = 0.35 um at ff 85 C, so the
-difference is listed rather than drawn away. It moves C11 to C21 together:
-neighbours within the NAND-type half part by at most 0.01 LSB more than in
-the table, code 10 widens by 0.065 to 0.081 LSB, and the replica moves with
-C21, so that node B follows. Sizing the NAND-type half again with the drawn
-booster in the gate-bank study would take it back, and the pending row
-``brief:adc5:tgcomp`` carries it.
+Every extracted level equals the table's to the last printed digit, 0.1 mV, at
+all three corners, within the 0.125 LSB that the plan allows. A DC level
+does not see the wiring capacitance, and the table is now read on the same
+drawn chain, so the offset of up to 0.162 LSB that the plain table booster
+left on the first drawn cells is gone.
 
 7. Control gate and mismatch
 ============================
@@ -304,50 +328,51 @@ below, in LSB.
 ======  ========  ======  ======  =========
 Corner  Above T9  To T10  To T11  Below T12
 ======  ========  ======  ======  =========
-tt      1.479     0.468   0.585   1.599
-ss      1.847     0.859   0.290   1.379
-ff      1.168     0.166   0.788   1.692
+tt      1.500     0.490   0.510   1.509
+ss      1.750     0.650   0.360   1.420
+ff      1.290     0.470   0.570   1.470
 ======  ========  ======  ======  =========
 
-CTL stays inside T9 + 0.125 LSB to T12 - 0.125 LSB at every corner, by at
-least 1.17 LSB over T9 and 1.38 LSB under T12 (design review, R5). It comes
-within 0.17 LSB of T10 at ff and 0.29 LSB of T11 at ss.
+CTL stays inside T9 + 0.25 LSB to T12 - 0.25 LSB at every corner, by at
+least 1.29 LSB over T9 and 1.42 LSB under T12 (design review, R8). It comes
+within 0.36 LSB of T11 at ss. At the other points and crossings the
+gate-bank study reads it on the drawn schematics (gate-bank study,
+section 17).
 
 The ``tg_mismatch`` bench reads the extracted C21 and the replica on one
 sweep, in each of 40 tt_mm samples with signoff's fixed seeds, then sets
 MC_MM_SWITCH to 0 and reads C21 again, so that the shift is taken from the
 same cell in the same run. Its figures are listed below. The row's figure
-is signoff's, and the statistics of C21 less the replica are read from the
-post logs of the same 40 sample runs.
+is signoff's, and the statistics of the two figures are read from the post
+logs of the same 40 sample runs.
 
 ==============================  ===============================  ==================
 Figure                          40 samples at tt 27 C            Row
 ==============================  ===============================  ==================
-C21 shift, mean and one sigma   -0.49 and 3.12 mV                ..
-C21 shift, mean +- 3 sigma      -9.86 to 8.88 mV                 gate_mismatch, met
-C21 less replica, mean, sigma   -1.00 and 5.09 mV                ..
-C21 less replica, extremes      -12.27 and 11.63 mV              ..
+C21 shift, mean and one sigma   -0.25 and 3.45 mV                ..
+C21 shift, mean +- 3 sigma      -10.61 to 10.12 mV               gate_mismatch, met
+C21 less replica, mean, sigma   -0.07 and 4.07 mV                ..
+C21 less replica, extremes      -8.80 and 9.30 mV                ..
 ==============================  ===============================  ==================
 
 The gate_mismatch row holds within 12.5 mV. The spread of C21 less the
-replica, 5.09 mV one sigma, is 1.63 times C21's own and 0.2 LSB, which the
-seam budget of the architecture, section 4.4, does not list as an entry of
-its own.
+replica, 4.07 mV one sigma, is 1.18 times C21's own and 0.16 LSB.
 
 8. Standby
 ==========
 
 ``make gates`` wires the extracted column as in the converter, with PD
 high, each cell on a supply of its own, at ff 85 C with low passives. Each
-cell's current is listed in section 5, and the column draws 1.49 nA in
+cell's current is listed in section 5, and the column draws 1.33 nA in
 all. The devices that hold off a supply are found on an operating point of
 the schematic netlists at VIN = 1.025 V, as every device with half the
 supply or more across it, which picks one device in each leakage path.
 Each such device is then simulated alone at its terminal voltages, and
 every one of them is listed, with the current it draws alone, in the PD
-leakage list of the converter.
+leakage list of the converter. All three booster stages of every cell are
+among them.
 
-For C21 the cell draws 0.021 nA and its blocking devices alone 0.020 nA,
+For C21 the cell draws 0.054 nA and its blocking devices alone 0.050 nA,
 which ``make gates`` checks within 20 %. The replica is listed with C21.
 
 9. Settling
@@ -364,28 +389,27 @@ in ns.
 =======  ======  =======  =======  ======  =======
 Cell     Rising  Falling  Cell     Rising  Falling
 =======  ======  =======  =======  ======  =======
-C1       4.92    12.26    C12      7.79    5.32
-C2       4.79    9.90     C13      7.63    5.55
-C3       4.75    8.91     C14      7.76    5.87
-C4       4.79    8.49     C15      8.04    6.23
-C5       5.04    8.42     C16      8.44    6.64
-C6       5.33    8.48     C17      8.96    7.13
-C7       5.70    8.74     C18      8.75    6.81
-C8       6.15    9.19     C19      8.31    6.25
-C9       6.67    9.86     C20      8.02    5.77
-C10      7.85    11.82    C21      7.81    5.41
-C11      8.85    5.18     CTL      5.19    4.84
+C1       1.88    6.08     C12      5.04    1.85
+C2       2.42    4.64     C13      4.84    1.85
+C3       2.31    4.16     C14      4.75    1.89
+C4       2.22    3.88     C15      4.75    1.91
+C5       2.25    3.86     C16      4.75    1.94
+C6       2.28    3.81     C17      4.79    1.99
+C7       2.31    3.83     C18      4.73    1.94
+C8       2.39    3.94     C19      4.65    1.86
+C9       2.49    4.14     C20      4.58    1.78
+C10      2.60    4.61     C21      4.54    1.72
+C11      5.70    1.85     CTL      3.48    2.80
 =======  ======  =======  =======  ======  =======
 
-The slowest cell is C1, which settles 12.26 ns after VIN falls past it
-from the top of the range, against the plan's 5 ns. The same runs on the
-cells' schematic netlists, whose devices carry no diffusion areas, gave
-6.13 ns for C1, and on the extracted netlists with their wiring
-capacitances taken out 7.57 ns. Those two runs used the same code with
-the netlist folder changed. About 7 fF of wiring on the gate's output node
-and the junctions together double the time in which the weak threshold
-gate pulls that node past the booster's switching point. Every cell misses
-5 ns in at least one direction.
+Three steps miss 5 ns: C1 falling in 6.08 ns, C11 rising in 5.70 ns and
+C12 rising in 5.04 ns. Each is a release from standby. C1 leaves standby
+slowest, because near 0.63 V its nfets are driven least past their
+threshold. C11 and C12 wait for CTL, which their steps pass by only 0.86
+and 1.92 LSB at ss, before UPPER releases them. LOWER itself settles in 3.48 ns and
+2.80 ns. The same column at the first drawn sizes took up to 12.26 ns for
+C1, and the first try of the drawn-bank study 10.86 ns for C10
+(gate-bank study, section 15).
 
 10. Checks and tests
 ====================
@@ -394,30 +418,36 @@ The figures of this datasheet are product code with tests in
 ``tests/test_gates.py``: each limit is tried just inside and just past it,
 each worst-case pick with unequal values in both orders, and each reader
 with a missing or garbled input, which fails. ``make gates`` fails on two
-self-checks. The extracted DC level of ``tgcomp_21`` at tt, 1.15397 V, is
-compared within 0.5 mV with a second simulation, a ramp of VIN over 20 mV
-in 2 us on its schematic carrying the extracted capacitances as
-written-in capacitors, read from the written wave where OUT first rises
-through half the supply, 1.15408 V, in ``make gates`` on commit 75d01c4.
-The standby current of ``tgcomp_21``
-is compared with the sum of its blocking devices simulated alone
-(section 8). Unmet design figures are printed with their count and do not
-fail the command, since ``signoff/pending`` lists them.
+self-checks and on any settling miss that ``signoff/pending`` does not
+list under the cell's row by its name. The extracted DC level of
+``tgcomp_21`` at tt, 1.14987 V, is compared within 0.5 mV with a second
+simulation, a ramp of VIN over 20 mV in 2 us on its schematic carrying the
+extracted capacitances as written-in capacitors, read from the written wave
+where OUT first rises through half the supply, 1.15003 V. The schematic
+does not name the nodes inside the folded series stacks, so their 0.368 fF
+is left out of that ramp and counted, up to 1 fF, which at the ramp's
+10 mV/us draws 10 pA. The standby current of ``tgcomp_21`` is compared with
+the sum of its blocking devices simulated alone (section 8). Unmet design
+figures are printed with their count and do not fail the command, since
+``signoff/pending`` lists them.
 
 11. Left open
 =============
 
-The misses below stand in ``signoff/pending``, under ``brief:adc5:tgcomp``
-and ``brief:adc5:ctlgate``.
+The misses below stand in ``signoff/pending``, under ``brief:adc5:tgcomp``.
 
-- Every cell settles slower than 5 ns at ss 85 C, C1 in 12.26 ns
-  (section 9). The gate-bank study sized the bank on netlists without
-  junction areas or wiring.
-- C12 to C21 and the replica read 0.128 to 0.162 LSB above the size table
-  (section 6).
-- The gate-bank study's own misses stay: neighbours part by up to 0.58 LSB
-  at ff 85 C, code 0 is missing at 85 C, and codes 21 to 30 widen at
-  ss -40 C.
+- C1 falling, C11 rising and C12 rising settle in 6.08, 5.70 and 5.04 ns
+  at ss 85 C, past 5 ns (section 9), after three tries of the drawn-bank
+  study (gate-bank study, section 15).
+- The GATE net carries 4.6 to 8.2 fF of wiring against the plan's 1 fF
+  (section 5).
+- The bank draws 1.290 mW on average over a uniform input at tt 27 C,
+  past its 1.2 mW share, and the plan's remedy, the replica enabled for a
+  few cycles of each tracking window, is not built (gate-bank study,
+  section 18).
+- The gate-bank study's own misses stay: neighbours part by up to
+  0.52 LSB at ff 85 C and 0.64 LSB at ss -40 C 1.71 V, code 0 is missing
+  at 85 C, and codes 21 to 30 widen at ss -40 C.
 - Levels after extraction are read at the three corners of the
-  specification only, not at the other points and crossings of the
-  gate-bank study.
+  specification only, and at the other points and crossings on the drawn
+  schematics of the study.

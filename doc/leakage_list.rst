@@ -14,39 +14,43 @@ standby run has been made.
 
 The plan draws every device that blocks a supply at L >= 0.35 um
 (architecture, section 4.3), because a pfet_01v8 at L = 0.15 um leaks about
-40 nA a micron at ff 85 C. The gate cells keep that rule for their pfets.
-Their booster and LOWER nfets that block a supply stay at the table's
-L = 0.15 um, where they leak 0.03 to 0.1 nA each. Drawing them long would
-move the boosters further from the table's, and it was not tried. That
-departure from the rule is carried by the pending row
-``brief:adc5:tgcomp``.
+40 nA a micron at ff 85 C. The gate cells keep that rule for every device
+of the booster chain, the control gate's driver and LOWER and UPPER, so
+that all three booster stages of each cell stand in the list below.
 
 2. Gate cells
 =============
 
-The 23 gate cells were read by ``make gates`` on commit f55ad8d, with the
+The 23 gate cells were read by ``make gates`` on commit 10d7fbf, with the
 column wired as in the converter and PD high (gate cells, section 8). Each
 device below has half the supply or more across it at VIN = 1.025 V, on an
 operating point of the schematic netlists, and was then simulated alone at
-its terminal voltages. A right dummy is the end dummy of a primitive row
-whose drain is the gate's output.
+its terminal voltages. A dummy is the end dummy of a primitive row whose
+drain is the stage's output, and each device of a folded gate is listed
+with its two halves.
 
-================  =============================================  ===================  ===============
-Cells             Device                                         Size (um)            Alone (nA)
-================  =============================================  ===================  ===============
-C1                gate VIN pfet_01v8_lvt, the right pfet dummy   1/1                  0.004, 0.002
-C2 to C10         gate standby pfet, the right pfet dummy        1 to 1.2 at >= 0.5   0.001, 0.002
-C1 to C10, CTL    booster input nfet, the right nfet dummy       0.84/0.15            0.031 each
-C11 to C21        gate upper VIN nfet, the right nfet dummy      1.11 to 4.25/0.56    0.007 to 0.018
-C11 to C21        booster input and standby pfets                2.33/0.35            0.002 each
-CTL               gate standby pfet, the right pfet dummy        6.13/0.5             0.001, 0.002
-CTL               drive input and standby pfets                  4.67/0.35            0.002 each
-CTL               LOWER input and standby nfets, two halves      2/0.15               0.098 each
-CTL               UPPER standby pfet and dummy, two halves       9.33/0.35            0.001, 0.002
-================  =============================================  ===================  ===============
+================  ===============================================  ===================  ===============
+Cells             Device                                           Size (um)            Alone (nA)
+================  ===============================================  ===================  ===============
+C1 to C10         stage 1 nfet and its dummy                       0.84/0.35            0.007 each
+C1 to C10         stage 2 pfet and its dummy                       1.68/0.35            0.002 each
+C1 to C10         stage 3 nfet and its dummy                       1/0.35               0.007 each
+C1                gate series standby pfet, two halves             0.705/0.71           0.001 each
+C2 to C10         gate series standby pfet, two halves             1.045 to 1.19/0.35   0.001 each
+C11 to C21        stage 1 pfet and its dummy                       0.84/0.35            0.002 each
+C11 to C21        stage 2 nfet and its dummy                       0.84/0.35            0.007 each
+C11 to C21        stage 3 pfet and its dummy                       2/0.35               0.002 each
+C11 to C21        gate upper VIN nfet, two halves                  2.09 to 7.355/0.41   0.013 to 0.035
+CTL               booster nfet and its dummy                       0.42/0.35            0.012 each
+CTL               drive pfet and its dummy                         4.67/0.35            0.002 each
+CTL               LOWER nfet, two halves in each of two stages     2.335/0.35           0.013 each
+CTL               UPPER standby pfet, two halves in each stage     4.665/0.35           0.001 each
+CTL               gate series standby pfet, two halves             9.04/0.35            0.001 each
+================  ===============================================  ===================  ===============
 
-The extracted column draws 1.49 nA in all, the largest of VIN at 0.625,
-1.025 and 1.425 V, and ``ctlgate`` alone 0.48 nA.
+The replica is listed with C21. The extracted column draws 1.33 nA in all,
+the largest of VIN at 0.625, 1.025 and 1.425 V, and ``ctlgate`` alone
+0.12 nA.
 
 3. Blocks not listed yet
 ========================

@@ -73,7 +73,7 @@ on a fresh machine.
 | `make views`                                              | renews the committed xschem views and bench decks after a generator change                                                                               |
 | `make balance`                                            | checks the drain capacitance balance of the extracted latch pairs                                                                                        |
 | `make taps`                                               | checks the tap ratio and current of the extracted ladder segments                                                                                        |
-| `make gates`                                              | runs the extracted gate cells for their levels, CTL margins, standby currents, leakage list and settling, with two self-checks (gate cells, sections 5 to 10) |
+| `make gates`                                              | runs the extracted gate cells for their levels, CTL margins, standby currents, leakage list and settling, with two self-checks, and fails on a settling miss that `signoff/pending` does not list (gate cells, sections 5 to 10) |
 | `make digital`                                            | hardens the digital block from `rtl/digital.v` into `build/digital` and writes its views                                                                 |
 | `make digital-views`                                      | renews the committed views of the digital block in `views/digital/`                                                                                      |
 | `make leakage`                                            | estimates the PD leakage of the routed digital block from the kit's ff Liberty                                                                           |
@@ -81,6 +81,7 @@ on a fresh machine.
 | `make clean`                                              | removes `build/`                                                                                                                                         |
 | `python3 -m mouse_ladder.studies.bank`                    | sizes the gate bank, runs every figure of the gate-bank study and writes `mouse_ladder/studies/gate_sizes.toml`                                          |
 | `python3 -m mouse_ladder.studies.bank --reuse`            | runs the same from the shape search that the last run kept in `build/study/bank/`                                                                        |
+| `python3 -m mouse_ladder.studies.drawn`                   | sizes the gate bank again on its drawn cells, up to three tries, and writes `mouse_ladder/studies/gate_sizes.toml`; `--control-width` sets CTL's widths before tuning (gate-bank study, sections 14 to 19) |
 | `python3 -m mouse_ladder.studies.study`                   | sizes the first gate table of the seam study (section 2) into `build/study/seam_gate_sizes.toml`                                                         |
 | `python3 -m mouse_ladder.studies.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
 | `python3 -m mouse_ladder.studies.seam mismatch`           | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
@@ -101,13 +102,14 @@ any of them fails. The plan gives the whole run 60 minutes on two cores
 
 No run of the project is stopped by a clock. ngspice, xschem, Magic and the
 digital flow run until they end, and a tool that hangs is left to CI's own
-time limit, which fails the run. Three loops of the sizing studies repeat on
+time limit, which fails the run. Four loops of the sizing studies repeat on
 their own results, and each is bounded by a count. The gate tuning of
 `mouse_ladder.studies.study`, which the gate-bank study shares, raises an
 error after `TUNE_ROUNDS` sweeps (24), where the widest tuning that the study
 can set, from 0.42 um to 7.99 um, takes 13 in its test. The gate-bank study
 scales a run of gates for matching at most `SCALINGS` times (3) and tries at most
-`SETTLE_TRIES` banks (5) for settling, and prints every attempt.
+`SETTLE_TRIES` banks (5) for settling, and prints every attempt. The drawn
+study draws, extracts and settles at most `TRIES` banks (3).
 
 `JOBS`, the build, the studies and the test pools take their number of
 workers from the CPUs in the process's affinity mask, so `taskset -c 0,1`
@@ -164,7 +166,7 @@ The folders are listed below.
 | `mouse_ladder/primitives/` | primitive generators and the instance table of prims                                                               |
 | `mouse_ladder/cells/`      | converter cells, their instance table, the comparator's floorplan and the gate cells' column                       |
 | `mouse_ladder/measure/`    | own checks and bench writers, the figures that benches and sign-off print                                          |
-| `mouse_ladder/studies/`    | sizing studies (threshold, seam, trim, kick) and the size tables that they write                                   |
+| `mouse_ladder/studies/`    | sizing studies (threshold, seam, trim, kick, gate bank, drawn bank) and the size tables that they write            |
 | `mouse_ladder/flow/`       | size checks, layout and schematic writers and the ngspice runner that the layers share                             |
 | `xschem/`                  | generated schematics and symbols, committed views                                                                  |
 | `benches/`                 | bench decks, written from the instance table and the comparator's and gate cells' bench writers                    |
