@@ -656,8 +656,10 @@ try 2.
 ====================
 
 The committed size table, ``mouse_ladder/studies/gate_sizes.toml``, holds
-the sizes of try 2 and the levels that its first try printed, written by
-the study's own table writer. It is listed below. Every VIN pull-up is
+the sizes and tt levels of try 2 as its run printed them. The run stopped
+in try 3 before it wrote a table, so the table was written from those
+printed figures with the study's own table writer, ``study.write_table``,
+and its head says so. It is listed below. Every VIN pull-up is
 pfet_01v8_lvt. The 27 C column is the level at tt where GATE crosses the
 drawn first booster stage, and the drift runs from -40 to 85 C at tt.
 
