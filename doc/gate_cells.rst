@@ -198,7 +198,10 @@ so the rails of stacked cells join by abutment. The signal ports leave the
 left edge in m3 at the same heights in every cell, one slot each, counted
 down from the top in the order of section 2. With the committed table the
 tallest cell is ``tgcomp_2``, whose 31.99 um nfet stands in two folded
-halves, and the pitch is 30.15 um.
+halves, and the pitch, the outer height of the ring, is 29.9 um. The p+
+implant of the ring reaches 0.125 um past it at the top and the bottom,
+so the cells' GDS boxes below are 30.15 um tall and stacked cells overlap
+on that implant.
 
 The cell sizes of the layouts that ``signoff run signoff/adc5.toml`` signed
 off in DRC and LVS on commit 10d7fbf are listed below.
@@ -212,7 +215,7 @@ Cell                  Width (um)   Height (um)  Area (um2)
 ``tgcomp_11`` to 21   24.61        30.15        741.99 each
 ``ctlgate``           42.73        30.15        1288.31
 ``replica``           24.61        30.15        741.99
-column, 23 cells      42.73 most   693.45       17235.87
+column, 23 cells      42.73 most   687.95       17235.87 in all
 ====================  ===========  ===========  ============
 
 ``ctlgate`` is the one wide cell, and it stands between C10 and C11 by its

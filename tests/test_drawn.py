@@ -62,8 +62,14 @@ def test_slowest_refuses_a_missing_step():
         drawn.slowest({"a": {"rising": 1e-9}}, ["a"])
 
 
+def roomy_bank():
+    """A bank whose every gate can still take a factor of two."""
+    return [(name, Sizing("inv" if index <= 10 else "nand2", 2.0, 1.0, 1.0, 1.0, True))
+            for index, name in enumerate(drawn.GATES, 1)]
+
+
 def test_next_bank_speeds_up_only_the_runs_that_missed():
-    named = drawn.start()
+    named = roomy_bank()
     settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
     settles["tgcomp_4"]["falling"] = 6e-9
     found, factors = drawn.next_bank(named, settles)
@@ -74,7 +80,7 @@ def test_next_bank_speeds_up_only_the_runs_that_missed():
 
 
 def test_next_bank_scales_a_run_just_past_the_sigma_bound_for_matching():
-    named = drawn.start()
+    named = roomy_bank()
     settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
     spreads = {name: 3e-3 for name, _ in named}
     spreads["tgcomp_1"] = bank.SIGMA_BOUND
@@ -89,7 +95,7 @@ def test_next_bank_scales_a_run_just_past_the_sigma_bound_for_matching():
 
 
 def test_next_bank_takes_the_root_of_a_factor_that_cannot_be_tuned():
-    named = drawn.start()
+    named = roomy_bank()
     settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
     settles["tgcomp_1"]["falling"] = 8e-9
     wanted = 8 / 5 * drawn.MARGIN
@@ -105,7 +111,7 @@ def test_next_bank_takes_the_root_of_a_factor_that_cannot_be_tuned():
 
 
 def test_next_bank_keeps_a_run_that_no_factor_can_tune():
-    named = drawn.start()
+    named = roomy_bank()
     settles = {name: {"rising": 3e-9, "falling": 4e-9} for name, _ in named}
     settles["tgcomp_1"]["falling"] = 8e-9
     calls = []

@@ -162,7 +162,8 @@ def test_a_tall_cell_sets_the_pitch_of_the_whole_column():
     tgcomp.layout("tall", pitched["tgcomp_2"][1])
     with pytest.raises(FloorplanError, match="too small"):
         tgcomp.layout("tall", dataclasses.replace(pitched["tgcomp_2"][1], pitch=tgcomp.height(tall) - 200))
-    assert {params.pitch for _, params in instances.pitched(found).values()} == {column.PITCH}
+    heights = [instances.GENERATORS[generator].height(params) for generator, params in found.values()]
+    assert {params.pitch for _, params in instances.pitched(found).values()} == {max(heights)}
 
 
 def test_every_column_cell_has_the_pitch_and_its_ports_in_the_same_slots():

@@ -323,5 +323,10 @@ def test_committed_seam_gate_simulates_at_its_recorded_level():
 
     entries = {entry["name"]: entry for entry in tomllib.loads(study.TABLE.read_text())["gate"]}
     (_, _, sizing), = [row for row in study.load_table() if row[0] == "tgcomp_21"]
-    assert study.run([sizing], 27)[0] == pytest.approx(entries["tgcomp_21"]["vgth_27"], abs=0.0002)
+
+    # The drawn-bank study records each level where GATE crosses the drawn first booster stage.
+    from mouse_ladder.studies import drawn
+
+    found = drawn.levels([("tgcomp_21", sizing)], [drawn.NOMINAL], jobs=1)[drawn.NOMINAL][0]
+    assert found == pytest.approx(entries["tgcomp_21"]["vgth_27"], abs=0.0002)
     assert abs(entries["tgcomp_21"]["vgth_27"] - 1.15) <= study.WINDOW
