@@ -605,7 +605,9 @@ levels, f is taken down to its square root, at most twice. CTL keeps its
 lengths and widens by the time LOWER took over 2.5 ns, half of the aim,
 because every release from standby waits for it. The study stops when a
 try meets 5 ns or after three tries, and writes the table of the try with
-the least slowest step.
+the least slowest step. A try after the first that cannot be judged ends
+the run with the tries before it, whose table is still written, and the
+run prints the stop and returns 1.
 
 15. Drawn tries
 ===============

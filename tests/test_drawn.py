@@ -8,6 +8,7 @@ import pytest
 
 from mouse_ladder.cells import instances
 from mouse_ladder.flow import sizes
+from mouse_ladder.measure import gates
 from mouse_ladder.studies import bank, drawn, study
 from mouse_ladder.studies.study import Sizing
 
@@ -220,3 +221,42 @@ def test_control_shapes_are_nor_type_with_lvt_pull_ups():
     shapes = drawn.control_shapes()
     assert {shape.family for shape in shapes} == {"nor"} and all(shape.lvt for shape in shapes)
     assert min(shape.lp for shape in shapes) >= drawn.LVT_SHORTEST
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def test_a_try_that_stops_leaves_the_table_of_the_tries_before_it(monkeypatch, tmp_path, capsys):
+    named = roomy_bank()
+    settles = {name: {"rising": 3e-9, "falling": 6e-9} for name in list(drawn.GATES) + [drawn.CONTROL]}
+    first = {"named": named, "settles": settles, "sigma": {}, "levels": {}}
+    calls = []
+
+    def attempt(bank_named, index, jobs=None, control_width=1.0):
+        calls.append(index)
+        if index == 2:
+            raise gates.GateError("the run gave no second for 1 of 2, first rising")
+        return first
+
+    written = []
+    monkeypatch.setattr(drawn, "start", lambda path: named)
+    monkeypatch.setattr(drawn, "attempt", attempt)
+    monkeypatch.setattr(drawn, "detail", lambda item, index: None)
+    monkeypatch.setattr(drawn, "report", lambda tries: None)
+    monkeypatch.setattr(drawn, "next_bank", lambda *args, **kwargs: (named, {}))
+    monkeypatch.setattr(drawn, "CASES", [])
+    monkeypatch.setattr(drawn.study, "write_table", lambda path, rows, *args: written.append((path, rows)))
+    assert drawn.main(["--table", str(tmp_path / "t.toml"), "--tries", "3"]) == 1
+    assert calls == [1, 2] and len(written) == 1 and len(written[0][1]) == len(named)
+    assert "FAIL try 2 stopped" in capsys.readouterr().out
+
+
+def test_a_first_try_that_stops_fails_the_run(monkeypatch, tmp_path):
+    def attempt(bank_named, index, jobs=None, control_width=1.0):
+        raise gates.GateError("no level")
+
+    monkeypatch.setattr(drawn, "start", lambda path: roomy_bank())
+    monkeypatch.setattr(drawn, "attempt", attempt)
+    monkeypatch.setattr(drawn.study, "write_table", lambda *args: pytest.fail("a table was written"))
+    assert drawn.main(["--table", str(tmp_path / "t.toml")]) == 1

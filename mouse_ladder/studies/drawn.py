@@ -574,6 +574,10 @@ def start(path=study.TABLE):
     return [(name, sizing) for name, _, sizing in study.load_table(path)]
 
 
+ERRORS = (DrawnError, bank.BankError, study.StudyError, sizes.SizeError, gates.GateError, seam.SeamError,
+          linearity.LinearityError, trim.TrimError)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mouse_ladder.studies.drawn")
     parser.add_argument("--table", default=str(study.TABLE), help="size table read first and written from the choice")
@@ -584,9 +588,19 @@ def main(argv=None):
     try:
         named = start(args.table)
         control_width = args.control_width
+        stopped = False
         tries = []
         for index in range(1, args.tries + 1):
-            item = attempt(named, index, args.jobs, control_width)
+            # A later try that cannot be judged ends the run with the tries before it, so that their
+            # table is still written; the stop is printed as a FAIL line and the run returns 1.
+            try:
+                item = attempt(named, index, args.jobs, control_width)
+            except ERRORS as error:
+                if not tries:
+                    raise
+                print(f"FAIL try {index} stopped: {error}\n")
+                stopped = True
+                break
             tries.append(item)
             detail(item, index)
             cell, sense, time = slowest(item["settles"], list(GATES) + [CONTROL])
@@ -615,11 +629,10 @@ def main(argv=None):
         study.write_table(Path(args.table), rows, "python3 -m mouse_ladder.studies.drawn",
                           lambda name: chain_of(name, dict(item["named"])[name]), bank.STANDBY_DRIVER)
         print(f"wrote {args.table}")
-    except (DrawnError, bank.BankError, study.StudyError, sizes.SizeError, gates.GateError, seam.SeamError,
-            linearity.LinearityError, trim.TrimError) as error:
+    except ERRORS as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if stopped else 0
 
 
 if __name__ == "__main__":
