@@ -100,6 +100,33 @@ def test_size_alone_takes_one_run_a_section(monkeypatch, tmp_path):
     assert len(runs) == len(sizes.SECTIONS)
 
 
+def test_gathering_inside_gathering_joins_the_outer_list(monkeypatch, tmp_path):
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("no run while gathering")
+    monkeypatch.setattr(sizes.spice, "run", refuse)
+    with sizes.gathering() as outer:
+        with sizes.gathering() as inner:
+            sizes.check_mos(*TYPICAL)
+        sizes.check_mos(*NO_MODEL_AT_SS)
+    assert inner is outer and outer == [TYPICAL, NO_MODEL_AT_SS]
+    with pytest.raises(AssertionError, match="no run"):
+        sizes.check_mos(*TYPICAL)
+
+
+def test_the_instance_table_runs_no_model_check_on_import(monkeypatch, tmp_path):
+    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a model check ran")
+    monkeypatch.setattr(sizes.spice, "run", refuse)
+    from mouse_ladder.cells import instances
+
+    found = instances.bank()
+    assert len({params.pitch for _, params in found.values()}) == 1
+
+
 def test_gathering_lists_sizes_without_a_run(monkeypatch, tmp_path):
     monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
 

@@ -4,6 +4,7 @@
 
 import dataclasses
 
+from ..flow import sizes
 from ..flow.sizes import SizeError
 from ..studies import study
 from . import ctlgate, dtcomp, tgcomp
@@ -65,7 +66,11 @@ def cells(sizings, boosters, driver):
 def pitched(found):
     """The cells with the height of the tallest, so that they stack by abutment in one column."""
     modules = {"tgcomp": tgcomp, "ctlgate": ctlgate}
-    pitch = max(modules[generator].height(params) for generator, params in found.values())
+
+    # Heights are read with the model checks listed, not run, since the build checks every size at once;
+    # run here they would simulate each size alone on every import of the instance table.
+    with sizes.gathering():
+        pitch = max(modules[generator].height(params) for generator, params in found.values())
     return {cell: (generator, dataclasses.replace(params, pitch=pitch)) for cell, (generator, params) in found.items()}
 
 

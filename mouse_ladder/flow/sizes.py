@@ -185,13 +185,17 @@ def prefetch(requests):
 
 @contextlib.contextmanager
 def gathering():
-    """Sizes that check_mos is asked for inside the block, listed instead of simulated."""
+    """Sizes that check_mos is asked for inside the block, listed instead of simulated.
+
+    Inside an outer block the sizes join the outer list, which is restored on leaving.
+    """
     global _gathered
-    _gathered = []
+    outer = _gathered
+    _gathered = [] if outer is None else outer
     try:
         yield _gathered
     finally:
-        _gathered = None
+        _gathered = outer
 
 
 def check_mos(device, w, l, names=("w", "l")):
