@@ -120,42 +120,43 @@ time-constant test took 769 s instead of 59 s. The build checks all device
 sizes in one ngspice run for each model section, which took a clean build on
 two cores from 399 s (commit 56c1d9e) to 20 s.
 
-The table below gives the time of each step of `.ci/run` on commit 5b67ba2,
-run from a clean clone with an empty HOME, once under `taskset -c 0,1` and
-once on all eight cores of this machine. Both runs passed. Earlier two-core
-runs took 255 s (commit d7d34f4) and 394 s (commit 4d05665) for the adc5
-sign-off, so a step may vary by a third between runs.
+The table below gives the time of each step of `.ci/run` on commit 3a06c32,
+run from two clean clones with an empty HOME at the same time, one under
+`taskset -c 0,1` and one under `taskset -c 2-7`, six cores of this machine.
+Both runs passed. The two-core run took 1391 s on commit 5b67ba2, before the
+gate cells grew a three-stage booster and wider gates, and a step may vary
+by a third between runs.
 
-| Step                               | Plan budget               | Two cores (s) | Eight cores (s) |
+| Step                               | Plan budget               | Two cores (s) | Six cores (s)   |
 |------------------------------------|---------------------------|---------------|-----------------|
-| install                            | 5 min, with the build     | 1             | 1               |
-| build                              |                           | 22            | 8               |
-| tests (`make test`)                | 5 min                     | 396           | 285             |
-| digital hardening                  | 10 min, with its sign-off | 112           | 73              |
-| `signoff run signoff/digital.toml` |                           | 88            | 41              |
-| `signoff run signoff/prims.toml`   | 10 min                    | 81            | 29              |
-| `signoff run signoff/adc5.toml`    | 30 min                    | 349           | 90              |
-| balance, taps and leakage          |                           | 39            | 26              |
-| gate cells (`make gates`)          |                           | 302           | 134             |
-| whole run                          | 60 min                    | 1391          | 688             |
+| install                            | 5 min, with the build     | 1             | 2               |
+| build                              |                           | 33            | 14              |
+| tests (`make test`)                | 5 min                     | 492           | 370             |
+| digital hardening                  | 10 min, with its sign-off | 109           | 85              |
+| `signoff run signoff/digital.toml` |                           | 83            | 48              |
+| `signoff run signoff/prims.toml`   | 10 min                    | 84            | 38              |
+| `signoff run signoff/adc5.toml`    | 30 min                    | 462           | 164             |
+| balance, taps and leakage          |                           | 49            | 37              |
+| gate cells (`make gates`)          |                           | 717           | 313             |
+| whole run                          | 60 min                    | 2031          | 1072            |
 
-The tests take 6.6 minutes on two cores, past their 5 minutes. The row of
-the converter top in `signoff/pending` carries this figure, because the
-converter benches must fit what is left of the hour. The slowest cases on two
-cores in the same run are listed below. Each model-check case among them
-spends its time in five ngspice runs for every size that no earlier case
-checked.
+The tests take 8.2 minutes on two cores, past their 5 minutes, and `make
+gates` now takes 12 minutes there. The row of the converter top in
+`signoff/pending` carries these figures, because the converter benches must
+fit what is left of the hour. The slowest cases on two cores in the same run
+are listed below. Each model-check case among them spends its time in five
+ngspice runs for every size that no earlier case checked.
 
-| Test                                                                 | Two cores (s) |
-|----------------------------------------------------------------------|---------------|
-| `test_decision.py::test_decision_time_follows_latch_time_constant`   | 45.5          |
-| `test_sizes.py::test_lvt_gate_at_the_lvt_length_accepted`            | 35.1          |
-| `test_decision.py::test_offset_agrees_with_slow_ramp`                | 33.7          |
-| `test_sizes.py::test_prefetch_runs_each_section_together`            | 24.7          |
-| `test_study.py::test_sweep_matches_the_gth_bench`                    | 21.7          |
-| `test_sizes.py::test_long_minimum_width_fails_at_ss`                 | 12.1          |
-| `test_sizes.py::test_gate_long_weak_nfet_fails_at_ss`                | 12.0          |
-| `test_sizes.py::test_size_alone_takes_one_run_a_section`             | 12.0          |
+| Test                                                                    | Two cores (s) |
+|-------------------------------------------------------------------------|---------------|
+| `test_decision.py::test_decision_time_follows_latch_time_constant`      | 52.6          |
+| `test_decision.py::test_offset_agrees_with_slow_ramp`                   | 42.6          |
+| `test_gates.py::test_folded_schematic_draws_every_device_as_two_halves` | 38.0          |
+| `test_sizes.py::test_lvt_gate_at_the_lvt_length_accepted`               | 33.1          |
+| `test_study.py::test_sweep_matches_the_gth_bench`                       | 24.0          |
+| `test_sizes.py::test_prefetch_runs_each_section_together`               | 23.7          |
+| `test_gates.py::test_gate_without_standby_has_no_stby_port_or_device`   | 13.5          |
+| `test_sizes.py::test_garbled_cache_entry_is_recomputed`                 | 12.6          |
 
 ## 6. Repository
 
