@@ -100,12 +100,17 @@ def test_size_alone_takes_one_run_a_section(monkeypatch, tmp_path):
     assert len(runs) == len(sizes.SECTIONS)
 
 
-def test_gathering_inside_gathering_joins_the_outer_list(monkeypatch, tmp_path):
+def refuse_runs(monkeypatch, tmp_path):
+    """An empty cache and no ngspice run allowed."""
     monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
 
     def refuse(*args, **kwargs):
-        raise AssertionError("no run while gathering")
+        raise AssertionError("no run allowed here")
     monkeypatch.setattr(sizes.spice, "run", refuse)
+
+
+def test_gathering_inside_gathering_joins_the_outer_list(monkeypatch, tmp_path):
+    refuse_runs(monkeypatch, tmp_path)
     with sizes.gathering() as outer:
         with sizes.gathering() as inner:
             sizes.check_mos(*TYPICAL)
@@ -115,12 +120,8 @@ def test_gathering_inside_gathering_joins_the_outer_list(monkeypatch, tmp_path):
         sizes.check_mos(*TYPICAL)
 
 
-def test_the_instance_table_runs_no_model_check_on_import(monkeypatch, tmp_path):
-    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
-
-    def refuse(*args, **kwargs):
-        raise AssertionError("a model check ran")
-    monkeypatch.setattr(sizes.spice, "run", refuse)
+def test_the_bank_takes_its_pitch_without_a_model_check(monkeypatch, tmp_path):
+    refuse_runs(monkeypatch, tmp_path)
     from mouse_ladder.cells import instances
 
     found = instances.bank()
@@ -128,11 +129,7 @@ def test_the_instance_table_runs_no_model_check_on_import(monkeypatch, tmp_path)
 
 
 def test_gathering_lists_sizes_without_a_run(monkeypatch, tmp_path):
-    monkeypatch.setenv("MOUSE_LADDER_CACHE", str(tmp_path))
-
-    def refuse(*args, **kwargs):
-        raise AssertionError("no run while gathering")
-    monkeypatch.setattr(sizes.spice, "run", refuse)
+    refuse_runs(monkeypatch, tmp_path)
     with sizes.gathering() as found:
         sizes.check_mos(*TYPICAL)
         sizes.check_mos(*NO_MODEL_AT_SS)
