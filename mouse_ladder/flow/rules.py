@@ -33,6 +33,7 @@ LI_ENCLOSURE     = 80    # li past a licon along the strip
 LI_SPACE         = 170
 MCON_PITCH       = 360
 M1_COLUMN        = 260   # m1 over a source or drain column
+M1_MCON_END      = 60    # m1 past an mcon at a column's end (m1.5)
 M1_SPACE         = 140
 VIA1             = 260   # Magic's via1 area: 150 cut and 55 around it
 VIA1_EXTRA       = 30    # m1 and m2 past the via1 area on one axis

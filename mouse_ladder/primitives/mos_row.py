@@ -50,7 +50,7 @@ def column_widths(fingers):
 
 
 def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
-         ring_width=0.41, contact_pitch=0.5, full_straps=False, rail_side="bottom"):
+         ring_width=0.41, contact_pitch=0.5, full_straps=False, rail_side="bottom", bare=()):
     """Draw fingers between columns, straps, buses and the ring.
 
     fingers and columns run left to right, one more column than fingers.
@@ -64,7 +64,8 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
     finger and every bus spans the same length, so that mirrored nets see
     the same wiring. An lvt finger gets the low-threshold type over its
     gate, and a column between an lvt finger and one that is not is drawn
-    rules.LVT_COLUMN wide.
+    rules.LVT_COLUMN wide. A column whose net is in bare carries li alone
+    over the diffusion and meets m1 at one mcon on the end facing its bus.
     """
     kind = POLARITY[polarity]
     if len(columns) != len(fingers) + 1:
@@ -101,6 +102,8 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         cut = Box(_cut_left(box), rules.DIFF_ENCLOSURE, _cut_left(box) + rules.CONTACT, w - rules.DIFF_ENCLOSURE)
         canvas.paint(kind["contact"], cut)
         canvas.paint("li", Box(cut.left, -20, cut.right, w + 20))
+        if net in bare:
+            continue
         if net != rail or box in inner_rail:
             canvas.paint("mcon", cut)
             canvas.paint("m1", _column_metal(box, 0, w))
@@ -135,7 +138,14 @@ def draw(canvas, polarity, w, l, fingers, columns, top, bottom, rail,
         if not sides(net):
             raise ValueError(f"column net {net} has no bus")
         for side in sides(net):
-            reach(net, side, box, w if side == "top" else 0)
+            if net not in bare:
+                reach(net, side, box, w if side == "top" else 0)
+                continue
+            left = _cut_left(box)
+            low = w - rules.DIFF_ENCLOSURE - rules.CONTACT if side == "top" else rules.DIFF_ENCLOSURE
+            mcon = canvas.paint("mcon", Box(left, low, left + rules.CONTACT, low + rules.CONTACT))
+            start = mcon.bottom - rules.M1_MCON_END if side == "top" else mcon.top + rules.M1_MCON_END
+            reach(net, side, box, start)
 
     # Gate fingers and straps
     devices = [index for index, finger in enumerate(fingers) if finger.side != "dummy"]

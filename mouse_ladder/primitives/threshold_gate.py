@@ -118,6 +118,10 @@ def parallel_polarity(params):
 # series row's STBY strap then shares OUT's side, with its bus nearest the
 # diffusion, so that the OUT link reaches the outermost bus without passing
 # it, and the outermost facing bus stands at the same height in every gate.
+# Its OUT columns carry li alone over the diffusion, because m1 there
+# couples to the m1 of the rail columns beside it along the whole finger.
+# The drop in that li at the switching point reaches the level only through
+# the devices' output conductance.
 
 def sides(params):
     """{net: side} of VIN, OUT and STBY, sides named 'facing' and 'far'."""
@@ -192,7 +196,8 @@ def layout(cell, params):
         nets = {facing: order["facing"], far: order["far"]}
         rows[polarity] = Canvas(cell)
         drawn = mos_row.draw(rows[polarity], polarity, nm(w), nm(l), fingers, columns, nets["top"],
-                             nets["bottom"], rail, params.ring_width, params.contact_pitch, rail_side=far)
+                             nets["bottom"], rail, params.ring_width, params.contact_pitch, rail_side=far,
+                             bare=("OUT",) if params.out_side else ())
         buses[polarity] = drawn.sides
 
     # Rows, the pfet row centred over the nfet row
