@@ -434,11 +434,11 @@ the table below with the runs that cover them.
        W x L. The bank is sized again on the drawn cells, with levels read
        where GATE crosses the first stage and settling on the extracted
        column.
-     - ``make gates`` on commit 10d7fbf settles every cell within 5 ns at
-       ss 85 C but C1 falling (6.08 ns), C11 rising (5.70 ns) and C12
-       rising (5.04 ns), after three tries of the drawn-bank study (gate
-       cells, section 9, and gate-bank study, sections 15 and 19). The
-       GATE net still carries 4.6 to 8.2 fF of wiring. Pending row
+     - ``make gates`` on commit db68a79 settles every cell within 5 ns at
+       ss 85 C but C1 falling (5.85 ns) and C11 rising (5.58 ns), after
+       three tries of the drawn-bank study and the bare GATE columns (gate
+       cells, section 9, and gate-bank study, sections 15, 19 and 20). The
+       GATE net still carries 4.3 to 6.5 fF of wiring. Pending row
        ``brief:adc5:tgcomp``.
    * - R8, leakage
      - The small first booster stage of a NAND-type cell rests with its

@@ -560,7 +560,7 @@ needs the widest pull-down of the bank for its length. Its release meets 5 ns at
 standby boundary its tracking. The standby driver of CTL and the booster
 sizes are first cuts for the cells.
 The study ran at schematic level only. The drawn cells missed 5 ns after
-extraction, and sections 14 to 19 size the bank again on them.
+extraction, and sections 14 to 20 size the bank again on them.
 
 14. Drawn sizing
 ================
@@ -774,13 +774,14 @@ and T10 to T11 part by -0.51 and -0.50 LSB.
 ============================
 
 The aims that the drawn bank misses are listed below with the best figure
-of the three tries.
+of the three tries. The chosen bank's settling and wiring are those of the
+bare GATE columns of section 20.
 
 ==========================================  ====================================  ==================================
 Aim                                         Chosen bank (try 2)                   Best of the tries
 ==========================================  ====================================  ==================================
-Settling within 5 ns at ss 85 C             6.08 ns, C1 falling                   6.08 ns, try 2
-GATE wiring under 1 fF                      4.60 to 8.17 fF                       4.22 to 5.80 fF, try 1
+Settling within 5 ns at ss 85 C             5.85 ns, C1 falling                   5.85 ns, try 2, section 20
+GATE wiring under 1 fF                      4.33 to 6.45 fF                       4.22 to 5.80 fF, try 1
 Bank power within 1.2 mW                    1.290 mW                              0.303 mW, try 1, met
 Neighbours within 0.4 LSB at the points     +0.52 LSB, T9 at ff 85 C              +0.52 LSB, try 2
 Neighbours within 0.5 LSB at the crossings  -0.64 LSB, T9 at ss -40 C 1.71 V      -0.61 LSB, try 1
@@ -795,3 +796,60 @@ would need either a smaller GATE, which the wiring of the folded drain
 bounds today, or the n-well bias of the plan, which would hold its level
 in the range. The power share then needs the replica's part-time enable.
 These stand in the pending row ``brief:adc5:tgcomp``.
+
+20. Bare GATE columns
+=====================
+
+After try 2 the OUT columns of the column gates lost their m1 strap over
+the diffusion, and each now meets m1 at one mcon on the end facing its
+bus (gate cells, section 1). The sizes are those of try 2, so the levels
+did not move. ``make gates`` on commit db68a79 read every extracted level
+equal to the table at tt, ss and ff. Its settling is listed below beside
+that of ``make gates`` on commit 10d7fbf, the cells of try 2 before the
+change, in ns at ss 85 C with high passives.
+
+=============  ======================  ======================  ===============================
+Cell           Try 2, 10d7fbf          Bare columns, db68a79   GATE wiring (fF), bare columns
+=============  ======================  ======================  ===============================
+C1 falling     6.08                    5.85                    5.13
+C11 rising     5.70                    5.58                    6.00
+C12 rising     5.04                    4.93                    5.85
+CTL rising     3.48                    3.42                    6.44
+=============  ======================  ======================  ===============================
+
+The wiring on GATE fell by 0.27 to 1.94 fF a cell, to 4.33 to 6.45 fF, and
+C12 now settles within 5 ns. Each femtofarad bought about 0.23 ns on C1,
+half of what the probe of the design review (R7) found.
+
+Four probes outside the project's code then ran the settling bench of
+``make gates`` on the extracted netlists of that run, each with one change
+written into the netlists. Their results are listed below.
+
+=================================================================  ===========================================
+Change                                                             Result at ss 85 C
+=================================================================  ===========================================
+All wiring capacitors on GATE removed in C1, C11 and ``ctlgate``   C1 falls in 4.71 ns, C11 rises in 4.99 ns
+C1's gate devices 1.5 times wider at the same lengths              C1's level 0.6249 V, below the range
+UPPER's four PD pfets 3 times wider                                C11 rises in 5.27 ns, C12 in 4.63 ns
+The same, and C11's second stage nfet twice and pfet half as wide  C11 rises in 5.19 ns
+=================================================================  ===========================================
+
+C1 would meet 5 ns with no more than about 1.3 fF of wiring on GATE. Of
+the 5.13 fF left, 16 um of m2 that joins the gate's bus to the clamp and
+the first stage in the next blocks is the largest part, and the li of the
+folded column follows. The plan's 1 fF needs the clamp and the first stage
+drawn inside the gate's own rings, which the column's placement of whole
+blocks does not do. A wider C1 is no way out. The models' width bins
+moved its level at ss 85 C by 1.75 mV, and the level sits only 1.6 mV
+above the range there, as try 3 found.
+
+C11 waits for CTL. In its rising step the CTL gate's GATE crosses 0.9 V
+1.01 ns after VIN moves, CONTROL 1.85 ns, CONTROLB 2.31 ns and UPPER
+3.08 ns after it, and C11's own GATE follows at 3.95 ns. UPPER charges the
+gates of the eleven NAND-type standby nfets through two L = 0.35 um pfets
+in series. Even with no wiring on either GATE, C11 reaches only 4.99 ns.
+Faster PD pfets in UPPER's stack take 0.31 ns off without loading
+CONTROLB, and a bank whose CTL path is sized with the booster chains is
+the remaining step. Neither change moves a level, since every level is
+read where GATE crosses the first stage. Both misses stay in the pending
+row ``brief:adc5:tgcomp`` with these best figures.

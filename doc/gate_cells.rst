@@ -25,9 +25,12 @@ listed in ``signoff/adc5.toml`` beside ``dtcomp``.
 The gate's output node GATE sets the settling time, because the gate's
 small net current near its level slews it from a rail to the first booster
 stage's switching point (architecture, section 4.2). The cells keep it
-small in four ways. The gate is folded into two half-width fingers with
+small in five ways. The gate is folded into two half-width fingers with
 GATE between them, so that its drain diffusion is shared, and the end
-dummies of each row sit against source terminals. Its parallel standby
+dummies of each row sit against source terminals. The GATE column between
+the fingers carries li alone over the diffusion and meets m1 at one mcon
+on the end facing its bus, so that no m1 runs beside the m1 of the rail
+columns along the finger. Its parallel standby
 device is not part of the gate but a separate clamp of two 0.42/0.15 um
 fingers, the narrowest that holds GATE in standby, whose drain alone faces
 the gate. The first booster stage stands against the clamp and the gate,
@@ -204,7 +207,7 @@ so the cells' GDS boxes below are 30.15 um tall and stacked cells overlap
 on that implant.
 
 The cell sizes of the layouts that ``signoff run signoff/adc5.toml`` signed
-off in DRC and LVS on commit 10d7fbf are listed below.
+off in DRC and LVS on commit db68a79 are listed below.
 
 ====================  ===========  ===========  ============
 Cell                  Width (um)   Height (um)  Area (um2)
@@ -225,15 +228,16 @@ level.
 ========
 
 Every figure of sections 5 to 9 is on the extracted cells of commit
-10d7fbf. The levels, CTL margins, standby currents and settling times come
+db68a79. The levels, CTL margins, standby currents and settling times come
 from ``make gates``, which extracts the cells with ``signoff extract`` and
 runs ``python3 -m mouse_ladder.measure.gates``. The mismatch row comes from
-``signoff run signoff/adc5.toml`` on the same commit. Sigma and the wiring
-on GATE are the drawn-bank study's, from the try whose sizes the table
-holds (gate-bank study, section 16). Sigma is the one-sigma spread of the
-cell with its whole booster chain over 40 tt_mm samples, and the GATE
-figure is all the extracted capacitance of the GATE net other than that of
-the devices themselves. The standby current is at ff 85 C with PD high, the
+``signoff run signoff/adc5.toml`` on the same commit. The GATE figure is
+all the extracted capacitance of the GATE net other than that of the
+devices themselves, summed by the drawn-bank study's ``gate_wiring`` over
+the netlists of that ``make gates`` run. Sigma is the drawn-bank study's,
+from the try whose sizes the table holds (gate-bank study, section 16), the
+one-sigma spread of the cell with its whole booster chain over 40 tt_mm
+samples. The standby current is at ff 85 C with PD high, the
 largest of VIN at 0.625, 1.025 and 1.425 V.
 
 The cell table is listed below. Levels are in V, at tt 27 C, at ss 85 C
@@ -242,29 +246,29 @@ with high passives and at ff -40 C with low passives, all at 1.8 V.
 =======  =====  =======================  =======  =======  =======  ==========  ==========  =========
 Cell     Kind   Gate wn/ln, wp/lp        tt       ss       ff       Sigma (mV)  GATE (fF)   PD (nA)
 =======  =====  =======================  =======  =======  =======  ==========  ==========  =========
-C1       inv    13.35/0.35, 1.41/0.71    0.6499   0.6266   0.6819   1.86        6.11        0.04
-C2       inv    31.99/0.62, 2.16/0.35    0.6751   0.6556   0.7019   1.24        8.17        0.04
-C3       inv    20.69/0.62, 2.16/0.35    0.7001   0.6829   0.7241   1.45        6.77        0.04
-C4       inv    14.01/0.62, 2.17/0.35    0.7249   0.7099   0.7461   1.68        5.93        0.04
-C5       inv    10.04/0.62, 2.11/0.35    0.7501   0.7356   0.7701   1.97        5.43        0.04
-C6       inv    7.3/0.62, 2.09/0.35      0.7751   0.7621   0.7926   2.28        5.09        0.04
-C7       inv    5.53/0.62, 2.11/0.35     0.8001   0.7891   0.8146   2.59        4.87        0.04
-C8       inv    4.27/0.62, 2.11/0.35     0.8249   0.8159   0.8364   2.95        4.71        0.04
-C9       inv    3.37/0.62, 2.11/0.35     0.8499   0.8429   0.8581   3.33        4.60        0.04
-C10      inv    3.72/0.91, 2.38/0.35     0.8751   0.8704   0.8786   3.14        4.67        0.04
-C11      nand2  14.71/0.41, 3.3/0.41     0.9001   0.8956   0.9046   2.60        7.09        0.11
-C12      nand2  11.91/0.41, 3.36/0.41    0.9251   0.9221   0.9271   2.81        6.82        0.09
-C13      nand2  9.62/0.41, 3.36/0.41     0.9499   0.9481   0.9499   3.01        6.59        0.08
-C14      nand2  7.85/0.41, 3.36/0.41     0.9749   0.9746   0.9726   3.20        6.40        0.07
-C15      nand2  6.48/0.41, 3.38/0.41     1.0001   1.0011   0.9951   3.40        6.27        0.07
-C16      nand2  5.35/0.41, 3.41/0.41     1.0249   1.0274   1.0176   3.60        6.16        0.06
-C17      nand2  4.36/0.41, 3.43/0.41     1.0501   1.0546   1.0401   3.85        6.06        0.06
-C18      nand2  4.18/0.41, 4.09/0.41     1.0749   1.0809   1.0624   3.84        6.24        0.06
-C19      nand2  4.31/0.41, 5.33/0.41     1.1001   1.1071   1.0854   3.70        6.59        0.06
-C20      nand2  4.55/0.41, 7.18/0.41     1.1251   1.1334   1.1086   3.55        7.17        0.06
-C21      nand2  4.79/0.41, 9.76/0.41     1.1499   1.1591   1.1319   3.42        7.98        0.06
-CTL      nor3   2/0.35, 18.08/0.35       0.8874   0.8866   0.8904   2.64        7.72        0.12
-replica  nand2  4.79/0.41, 9.76/0.41     1.1499   1.1591   1.1319   as C21      7.98        0.06
+C1       inv    13.35/0.35, 1.41/0.71    0.6499   0.6266   0.6819   1.86        5.13        0.04
+C2       inv    31.99/0.62, 2.16/0.35    0.6751   0.6556   0.7019   1.24        6.23        0.04
+C3       inv    20.69/0.62, 2.16/0.35    0.7001   0.6829   0.7241   1.45        5.48        0.04
+C4       inv    14.01/0.62, 2.17/0.35    0.7249   0.7099   0.7461   1.68        5.04        0.04
+C5       inv    10.04/0.62, 2.11/0.35    0.7501   0.7356   0.7701   1.97        4.77        0.04
+C6       inv    7.3/0.62, 2.09/0.35      0.7751   0.7621   0.7926   2.28        4.59        0.04
+C7       inv    5.53/0.62, 2.11/0.35     0.8001   0.7891   0.8146   2.59        4.47        0.04
+C8       inv    4.27/0.62, 2.11/0.35     0.8249   0.8159   0.8364   2.95        4.39        0.04
+C9       inv    3.37/0.62, 2.11/0.35     0.8499   0.8429   0.8581   3.33        4.33        0.04
+C10      inv    3.72/0.91, 2.38/0.35     0.8751   0.8704   0.8786   3.14        4.38        0.04
+C11      nand2  14.71/0.41, 3.3/0.41     0.9001   0.8956   0.9046   2.60        6.00        0.11
+C12      nand2  11.91/0.41, 3.36/0.41    0.9251   0.9221   0.9271   2.81        5.85        0.09
+C13      nand2  9.62/0.41, 3.36/0.41     0.9499   0.9481   0.9499   3.01        5.73        0.08
+C14      nand2  7.85/0.41, 3.36/0.41     0.9749   0.9746   0.9726   3.20        5.63        0.07
+C15      nand2  6.48/0.41, 3.38/0.41     1.0001   1.0011   0.9951   3.40        5.55        0.07
+C16      nand2  5.35/0.41, 3.41/0.41     1.0249   1.0274   1.0176   3.60        5.49        0.06
+C17      nand2  4.36/0.41, 3.43/0.41     1.0501   1.0546   1.0401   3.85        5.44        0.06
+C18      nand2  4.18/0.41, 4.09/0.41     1.0749   1.0809   1.0624   3.84        5.53        0.06
+C19      nand2  4.31/0.41, 5.33/0.41     1.1001   1.1071   1.0854   3.70        5.73        0.06
+C20      nand2  4.55/0.41, 7.18/0.41     1.1251   1.1334   1.1086   3.55        6.03        0.06
+C21      nand2  4.79/0.41, 9.76/0.41     1.1499   1.1591   1.1319   3.42        6.45        0.06
+CTL      nor3   2/0.35, 18.08/0.35       0.8874   0.8866   0.8904   2.64        6.44        0.12
+replica  nand2  4.79/0.41, 9.76/0.41     1.1499   1.1591   1.1319   as C21      6.45        0.06
 =======  =====  =======================  =======  =======  =======  ==========  ==========  =========
 
 Every VIN pull-up is pfet_01v8_lvt. Every gate spreads by at most 3.85 mV
@@ -272,10 +276,12 @@ one sigma, within the 4.2 mV bound. The column's standby current is
 1.33 nA at ff 85 C, against the analog part's share of 0.5 uA at ff 85 C
 (architecture, section 4.7).
 
-The GATE net carries 4.6 to 8.2 fF of wiring, against the 1 fF that the
+The GATE net carries 4.33 to 6.45 fF of wiring, against the 1 fF that the
 plan aims at for the wire from the gate to its booster. It grows with the
-gate's width, from 4.60 fF on C9, whose nfet is 3.37 um wide, to 8.17 fF
-on C2, whose nfet is 31.99 um wide.
+gate's widths, from 4.33 fF on C9, whose nfet is 3.37 um wide, to 6.45 fF
+on C21, whose pfets are 9.76 um wide. The m2 that joins the gate's bus to
+the clamp and the first stage in the next blocks is its largest part
+(gate-bank study, section 20).
 
 6. Levels after extraction
 ==========================
@@ -392,27 +398,27 @@ in ns.
 =======  ======  =======  =======  ======  =======
 Cell     Rising  Falling  Cell     Rising  Falling
 =======  ======  =======  =======  ======  =======
-C1       1.88    6.08     C12      5.04    1.85
-C2       2.42    4.64     C13      4.84    1.85
-C3       2.31    4.16     C14      4.75    1.89
-C4       2.22    3.88     C15      4.75    1.91
-C5       2.25    3.86     C16      4.75    1.94
-C6       2.28    3.81     C17      4.79    1.99
-C7       2.31    3.83     C18      4.73    1.94
-C8       2.39    3.94     C19      4.65    1.86
-C9       2.49    4.14     C20      4.58    1.78
-C10      2.60    4.61     C21      4.54    1.72
-C11      5.70    1.85     CTL      3.48    2.80
+C1       1.81    5.85     C12      4.93    1.79
+C2       2.31    4.47     C13      4.75    1.79
+C3       2.21    4.02     C14      4.66    1.83
+C4       2.15    3.79     C15      4.65    1.85
+C5       2.17    3.75     C16      4.66    1.89
+C6       2.21    3.73     C17      4.71    1.93
+C7       2.25    3.74     C18      4.64    1.89
+C8       2.33    3.87     C19      4.56    1.79
+C9       2.45    4.06     C20      4.50    1.71
+C10      2.55    4.51     C21      4.44    1.64
+C11      5.58    1.79     CTL      3.42    2.74
 =======  ======  =======  =======  ======  =======
 
-Three steps miss 5 ns: C1 falling in 6.08 ns, C11 rising in 5.70 ns and
-C12 rising in 5.04 ns. Each is a release from standby. C1 leaves standby
-slowest, because near 0.63 V its nfets are driven least past their
-threshold. C11 and C12 wait for CTL, which their steps pass by only 0.86
-and 1.92 LSB at ss, before UPPER releases them. LOWER itself settles in 3.48 ns and
-2.80 ns. The same column at the first drawn sizes took up to 12.26 ns for
-C1, and the first try of the drawn-bank study 10.86 ns for C10
-(gate-bank study, section 15).
+Two steps miss 5 ns, C1 falling in 5.85 ns and C11 rising in 5.58 ns.
+Both are releases from standby. C1 leaves standby slowest, because near
+0.63 V its nfets are driven least past their threshold. C11 waits for CTL,
+which its step passes by only 0.86 LSB at ss, before UPPER releases it.
+LOWER itself settles in 3.42 ns and 2.74 ns. The same column at the first
+drawn sizes took up to 12.26 ns for C1, the first try of the drawn-bank
+study 10.86 ns for C10, and the chosen try 6.08 ns for C1 before the GATE
+columns lost their m1 (gate-bank study, sections 15 and 20).
 
 10. Checks and tests
 ====================
@@ -427,7 +433,7 @@ list under the cell's row by its name. The extracted DC level of
 simulation, a ramp of VIN over 20 mV in 2 us on its schematic carrying the
 extracted capacitances as written-in capacitors, read from the written wave
 where OUT first rises through half the supply, 1.15003 V. The schematic
-does not name the nodes inside the folded series stacks, so their 0.368 fF
+does not name the nodes inside the folded series stacks, so their 0.345 fF
 is left out of that ramp and counted, up to 1 fF, which at the ramp's
 10 mV/us draws 10 pA. The standby current of ``tgcomp_21`` is compared with
 the sum of its blocking devices simulated alone (section 8). Unmet design
@@ -439,10 +445,10 @@ figures are printed with their count and do not fail the command, since
 
 The misses below stand in ``signoff/pending``, under ``brief:adc5:tgcomp``.
 
-- C1 falling, C11 rising and C12 rising settle in 6.08, 5.70 and 5.04 ns
-  at ss 85 C, past 5 ns (section 9), after three tries of the drawn-bank
-  study (gate-bank study, section 15).
-- The GATE net carries 4.6 to 8.2 fF of wiring against the plan's 1 fF
+- C1 falling and C11 rising settle in 5.85 and 5.58 ns at ss 85 C, past
+  5 ns (section 9), after three tries of the drawn-bank study and the
+  bare GATE columns (gate-bank study, sections 15 and 20).
+- The GATE net carries 4.3 to 6.5 fF of wiring against the plan's 1 fF
   (section 5).
 - The bank draws 1.290 mW on average over a uniform input at tt 27 C,
   past its 1.2 mW share, and the plan's remedy, the replica enabled for a

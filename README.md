@@ -81,7 +81,7 @@ on a fresh machine.
 | `make clean`                                              | removes `build/`                                                                                                                                         |
 | `python3 -m mouse_ladder.studies.bank`                    | sizes the gate bank, runs every figure of the gate-bank study and writes `mouse_ladder/studies/gate_sizes.toml`                                          |
 | `python3 -m mouse_ladder.studies.bank --reuse`            | runs the same from the shape search that the last run kept in `build/study/bank/`                                                                        |
-| `python3 -m mouse_ladder.studies.drawn`                   | sizes the gate bank again on its drawn cells, up to three tries, and writes `mouse_ladder/studies/gate_sizes.toml`; `--control-width` sets CTL's widths before tuning (gate-bank study, sections 14 to 19) |
+| `python3 -m mouse_ladder.studies.drawn`                   | sizes the gate bank again on its drawn cells, up to three tries, and writes `mouse_ladder/studies/gate_sizes.toml`; `--control-width` sets CTL's widths before tuning (gate-bank study, sections 14 to 20) |
 | `python3 -m mouse_ladder.studies.study`                   | sizes the first gate table of the seam study (section 2) into `build/study/seam_gate_sizes.toml`                                                         |
 | `python3 -m mouse_ladder.studies.seam levels`             | runs the sized gates with their boosters at every corner and temperature (seam study, sections 3 to 6)                                                   |
 | `python3 -m mouse_ladder.studies.seam mismatch`           | runs the gate at T21 and its replica over 40 mismatch samples (seam study, section 7)                                                                    |
