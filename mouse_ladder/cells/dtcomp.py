@@ -27,6 +27,14 @@ class Params:
     buffer:      threshold_gate.Params = threshold_gate.Params("nor", 1, 1.0, 1.0, 0.15, 0.15, 1)
     hold:        threshold_gate.Params = threshold_gate.Params("nand", 1, 2.0, 1.5, 0.15, 0.15, 1)
     neutralised: bool                  = True
+    sampled:     bool                  = False
+    switch:      clocked_tail.Params   = clocked_tail.Params("p", 2.0, 0.15, 1)
+    capacitor:   clocked_tail.Params   = clocked_tail.Params("n", 5.0, 1.0, 5)
+    enable:      clocked_tail.Params   = clocked_tail.Params("n", 3.0, 0.15, 1)
+    delay:       threshold_gate.Params = threshold_gate.Params("nor", 1, 0.42, 0.84, 0.5, 0.5, 1, clamp=False,
+                                                               standby=False)
+    delays:      int                   = 2
+    sample:      threshold_gate.Params = threshold_gate.Params("nand", 1, 1.0, 1.0, 0.15, 0.15, 1)
 
 
 # ----------------------------------------------------------------------------
@@ -46,6 +54,14 @@ class Params:
 # hysteresis of some millivolts. An ABBA row has one more drain column on
 # D1 than on D2, so the precharge pair drains D1 into FP to offset the
 # input pair's extra column on FN.
+#
+# A sampled comparator takes INP and INN through a pfet switch each onto
+# hold nodes HP and HN, each with an nfet capacitor to VSS, and the pair
+# reads the hold nodes. SWG opens both switches one NAND after CLKB falls,
+# and the tail stack conducts only once both CLK and SWG are high, so the
+# decision's charge comes from the hold capacitors. SWG closes the switches
+# again only after CLKDB, CLKB delayed by a chain of long inverters, rises
+# in the reset, once the reset has returned that charge to the hold nodes.
 
 def blocks(params):
     polarities = {"pair": (params.pair, "n"), "tail": (params.tail, "n"), "precharge": (params.precharge, "p"),
@@ -62,13 +78,22 @@ def blocks(params):
     if not isinstance(params.neutralised, bool):
         raise ValueError(f"neutralised: {params.neutralised!r} is neither True nor False")
 
+    if not isinstance(params.sampled, bool):
+        raise ValueError(f"sampled: {params.sampled!r} is neither True nor False")
+    if params.sampled:
+        check_sampled(params)
+
+    inputs = ("HP", "HN") if params.sampled else ("INP", "INN")
     found = [
         Block("pair", input_pair, params.pair,
-              (("D1", "FN"), ("D2", "FP"), ("G1", "INP"), ("G2", "INN"), ("S", "TAIL1"), ("B", "VSS"))),
-        Block("tail", clocked_tail, params.tail, (("D", "TAIL1"), ("G", "CLK"), ("S", "VSS"), ("B", "VSS"))),
+              (("D1", "FN"), ("D2", "FP"), ("G1", inputs[0]), ("G2", inputs[1]), ("S", "TAIL1"), ("B", "VSS"))),
+        Block("tail", clocked_tail, params.tail,
+              (("D", "TAIL1"), ("G", "CLK"), ("S", "TAILS" if params.sampled else "VSS"), ("B", "VSS"))),
         Block("precharge", input_pair, params.precharge,
               (("D1", "FP"), ("D2", "FN"), ("G1", "CLK"), ("G2", "CLK"), ("S", "VDD"), ("B", "VDD"))),
     ]
+    if params.sampled:
+        found += sampling(params)
     if params.neutralised:
         found += [
             Block("neutral_p", clocked_tail, params.neutral, (("D", "FP"), ("G", "INP"), ("S", "FP"), ("B", "VSS"))),
@@ -92,6 +117,46 @@ def blocks(params):
               (("VIN", "OUT"), ("STBY", "SN"), ("OUT", "OUTB"), ("VDD", "VDD"), ("VSS", "VSS"))),
     ]
     compose.check_blocks(found)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Sampled inputs
+# ----------------------------------------------------------------------------
+
+def check_sampled(params):
+    if params.switch.polarity != "p":
+        raise ValueError("switch: the input switches are pfets, with over 1 V of gate drive above the taps")
+    for name in ("capacitor", "enable"):
+        if getattr(params, name).polarity != "n":
+            raise ValueError(f"{name}: the {name} is an nfet")
+    if params.delay.k != 1 or params.delay.standby:
+        raise ValueError("delay: the delay stages are plain inverters")
+    if params.sample.kind != "nand" or params.sample.k != 1 or not params.sample.standby:
+        raise ValueError("sample: SWG is a two-input NAND gate, nand with k = 1")
+    if not isinstance(params.delays, int) or params.delays < 2 or params.delays % 2:
+        raise ValueError(f"delays: {params.delays!r} is not an even count of at least 2")
+
+
+def delay_nets(count):
+    """Input and output net of each delay stage, CLKB to CLKDB."""
+    nets = ["CLKB"] + [f"DELAY{index}" for index in range(1, count)] + ["CLKDB"]
+    return list(zip(nets, nets[1:]))
+
+
+def sampling(params):
+    found = [
+        Block("switch_p", clocked_tail, params.switch, (("D", "HP"), ("G", "SWG"), ("S", "INP"), ("B", "VDD"))),
+        Block("switch_n", clocked_tail, params.switch, (("D", "HN"), ("G", "SWG"), ("S", "INN"), ("B", "VDD"))),
+        Block("capacitor_p", clocked_tail, params.capacitor, (("D", "VSS"), ("G", "HP"), ("S", "VSS"), ("B", "VSS"))),
+        Block("capacitor_n", clocked_tail, params.capacitor, (("D", "VSS"), ("G", "HN"), ("S", "VSS"), ("B", "VSS"))),
+        Block("enable", clocked_tail, params.enable, (("D", "TAILS"), ("G", "SWG"), ("S", "VSS"), ("B", "VSS"))),
+        Block("sample", threshold_gate, params.sample,
+              (("VIN", "CLKB"), ("STBY", "CLKDB"), ("OUT", "SWG"), ("VDD", "VDD"), ("VSS", "VSS"))),
+    ]
+    for index, (first, last) in enumerate(delay_nets(params.delays), 1):
+        found.append(Block(f"delay_{index}", threshold_gate, params.delay,
+                           (("VIN", first), ("OUT", last), ("VDD", "VDD"), ("VSS", "VSS"))))
     return found
 
 
