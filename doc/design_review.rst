@@ -387,6 +387,37 @@ The findings answered so far are listed below.
      - Severity
      - Fix
      - Covered by
+   * - R1
+     - With 94 fF a tap the 46.9 fC kick dipped every tap by about 0.5 V,
+       and 22 to 28 mV stayed on a tap at the next rising edge. Behind
+       2.5 kOhm and 60 fF the trip point lay beyond -60 mV.
+     - critical
+     - Each double-tail comparator samples both inputs on equal nfet hold
+       capacitors through pfet_01v8 switches that open before the tail
+       conducts and close after the reset. Decision time is taken from the
+       CLK pin, and the budgets are judged in periodic steady state with
+       all ten clocked (section 4.3).
+     - ``python3 -m mouse_ladder.studies.sampled`` on commit d56356a moves
+       the sampled form's trip point by 0.31 mV behind 2.5 kOhm and 60 fF
+       at tt, ss and ff, where the drawn cell trips past -40 mV, and a tap
+       supplies 0.9 fC a cycle instead of 32 fC (double-tail comparator,
+       section 8.2). This is on schematics with one comparator. The
+       ten-comparator bench on the ladder model and the kickback bench are
+       not written. Pending rows ``brief:adc5:dtcomp`` and
+       ``brief:adc5:bench_kickback``.
+   * - R4
+     - Ten comparators used 1.34 of their 1.4 mW, which leaves about
+       18 fF of clocked capacitance a comparator for longer clocked devices
+       and the input switches.
+     - minor
+     - Supply-blocking devices are stacked under a static device where
+       possible, and power is measured beside decision time and offset
+       (section 4.7).
+     - The same run gives the sampled form 142 fJ a decision more than the
+       drawn cell on the schematic, past the 60 fJ of headroom, and 416 nA
+       and 798 nA with CLK stopped low and high at ff 85 C, before any
+       device is lengthened (double-tail comparator, section 8.4). Not yet
+       met. Pending row ``brief:adc5:dtcomp``.
    * - R5
      - With CTL anywhere between T9 and T12, CTL at 0.922 V left code 11
        0.12 LSB wide (DNL -0.88), and CTL at T12 removed code 11.

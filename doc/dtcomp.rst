@@ -313,7 +313,7 @@ millivolts, so the buffers stand between them.
 
 The planted fault ``tests/faults/dtcomp_half_width.patch`` draws the INN
 device at half the width of the INP device, each in a row of its own. The
-offset row fails on it at -135.8 mV, |mean| + 3 sigma at tt. The search brackets over 0.6 V
+offset row fails on it at -135.8 mV, \|mean\| + 3 sigma at tt. The search brackets over 0.6 V
 first and prints the bound where no crossing exists, so a grossly
 unbalanced pair fails the row by value (design review, finding L4).
 
@@ -326,11 +326,178 @@ one mismatch sample with a slow differential ramp on the same netlist, and
 the decision-time difference between 5 mV and 0.5 mV with the latch time
 constant C/gm at its balanced point.
 
-8. Left open
+8. Sampled inputs
+=================
+
+8.1 Design
+----------
+
+The plan samples both inputs of each double-tail comparator, so that the
+taps never carry the decision's charge (architecture, section 4.3, and
+design review, R1). ``dtcomp.Params(sampled=True)`` draws that form from
+the same primitives. It is sized at schematic level in this section and
+is not yet the cell that ``signoff/adc5.toml`` signs off.
+
+Each input reaches the pair through a pfet_01v8 switch onto a hold node,
+HP behind INP and HN behind INN, and each hold node carries an nfet
+capacitor to VSS. The switch gate SWG is the NAND of CLKB and CLKDB, where
+CLKDB is CLKB delayed by two inverters at L = 0.5 um. When CLK rises, CLKB
+falls and SWG rises one gate later, which opens both switches. The tail
+stands in series with an enable device whose gate is SWG, so the first
+stage conducts only once CLK and SWG are both high, and the decision's
+charge comes from the hold capacitors. When CLK falls the tail turns off at
+once and the reset returns that charge to the hold nodes. SWG falls and
+closes the switches only when CLKDB rises, 0.42 ns after CLK falls at tt
+and 0.49 ns at ss 85 C. SWG opens the switches 0.10 ns after CLK rises at
+tt. The neutralisation devices are dropped, since the
+hold capacitors take the common-mode charge that they could not cancel.
+
+The blocks that the sampled form adds or changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 26 42
+
+   * - Block
+     - Primitive
+     - Size (W/L um x fingers)
+     - Nets
+   * - switch_p, switch_n
+     - clocked tail, p
+     - 2.0/0.15 x 1
+     - INP to HP and INN to HN, gate SWG, body VDD
+   * - capacitor_p, capacitor_n
+     - clocked tail, n
+     - 5.0/1.0 x 5
+     - gate on HP and on HN, source and drain VSS
+   * - tail
+     - clocked tail, n
+     - 3.0/0.15 x 1
+     - TAIL1 to TAILS, gate CLK
+   * - enable
+     - clocked tail, n
+     - 3.0/0.15 x 1
+     - TAILS to VSS, gate SWG
+   * - sample
+     - threshold gate, nand, k = 1
+     - wn 2.0, wp 2.0, L 0.15
+     - SWG = NAND(CLKB, CLKDB)
+   * - delay_1, delay_2
+     - threshold gate, inverter
+     - wn 0.42, wp 0.84, L 0.5
+     - CLKB to DELAY1 to CLKDB
+   * - clock_n, clock_p
+     - clocked tail, n and p
+     - 1.5/0.15 and 3.0/0.15 x 1
+     - CLK to CLKB
+
+The tail and the enable device are each twice the old tail, so that the
+stack keeps its current. In an earlier run of the same study a stack of
+4.5 um devices decided 0.06 ns faster at ss but spread the offset from
+4.44 to 5.05 mV one sigma, because the first stage then integrates for
+less time.
+
+8.2 Schematic table
+-------------------
+
+``python3 -m mouse_ladder.studies.sampled`` on commit d56356a runs the cell
+of sections 1 to 7 and the sampled form on their schematics at the
+converter's corners. Decision time, energy and the tap capacitance come
+from the delay bench of section 4, and the offset from the offset bench
+over 40 mismatch samples of the corner's mismatch library. The trip shift
+is the trip point with INN behind 2.5 kOhm and 60 fF, the hardest network
+of the plan's probe, less the trip point on ideal sources, each found in
+periodic steady state at the fifth decision with the bisection of the
+delay bench. The charge is what each input pin takes in while its switch
+is closed, and for the unsampled cell while CLK is high. The results are
+listed below.
+
+=================  ======  ==========  ==========  ============  ===========  =======  =======  ===========  ==========
+Cell and corner    tdec    Trip (mV)   Shift (mV)  Offset mean,  Offset,      VIN q    Tap q    Energy (fJ)  Tap C (fF)
+                   (ns)                            sigma (mV)    bound (mV)   (fC)     (fC)
+=================  ======  ==========  ==========  ============  ===========  =======  =======  ===========  ==========
+unsampled, tt      0.548   1.17        < -41       1.74, 4.07    13.94        32.40    32.41    726.0        13.9
+unsampled, ss      0.660   1.02        < -41       1.71, 4.24    14.43        32.47    32.47    761.3        13.6
+unsampled, ff      0.470   1.17        < -41       1.79, 3.89    13.45        32.13    32.14    675.8        14.3
+sampled, tt        0.632   1.17        +0.31       2.18, 4.23    14.87        0.87     0.87     866.7        216.3
+sampled, ss        0.754   1.17        +0.31       2.17, 4.44    15.49        0.91     0.91     903.7        214.5
+sampled, ff        0.547   1.33        +0.31       2.24, 4.02    14.30        0.79     0.79     808.3        218.5
+=================  ======  ==========  ==========  ============  ===========  =======  =======  ===========  ==========
+
+Behind the network the unsampled cell trips past the 40 mV bracket of the
+search, as the plan's probe found. The sampled form moves by 0.31 mV, two
+steps of the bisection, against the 3.125 mV budget, and the charge that a
+tap supplies falls from 32 fC a decision to 0.9 fC. The decision time
+grows by 0.09 ns at ss, the offset bound by 1.06 mV, and the energy by
+142 fJ. The tap sees 215 fF with CLK low, where it saw 14 fF.
+
+The other figures of the same run are listed below.
+
+========================================================  ==========  ==========
+Figure                                                    Unsampled   Sampled
+========================================================  ==========  ==========
+area estimate (um2)                                       2083        3173
+hold node less VIN after the step to code 28, ss 85 C     ..          -2.59 mV
+hold node after the step back to code 3, ss 85 C          ..          0.918 V
+supply current, CLK stopped low, ff 85 C                  264.1 nA    416.4 nA
+supply current, CLK stopped high, ff 85 C                 718.5 nA    797.6 nA
+========================================================  ==========  ==========
+
+The area is the drawn cell's area scaled by the ring areas of each cell's
+blocks drawn alone, and half of the growth is the two hold capacitors. VIN
+steps at a rising edge, and the hold node is read at the next one, so the
+switch has the reset phase alone to follow it. After the step up it stays
+within the 3.125 mV of the plan. After the step down the pfet switch loses
+its drive near 0.9 V and HP stops at 0.918 V, which is 257 mV under T22, so
+every comparator still decides low, as the plan expects below the taps.
+
+8.3 Hand checks
+---------------
+
+Four figures of the same run were compared once with a hand figure or a
+second simulation, as listed below.
+
+=====================================  ===============================================  ==========  ======
+Figure                                 Hand or second run                               Value       Run
+=====================================  ===============================================  ==========  ======
+trip on ideal sources, tt              offset bench without mismatch, one decision      1.28 mV     1.17 mV
+tap capacitance, tt                    8.32 fF/um2 of gate oxide over 25 um2            208 fF      216 fF
+charge a tap takes a cycle, tt         half the switch's channel, 8.32 fF/um2 x 0.3     1.03 fC     0.87 fC
+                                       um2 x (1.275 - 0.45) V
+hold node after the step up, ss        625 mV x exp(-4.4 ns / (3.43 kOhm x 216 fF))     1.6 mV      2.6 mV
+=====================================  ===============================================  ==========  ======
+
+The switch's 3.43 kOhm is an operating point of the pfet alone at ss 85 C
+with 1.3375 V on its source and 10 mV across it, and 4.4 ns is the time
+from SWG's fall at ss to the next rising edge. That check agrees only to a
+factor of 1.6, since the switch is not linear over the first part of the
+step.
+
+8.4 What stays open
+-------------------
+
+The sampled form is not laid out, so none of its figures is extracted.
+Its decision time at ss is 0.754 ns on the schematic against 0.660 ns for
+the unsampled cell, whose extracted figure is 1.21 ns, so the 1.5 ns row
+will be tight after extraction. Its energy is 142 fJ over the unsampled
+cell's on the schematic, and the comparator line of the power budget has
+about 60 uW, 60 fJ a decision, of headroom (architecture, section 4.8).
+Its supply current with CLK stopped is 416 nA low and 798 nA high at
+ff 85 C, against 20 nA a cell (architecture, section 4.7). With CLK low
+most of it flows through SWG's NAND pfets, the hold latch's pfets and the
+second-stage tail, all at L = 0.15 um. The ten-comparator bench behind the
+ladder model, the recovery with the new tap load and the redraw for
+leakage are the steps that follow. They stand in the pending row
+``brief:adc5:dtcomp``.
+
+9. Left open
 ============
 
 The offset row is met with about a quarter of its limit to spare, and the
 decision time with a fifth. The kick is larger than the ladder plan assumed,
 as section 4.3 states. The cell's boundary is its drawn extent, and a column
 of comparators will need about 340 nm between the n-well of one cell and the
-tap ring of the next. CLKB couples 0.9 fF more to DP than to DN.
+tap ring of the next. CLKB couples 0.9 fF more to DP than to DN. The cell
+leaks 264 nA with CLK stopped low and 719 nA with it high at ff 85 C, and
+the sampled form of section 8, which the plan asks for, is sized on its
+schematic only.

@@ -90,6 +90,7 @@ on a fresh machine.
 | `python3 -m mouse_ladder.studies.trim_study --candidates` | runs the switch sizes tried before the chosen ones (seam study, section 8.2)                                                                             |
 | `python3 -m mouse_ladder.studies.trim_study --mismatch`   | runs C21 and the replica at their sizes over 40 mismatch samples (seam study, section 13)                                                                |
 | `python3 -m mouse_ladder.studies.kick`                    | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
+| `python3 -m mouse_ladder.studies.sampled`                 | tables the comparator with sampled inputs beside the drawn one on their schematics at tt, ss and ff (double-tail comparator, section 8)                 |
 
 ## 5. Continuous integration
 
