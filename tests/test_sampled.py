@@ -153,7 +153,7 @@ def test_short_or_garbled_spread_fails(values):
 # Charges
 # ----------------------------------------------------------------------------
 
-CHARGE_LINES = ["charge open -1e-15 -2e-15", "charge closed 1e-15 2e-15", "supply 5e-13"]
+CHARGE_LINES = ["charge open -1e-15 -2e-15", "charge closed 1e-15 2e-15", "supply cycle 5e-13"]
 
 
 def test_charges_read():
@@ -166,7 +166,7 @@ def test_charges_read():
     CHARGE_LINES[1:],
     CHARGE_LINES + ["charge open 0 0"],
     ["charge open -1e-15 x"] + CHARGE_LINES[1:],
-    CHARGE_LINES[:2] + ["supply 0"],
+    CHARGE_LINES[:2] + ["supply cycle 0"],
     CHARGE_LINES[:2],
     [],
 ])

@@ -55,7 +55,8 @@ LEAK_STATES   = ("low", "high")              # CLK stopped after two decisions
 
 SETTLED = re.compile(rf"^settle\s+(up|down)\s+({NUMBER})\s+({NUMBER})\s*$")
 CHARGED = re.compile(rf"^charge\s+(closed|open)\s+({NUMBER})\s+({NUMBER})\s*$")
-SUPPLIED = re.compile(rf"^supply\s+({NUMBER})\s*$")
+SUPPLIED = re.compile(rf"^supply\s+(cycle)\s+({NUMBER})\s*$")
+LEAKED = re.compile(rf"^leak\s+(low|high)\s+({NUMBER})\s*$")
 
 
 class SampledError(RuntimeError):
@@ -125,7 +126,7 @@ def charge_deck(cell, cell_text, section, temperature):
                   f"meas tran {phase}_n integ i(vinn) from={start:g}n to={stop:g}n",
                   f"echo \"charge {phase} $&{phase}_p $&{phase}_n\""]
     lines += [f"meas tran drawn integ i(vdd) from={rise:g}n to={rise + period:g}n",
-              "let drawn = -drawn", "echo \"supply $&drawn\"",
+              "let drawn = -drawn", "echo \"supply cycle $&drawn\"",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -204,49 +205,42 @@ def spread(offsets, samples=SAMPLES):
     return {"mean": mean, "sigma": sigma, "bound": abs(mean) + 3 * sigma}
 
 
-def charges(lines):
-    """Charge in C into INP and INN with the switches open and closed, and the supply charge of a cycle."""
-    found, supply = {}, []
+def keyed(lines, pattern, prefix):
+    """{first group: the other groups as numbers} of the lines that match pattern, each key once; a line that
+    starts with prefix and does not match, or reads a value that is not a number, raises."""
+    found = {}
     for line in lines:
         text = line.strip()
-        matched = CHARGED.match(text)
+        matched = pattern.match(text)
         if matched:
-            if matched.group(1) in found:
-                raise SampledError(f"the {matched.group(1)} charges are given twice")
-            found[matched.group(1)] = (float(matched.group(2)), float(matched.group(3)))
-            continue
-        matched = SUPPLIED.match(text)
-        if matched:
-            supply.append(float(matched.group(1)))
-            continue
-        if text.startswith(("charge", "supply")):
+            key, *values = matched.groups()
+            values = tuple(float(value) for value in values)
+            if key in found:
+                raise SampledError(f"{prefix} {key} is given twice")
+            if not all(math.isfinite(value) for value in values):
+                raise SampledError(f"{prefix} {key} read {values}")
+            found[key] = values
+        elif text.startswith(prefix):
             raise SampledError(f"unreadable line {text!r}")
-    if set(found) != {"open", "closed"} or len(supply) != 1:
+    return found
+
+
+def charges(lines):
+    """Charge in C into INP and INN with the switches open and closed, and the supply charge of a cycle."""
+    found = keyed(lines, CHARGED, "charge")
+    supply = keyed(lines, SUPPLIED, "supply")
+    if set(found) != {"open", "closed"} or set(supply) != {"cycle"}:
         raise SampledError(f"the deck gave charges for {sorted(found)} and {len(supply)} supply figures")
-    values = [value for pair in found.values() for value in pair] + supply
-    if not all(math.isfinite(value) for value in values):
-        raise SampledError("a charge is not a number")
-    if supply[0] <= 0:
-        raise SampledError(f"the supply gave {supply[0]} C in a cycle, not a positive charge")
-    return {"closed": found["closed"], "open": found["open"], "supply": supply[0]}
+    drawn, = supply["cycle"]
+    if drawn <= 0:
+        raise SampledError(f"the supply gave {drawn} C in a cycle, not a positive charge")
+    return {"closed": found["closed"], "open": found["open"], "supply": drawn}
 
 
 def settled(lines, limit=SETTLE_LIMIT, lowest=LOWEST_TAP):
     """Hold-node error after each step, and whether it meets: the up step within limit of VIN, the down
     step below the lowest tap by that limit, since no decision reads VIN there."""
-    found = {}
-    for line in lines:
-        text = line.strip()
-        matched = SETTLED.match(text)
-        if matched:
-            if matched.group(1) in found:
-                raise SampledError(f"the {matched.group(1)} step is given twice")
-            held, target = float(matched.group(2)), float(matched.group(3))
-            if not (math.isfinite(held) and math.isfinite(target)):
-                raise SampledError(f"the {matched.group(1)} step read {held} and {target} V")
-            found[matched.group(1)] = (held, target)
-        elif text.startswith("settle"):
-            raise SampledError(f"unreadable line {text!r}")
+    found = keyed(lines, SETTLED, "settle")
     if set(found) != {"up", "down"}:
         raise SampledError(f"the deck gave the steps {sorted(found)}, not up and down")
     (held_up, target_up), (held_down, _) = found["up"], found["down"]
@@ -254,24 +248,12 @@ def settled(lines, limit=SETTLE_LIMIT, lowest=LOWEST_TAP):
             "down_held": held_down, "down_meets": held_down <= lowest - limit}
 
 
-LEAKED = re.compile(rf"^leak\s+(low|high)\s+({NUMBER})\s*$")
-
-
 def leak(lines, state):
     """Supply current in A of a leak deck, which must be one positive reading of that state."""
-    found = []
-    for line in lines:
-        text = line.strip()
-        matched = LEAKED.match(text)
-        if matched:
-            if matched.group(1) != state:
-                raise SampledError(f"the deck for CLK {state} read CLK {matched.group(1)}")
-            found.append(float(matched.group(2)))
-        elif text.startswith("leak"):
-            raise SampledError(f"unreadable line {text!r}")
-    if len(found) != 1 or not (math.isfinite(found[0]) and found[0] > 0):
+    found = keyed(lines, LEAKED, "leak")
+    if set(found) != {state} or not found[state][0] > 0:
         raise SampledError(f"the deck gave {found} for the current with CLK {state}, not one positive value")
-    return found[0]
+    return found[state][0]
 
 
 def shift_meets(value, beyond, limit=SHIFT_LIMIT):

@@ -91,6 +91,7 @@ on a fresh machine.
 | `python3 -m mouse_ladder.studies.trim_study --mismatch`   | runs C21 and the replica at their sizes over 40 mismatch samples (seam study, section 13)                                                                |
 | `python3 -m mouse_ladder.studies.kick`                    | runs the comparator's delay bench on its schematic with and without the neutralisation devices (double-tail comparator, section 4.3)                     |
 | `python3 -m mouse_ladder.studies.sampled`                 | tables the comparator with sampled inputs beside the drawn one on their schematics at tt, ss and ff (double-tail comparator, section 8)                 |
+| `python3 -m mouse_ladder.studies.trip_shift`              | runs ten sampled comparators behind the seam study's ladder at ss 85 C and ff 85 C for trip shifts, what stays on the taps and node B's swing (double-tail comparator, section 8.4) |
 
 ## 5. Continuous integration
 
