@@ -401,9 +401,13 @@ The findings answered so far are listed below.
        the sampled form's trip point by 0.31 mV behind 2.5 kOhm and 60 fF
        at tt, ss and ff, where the drawn cell trips past -40 mV, and a tap
        supplies 0.9 fC a cycle instead of 32 fC (double-tail comparator,
-       section 8.2). This is on schematics with one comparator. The
-       ten-comparator bench on the ladder model and the kickback bench are
-       not written. Pending rows ``brief:adc5:dtcomp`` and
+       section 8.2). ``python3 -m mouse_ladder.studies.trip_shift`` on
+       commit 7ddde5b runs ten on the seam study's ladder at ss 85 C and
+       ff 85 C: trip shifts of -1.56 to -3.12 mV, the last on the
+       3.125 mV budget, 1.6 to 2.6 mV left on the taps at the next rising
+       edge, and node B swinging 126 to 172 mV over a cycle (double-tail comparator, section 8.4).
+       Both are schematic runs. The kickback bench on the extracted ladder
+       is not written. Pending rows ``brief:adc5:dtcomp`` and
        ``brief:adc5:bench_kickback``.
    * - R4
      - Ten comparators used 1.34 of their 1.4 mW, which leaves about
@@ -416,7 +420,7 @@ The findings answered so far are listed below.
      - The same run gives the sampled form 142 fJ a decision more than the
        drawn cell on the schematic, past the 60 fJ of headroom, and 416 nA
        and 798 nA with CLK stopped low and high at ff 85 C, before any
-       device is lengthened (double-tail comparator, section 8.4). Not yet
+       device is lengthened (double-tail comparator, section 8.5). Not yet
        met. Pending row ``brief:adc5:dtcomp``.
    * - R5
      - With CTL anywhere between T9 and T12, CTL at 0.922 V left code 11

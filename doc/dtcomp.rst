@@ -473,21 +473,61 @@ from SWG's fall at ss to the next rising edge. That check agrees only to a
 factor of 1.6, since the switch is not linear over the first part of the
 step.
 
-8.4 What stays open
+8.4 Ten comparators behind the ladder
+-------------------------------------
+
+``python3 -m mouse_ladder.studies.trip_shift`` on commit 7ddde5b puts ten
+sampled comparators on T22 to T31 of the seam study's trimmed string, in
+place of its tap loads, at the code that the loop settles on, and clocks
+them together in periodic steady state (seam study, section 11). It
+bisects the trip of C22, C26 and C31, the comparators by VIN at 1.15,
+1.275 and 1.40 V, with all ten running, and subtracts the trip of the same
+comparator alone on an ideal source at its tap's voltage. The trip shifts
+are listed below in mV.
+
+=====  ================================  ================================
+Gate   ss 85 C, high passives, code 32   ff 85 C, low passives, code 48
+=====  ================================  ================================
+C22    -3.12                             -2.34
+C26    -2.50                             -1.72
+C31    -1.72                             -1.56
+=====  ================================  ================================
+
+Every shift is negative, and C22 at ss lies on the 3.125 mV budget within
+the bisection's 0.16 mV. The same run reads every tap just before the
+rising edge that follows five decisions, against the string's operating
+point with the switches closed, at VIN of 1.15, 1.275 and 1.40 V. The taps
+stand 1.6 to 2.3 mV low at ss and 2.2 to 2.6 mV low at ff, within the 6.25
+mV of the kickback row. The shifts have the sign and about the size of what
+stays on the taps. Node B, which carries no comparator, swings by 126 to
+129 mV over a cycle at ss and 168 to 172 mV at ff. At ss and 1.275 V it is
+highest 0.17 ns after a rising edge and lowest just after the switches
+close, so the switches' edges kick the taps next to it. That breaks the
+plan's aim that B stay free of kicks, since the replica reads it.
+
+8.5 What stays open
 -------------------
 
-The sampled form is not laid out, so none of its figures is extracted.
-Its decision time at ss is 0.754 ns on the schematic against 0.660 ns for
-the unsampled cell, whose extracted figure is 1.21 ns, so the 1.5 ns row
-will be tight after extraction. Its energy is 142 fJ over the unsampled
-cell's on the schematic, and the comparator line of the power budget has
-about 60 uW, 60 fJ a decision, of headroom (architecture, section 4.8).
-Its supply current with CLK stopped is 416 nA low and 798 nA high at
-ff 85 C, against 20 nA a cell (architecture, section 4.7). With CLK low
-most of it flows through SWG's NAND pfets, the hold latch's pfets and the
-second-stage tail, all at L = 0.15 um. The ten-comparator bench behind the
-ladder model, the recovery with the new tap load and the redraw for
-leakage are the steps that follow. They stand in the pending row
+The sampled form is not laid out, so none of its figures is extracted. Its
+decision time at ss is 0.754 ns on the schematic against 0.660 ns for the
+unsampled cell, whose extracted figure is 1.21 ns, so the 1.5 ns row will
+be tight after extraction. Its energy is 142 fJ over the unsampled cell's
+on the schematic, and the comparator line of the power budget has about 60
+uW, 60 fJ a decision, of headroom (architecture, section 4.8). Its supply
+current with CLK stopped is 416 nA low and 798 nA high at ff 85 C, against
+20 nA a cell (architecture, section 4.7). With CLK low most of it flows
+through SWG's NAND pfets, the hold latch's pfets and the second-stage tail,
+all at L = 0.15 um. A probe outside the project's code drew SWG's NAND
+pfets, every device of the hold latch, the second-stage tail, the buffers'
+nfets and the clock inverter's nfet at L = 0.35 um with the same W/L. It
+cut the current with CLK low to 62 nA but slowed the decision at ss to 1.17
+ns on the schematic. Among those devices the clock inverter's nfet and
+SWG's NAND pfet switch on at the rising edge, on the path from CLK to the
+tail. Stacking them under a static PD device, which needs a PD port on the
+cell, is the plan's other way (architecture, section 4.7). The layout and
+the redraw for leakage are the steps that follow. The recovery with the new
+tap load, the kicks on node B and the tap residual that brings C22 to the
+trip-shift budget are open too. They stand in the pending row
 ``brief:adc5:dtcomp``.
 
 9. Left open
