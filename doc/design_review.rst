@@ -405,8 +405,8 @@ The findings answered so far are listed below.
        commit 7ddde5b runs ten on the seam study's ladder at ss 85 C and
        ff 85 C: trip shifts of -1.56 to -3.12 mV, the last on the
        3.125 mV budget, 1.6 to 2.6 mV left on the taps at the next rising
-       edge, and node B swinging 126 to 172 mV over a cycle (double-tail comparator, section 8.4).
-       Both are schematic runs. The kickback bench on the extracted ladder
+       edge, and node B swinging 126 to 172 mV over a cycle (double-tail
+       comparator, section 8.4). Both are schematic runs. The kickback bench on the extracted ladder
        is not written. Pending rows ``brief:adc5:dtcomp`` and
        ``brief:adc5:bench_kickback``.
    * - R4
