@@ -240,3 +240,149 @@ def test_gate_output_bare_only_where_set_apart(out_side, bare):
     ends = [box for layer, box in drawn.shapes if layer == "ndc" and box.height > rules.CONTACT
             and any(cut.left == box.left and box.bottom <= cut.bottom and cut.top <= box.top for cut in short)]
     assert bool(ends) is bare
+
+
+def test_small_pair_centroid_by_hand(extracted):
+    # Dummy at 290 nm, then a 290 nm column before each 150 nm gate, so the
+    # ABBA gates are centred at 805, 1245, 1685 and 2125 nm, and both devices
+    # average to 1465 nm; every gate spans the 840 nm finger, centred at 420.
+    gates = extracted["pair_n_small"].gates
+    assert geometry.centroid(gates, "G1") == pytest.approx((1465, 420))
+    assert geometry.centroid(gates, "G2") == pytest.approx((1465, 420))
+    assert sorted(gate.net for gate in gates) == ["B", "B", "G1", "G1", "G2", "G2"]
+
+
+# ----------------------------------------------------------------------------
+# Damaged layouts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, rings", [("pair_n_small", 1), ("gate_nor2", 2)])
+def test_opened_ring_is_found(built, tmp_path, cell, rings):
+    # The cut opens the top ring, which is the pfet row's in a gate.
+    source = built / "gds" / f"{cell}.gds"
+    whole = geometry.extract(source)
+    box = whole.tap.bbox()
+    middle = (box.left + box.right) // 2
+    target = rows.damaged(source, tmp_path / "open.gds", "tap", (middle - 100, box.top - 500, middle + 100, box.top))
+    found = geometry.extract(target)
+    assert geometry.ring_faults(found.tap, found.diff, rings) != []
+
+
+def test_missing_left_dummy_is_found(built, tmp_path):
+    source = built / "gds" / "tail_n_typical.gds"
+    whole = geometry.extract(source)
+    dummy = geometry.rows(whole.gates)[0][0]
+    target = rows.damaged(source, tmp_path / "nodummy.gds", "poly",
+                          (dummy.left - 5, -5000, dummy.right + 5, 50000))
+    found = geometry.extract(target)
+    assert geometry.end_dummy_faults(found.gates, "B") != []
+
+
+# ----------------------------------------------------------------------------
+# Centroid limit
+# ----------------------------------------------------------------------------
+
+def test_centroid_at_limit_passes():
+    gates = rows.row(["B", "G1", "G2", "G2", "G1", "B"], shift={1: 10})
+    assert geometry.centroid_faults(gates, "G1", "G2") == []
+
+
+def test_centroid_just_past_limit_fails():
+    gates = rows.row(["B", "G1", "G2", "G2", "G1", "B"], shift={1: 11})
+    faults = geometry.centroid_faults(gates, "G1", "G2")
+    assert len(faults) == 1 and "5.5 nm in x" in faults[0]
+
+
+@pytest.mark.parametrize("first, second", [("G1", "G2"), ("G2", "G1")])
+def test_centroid_offset_in_both_orders(first, second):
+    gates = rows.row(["B", "G1", "G1", "G2", "G2", "B"])
+    assert geometry.centroid_faults(gates, first, second) != []
+
+
+def test_centroid_offset_in_y():
+    gates = rows.row(["B", "G1", "G2", "G2", "G1", "B"])
+    moved = [geometry.Gate(gate.net, gate.left, gate.bottom + 12, gate.right, gate.top + 12)
+             if gate.net == "G2" else gate for gate in gates]
+    faults = geometry.centroid_faults(moved, "G1", "G2")
+    assert faults == ["G1 and G2 centroids differ by 12.0 nm in y"]
+
+
+def test_centroid_of_absent_net_fails():
+    with pytest.raises(GeometryError):
+        geometry.centroid(rows.row(["B", "G1", "B"]), "G2")
+
+
+# ----------------------------------------------------------------------------
+# Dummies
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nets, end", [(["G1", "G2", "B"], "left"), (["B", "G2", "G1"], "right")])
+def test_device_at_row_end_fails(nets, end):
+    faults = geometry.end_dummy_faults(rows.row(nets), "B")
+    assert len(faults) == 1 and faults[0].startswith(f"the {end} end")
+
+
+@pytest.mark.parametrize("outer, bad", [(("S", "B"), "left"), (("B", "D1"), "right")])
+def test_dummy_source_off_rail_fails(outer, bad):
+    gates = rows.row(["B", "G1", "B"])
+    faults = geometry.dummy_tie_faults(rows.sides(gates, outer), "B")
+    assert faults == [f"{bad} dummy source is on {outer[0] if bad == 'left' else outer[1]}, not B"]
+
+
+def test_dummies_on_rail_pass():
+    gates = rows.row(["B", "G1", "B"])
+    assert geometry.dummy_tie_faults(rows.sides(gates, ("B", "B")), "B") == []
+
+
+# ----------------------------------------------------------------------------
+# Unreadable input
+# ----------------------------------------------------------------------------
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(GeometryError, match="no layout"):
+        geometry.extract(tmp_path / "absent.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is no stream")
+    with pytest.raises(GeometryError):
+        geometry.extract(path)
+
+
+def test_layout_without_gates_fails(built, tmp_path):
+    source = built / "gds" / "tail_n_small.gds"
+    target = rows.damaged(source, tmp_path / "nogate.gds", "poly", (-100000, -100000, 100000, 100000))
+    with pytest.raises(GeometryError, match="no gate"):
+        geometry.extract(target)
+
+
+# ----------------------------------------------------------------------------
+# Mirror limit
+# ----------------------------------------------------------------------------
+
+def mirrored(left, right):
+    """A row 0 to 1000 nm wide with net X drawn on m1 at two places."""
+    import klayout.db as db
+
+    wiring = {"X": {"m1": db.Region([db.Box(*left), db.Box(*right)])}}
+    return geometry.Extraction([], [], db.Region(), db.Region(db.Box(0, 0, 1000, 500)), wiring)
+
+
+def test_mirror_exact_passes():
+    assert geometry.mirror_faults(mirrored((100, 0, 200, 500), (800, 0, 900, 500)), ["X"]) == []
+
+
+def test_mirror_sliver_passes():
+    assert geometry.mirror_faults(mirrored((100, 0, 200, 500), (800, 0, 904, 500)), ["X"]) == []
+
+
+@pytest.mark.parametrize("left, right", [((100, 0, 200, 500), (800, 0, 905, 500)),
+                                         ((95, 0, 200, 500), (800, 0, 900, 500))])
+def test_mirror_one_grid_step_fails_on_either_side(left, right):
+    assert len(geometry.mirror_faults(mirrored(left, right), ["X"])) == 1
+
+
+def test_mirror_of_absent_net_fails():
+    with pytest.raises(GeometryError, match="no net"):
+        geometry.mirror_faults(mirrored((100, 0, 200, 500), (800, 0, 900, 500)), ["Y"])
