@@ -233,8 +233,7 @@ def test_strapped_column_carries_m1_over_its_length():
 
 @pytest.mark.parametrize("out_side, bare", [(None, False), ("facing", True), ("far", True)])
 def test_gate_output_bare_only_where_set_apart(out_side, bare):
-    params = threshold_gate.Params("nor", 1, 4.0, 2.0, 0.35, 0.35, 1, folded=True, clamp=out_side is None,
-                                   out_side=out_side)
+    params = threshold_gate.Params("nor", 1, 1.0, 1.0, 0.15, 0.15, 1, clamp=out_side is None, out_side=out_side)
     drawn = threshold_gate.layout("gate", params)
     short = [box for layer, box in drawn.shapes if layer == "mcon" and box.height == rules.CONTACT]
     ends = [box for layer, box in drawn.shapes if layer == "ndc" and box.height > rules.CONTACT

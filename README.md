@@ -122,43 +122,45 @@ time-constant test took 769 s instead of 59 s. The build checks all device
 sizes in one ngspice run for each model section, which took a clean build on
 two cores from 399 s (commit 56c1d9e) to 20 s.
 
-The table below gives the time of each step of `.ci/run` on commit 3a06c32,
+The table below gives the time of each step of `.ci/run` on commit 397b807,
 run from two clean clones with an empty HOME at the same time, one under
 `taskset -c 0,1` and one under `taskset -c 2-7`, six cores of this machine.
 Both runs passed. The two-core run took 1391 s on commit 5b67ba2, before the
-gate cells grew a three-stage booster and wider gates, and a step may vary
-by a third between runs.
+gate cells grew a three-stage booster and wider gates, and 2031 s on commit
+3a06c32. A step may vary by a third between runs.
 
 | Step                               | Plan budget               | Two cores (s) | Six cores (s)   |
 |------------------------------------|---------------------------|---------------|-----------------|
 | install                            | 5 min, with the build     | 1             | 2               |
-| build                              |                           | 33            | 14              |
-| tests (`make test`)                | 5 min                     | 492           | 370             |
-| digital hardening                  | 10 min, with its sign-off | 109           | 85              |
-| `signoff run signoff/digital.toml` |                           | 83            | 48              |
-| `signoff run signoff/prims.toml`   | 10 min                    | 84            | 38              |
-| `signoff run signoff/adc5.toml`    | 30 min                    | 462           | 164             |
-| balance, taps and leakage          |                           | 49            | 37              |
-| gate cells (`make gates`)          |                           | 717           | 313             |
-| whole run                          | 60 min                    | 2031          | 1072            |
+| build                              |                           | 32            | 17              |
+| tests (`make test`)                | 5 min                     | 555           | 429             |
+| digital hardening                  | 10 min, with its sign-off | 109           | 104             |
+| `signoff run signoff/digital.toml` |                           | 91            | 54              |
+| `signoff run signoff/prims.toml`   | 10 min                    | 96            | 41              |
+| `signoff run signoff/adc5.toml`    | 30 min                    | 507           | 175             |
+| balance, taps and leakage          |                           | 55            | 42              |
+| gate cells (`make gates`)          |                           | 701           | 432             |
+| whole run                          | 60 min                    | 2148          | 1296            |
 
-The tests take 8.2 minutes on two cores, past their 5 minutes, and `make
-gates` now takes 12 minutes there. The row of the converter top in
+The tests take 9.3 minutes on two cores, past their 5 minutes, and `make
+gates` takes 12 minutes there. The row of the converter top in
 `signoff/pending` carries these figures, because the converter benches must
 fit what is left of the hour. The slowest cases on two cores in the same run
 are listed below. Each model-check case among them spends its time in five
-ngspice runs for every size that no earlier case checked.
+ngspice runs for every size that no earlier case checked. The geometry case
+has since taken the sizes of the comparator's buffer, which the build
+checks.
 
-| Test                                                                    | Two cores (s) |
-|-------------------------------------------------------------------------|---------------|
-| `test_decision.py::test_decision_time_follows_latch_time_constant`      | 52.6          |
-| `test_decision.py::test_offset_agrees_with_slow_ramp`                   | 42.6          |
-| `test_gates.py::test_folded_schematic_draws_every_device_as_two_halves` | 38.0          |
-| `test_sizes.py::test_lvt_gate_at_the_lvt_length_accepted`               | 33.1          |
-| `test_study.py::test_sweep_matches_the_gth_bench`                       | 24.0          |
-| `test_sizes.py::test_prefetch_runs_each_section_together`               | 23.7          |
-| `test_gates.py::test_gate_without_standby_has_no_stby_port_or_device`   | 13.5          |
-| `test_sizes.py::test_garbled_cache_entry_is_recomputed`                 | 12.6          |
+| Test                                                                       | Two cores (s) |
+|----------------------------------------------------------------------------|---------------|
+| `test_decision.py::test_decision_time_follows_latch_time_constant`         | 52.8          |
+| `test_gates.py::test_folded_schematic_draws_every_device_as_two_halves`    | 44.3          |
+| `test_decision.py::test_offset_agrees_with_slow_ramp`                      | 36.6          |
+| `test_geometry.py::test_gate_output_bare_only_where_set_apart[None-False]` | 34.1          |
+| `test_sizes.py::test_lvt_gate_at_the_lvt_length_accepted`                  | 29.3          |
+| `test_sizes.py::test_prefetch_runs_each_section_together`                  | 25.5          |
+| `test_study.py::test_sweep_matches_the_gth_bench`                          | 23.9          |
+| `test_gates.py::test_gate_without_standby_has_no_stby_port_or_device`      | 17.5          |
 
 ## 6. Repository
 
