@@ -55,7 +55,7 @@ def _comparator():
             "op"]
 
 
-def _clock(start):
+def clock(start):
     high = PERIOD / 2 - EDGE
     return f"VCLK clk 0 pulse(0 {{vdd}} {start}n {EDGE}n {EDGE}n {high:g}n {PERIOD:g}n)"
 
@@ -72,7 +72,7 @@ def offset_deck():
     lines = _banner("dt_offset", "input offset by bracket and bisection") + [
         f".param vcm={OFFSET_MODE}",
         "VDD  vdd 0 {vdd}",
-        _clock(1),
+        clock(1),
         "VCM  cm  0 {vcm}",
         "VINP inp 0 {vcm}",
         "VINN inn 0 dc {vcm} ac 1",
@@ -233,7 +233,7 @@ def delay_deck():
         f".param vcm={COMMON_MODES[0]}",
         f".param overdrive={OVERDRIVE}",
         "VDD  vdd 0 {vdd}",
-        _clock(2),
+        clock(2),
         "VREF ref 0 dc {vcm} ac 1",
         f"RTAP ref tap {TAP_RESISTANCE}",
         f"CTAP tap 0 {TAP_CAPACITANCE}",

@@ -10,7 +10,6 @@ import re
 import statistics
 import sys
 import tempfile
-from pathlib import Path
 
 from ..cells import dtcomp
 from ..flow import cpus, sizes, spice
@@ -80,29 +79,27 @@ def head(title, cell_text, section, temperature, seed=None):
     return lines + [f".temp {temperature}", f".param vdd={VDD}", cell_text]
 
 
-def clock(start=1):
-    high = decision.PERIOD / 2 - decision.EDGE
-    return (f"VCLK clk 0 pulse(0 {{vdd}} {start}n {decision.EDGE}n {decision.EDGE}n {high:g}n "
-            f"{decision.PERIOD:g}n)")
+def steady_search(source, centre, step, out="out", outb="outb"):
+    """Control lines that bisect source about centre, each trial read after CYCLES decisions in steady state."""
+    stop = CYCLES * decision.PERIOD + 1 + decision.PERIOD / 2 - 0.5
+
+    def trial(value):
+        return [f"let vp = {centre} + {value}", f"alter {source} dc = $&vp", f"tran {step} {stop:g}n",
+                f"let q = v({out})[length(v({out})) - 1] - v({outb})[length(v({outb})) - 1]",
+                f"echo \"trial {value} $&q\""]
+
+    return [f"set low = -{SHIFT_BRACKET}", f"set high = {SHIFT_BRACKET}"] + decision.search(trial, SHIFT_STEPS)
 
 
 def shift_deck(cell, cell_text, section, temperature, network=None):
     """Trip point in periodic steady state, INN on an ideal source or behind network."""
-    stop = CYCLES * decision.PERIOD + 1 + decision.PERIOD / 2 - 0.5
     source = ["VTAP ref inn 0"] if network is None else [f"RTAP ref inn {network[0]}", f"CTAP inn 0 {network[1]}"]
     lines = head(f"* trip of {cell} at {section}, INN {'ideal' if network is None else ' '.join(network)}",
                  cell_text, section, temperature) + [
-        "VDD vdd 0 {vdd}", clock(), f"VREF ref 0 {COMMON_MODE}", *source, f"VINP inp 0 {COMMON_MODE}",
+        "VDD vdd 0 {vdd}", decision.clock(1), f"VREF ref 0 {COMMON_MODE}", *source, f"VINP inp 0 {COMMON_MODE}",
         f"XDUT inp inn clk out outb vdd 0 {cell}", f"COUT out 0 {decision.LOAD}", f"COUTB outb 0 {decision.LOAD}",
-        ".control", f"set low = -{SHIFT_BRACKET}", f"set high = {SHIFT_BRACKET}"]
-
-    def trial(value):
-        return [f"let vp = {COMMON_MODE} + {value}", "alter vinp dc = $&vp",
-                f"tran 10p {stop:g}n",
-                "let q = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]",
-                f"echo \"trial {value} $&q\""]
-
-    lines += decision.search(trial, SHIFT_STEPS) + ["quit", ".endc", ".end", ""]
+        ".control"]
+    lines += steady_search("vinp", COMMON_MODE, "10p") + ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -118,7 +115,7 @@ def charge_deck(cell, cell_text, section, temperature):
     period, half = decision.PERIOD, decision.PERIOD / 2
     rise = 1 + CYCLES * period
     lines = head(f"* charges of {cell} at {section}", cell_text, section, temperature) + [
-        "VDD vdd 0 {vdd}", clock(), f"VP pin 0 {COMMON_MODE}", "VINP pin inp 0", f"VN nin 0 {COMMON_MODE}",
+        "VDD vdd 0 {vdd}", decision.clock(1), f"VP pin 0 {COMMON_MODE}", "VINP pin inp 0", f"VN nin 0 {COMMON_MODE}",
         "VINN nin inn 0", f"XDUT inp inn clk out outb vdd 0 {cell}", f"COUT out 0 {decision.LOAD}",
         f"COUTB outb 0 {decision.LOAD}", ".control", f"tran 10p {rise + period:g}n"]
     for phase, start, stop in (("open", rise, rise + half), ("closed", rise + half, rise + period)):
@@ -142,7 +139,7 @@ def settle_deck(cell, cell_text, section, temperature):
     up, down = 1 + 2 * period, 1 + 4 * period
     edge = decision.EDGE
     lines = head(f"* hold node of {cell} at {section}", cell_text, section, temperature) + [
-        "VDD vdd 0 {vdd}", clock(),
+        "VDD vdd 0 {vdd}", decision.clock(1),
         f"VINP inp 0 pwl(0 {low:.5f} {up:g}n {low:.5f} {up + edge:g}n {high:.5f} {down:g}n {high:.5f} "
         f"{down + edge:g}n {low:.5f})",
         f"VINN inn 0 {COMMON_MODE}", f"XDUT inp inn clk out outb vdd 0 {cell}",
@@ -301,8 +298,8 @@ def lines_of(deck, what):
     return spice.output(deck, what, SampledError).splitlines()
 
 
-def corner_figures(cell, text, section, temperature, samples=SAMPLES, seed=SEED, pool=None):
-    """Every figure of one variant at one corner."""
+def corner_figures(cell, text, section, temperature, pool, samples=SAMPLES, seed=SEED):
+    """{figure: future} of every run of one variant at one corner, submitted to pool."""
     runs = {
         "delay":  lambda: kick.figures(text, cell, section, temperature),
         "ideal":  lambda: trip(lines_of(shift_deck(cell, text, section, temperature), f"the ideal trip of {cell}")),
@@ -386,8 +383,8 @@ def main(argv=None):
     areas = {cell: area_estimate(params, chosen["dtcomp"]) for cell, params in chosen.items()}
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            pending = {(cell, section, temperature): corner_figures(cell, texts[cell], section, temperature,
-                                                                    args.samples, SEED, pool)
+            pending = {(cell, section, temperature): corner_figures(cell, texts[cell], section, temperature, pool,
+                                                                    args.samples, SEED)
                        for cell in chosen for section, temperature in CORNERS}
             leaks = {(cell, state): pool.submit(
                          lambda cell=cell, state=state: leak(lines_of(leak_deck(cell, texts[cell], *LEAK_CORNER,

@@ -20,10 +20,8 @@ CELL          = "dtcomp_sampled"
 CASES         = ((seam.Point("ss", 85), "high", 32), (seam.Point("ff", 85), "low", 48))   # settled codes of the seam study
 INPUTS        = (1.15, 1.275, 1.40)                     # V, VIN for the tap readings
 TRIPPED       = (22, 26, 31)                            # comparators whose trip is bisected, by those inputs
-CYCLES        = 4                                       # decisions before the one read
 SHIFT_LIMIT   = sampled.SHIFT_LIMIT                     # 0.125 LSB
 KICK_LIMIT    = 0.25 * LSB                              # V, left on a tap at the next rising edge (kickback row)
-BRACKET       = sampled.SHIFT_BRACKET
 
 TAP = re.compile(rf"^tap\s+(\d+)\s+({NUMBER})\s*$")
 LEFT = re.compile(rf"^left\s+(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
@@ -54,10 +52,6 @@ def bank(vin="vin"):
         f"COUTB{index} outb{index} 0 {decision.LOAD}" for index in COMPARATORS]
 
 
-def stop():
-    return CYCLES * decision.PERIOD + 1 + decision.PERIOD / 2 - 0.5
-
-
 def taps_deck(case, cell_text):
     """DC tap voltages of the string with the comparators in place and CLK low."""
     lines = [f"* taps at {case[0].label}"] + ladder(case) + [cell_text, "VDD vdd 0 {vdd}", "VCLK clk 0 0",
@@ -72,15 +66,8 @@ def taps_deck(case, cell_text):
 def trip_deck(case, cell_text, index, centre):
     """Trip of one comparator behind the string, VIN bisected about its tap with all ten clocked."""
     lines = [f"* C{index} behind the ladder at {case[0].label}"] + ladder(case) + [
-        cell_text, "VDD vdd 0 {vdd}", sampled.clock(), f"VIN vin 0 {centre:.6f}"] + bank()
-    lines += [".control", f"set low = -{BRACKET}", f"set high = {BRACKET}"]
-
-    def trial(value):
-        return [f"let vp = {centre:.6f} + {value}", "alter vin dc = $&vp", f"tran 20p {stop():g}n",
-                f"let q = v(out{index})[length(v(out{index})) - 1] - v(outb{index})[length(v(outb{index})) - 1]",
-                f"echo \"trial {value} $&q\""]
-
-    lines += decision.search(trial, sampled.SHIFT_STEPS)
+        cell_text, "VDD vdd 0 {vdd}", decision.clock(1), f"VIN vin 0 {centre:.6f}"] + bank()
+    lines += [".control"] + sampled.steady_search("vin", f"{centre:.6f}", "20p", f"out{index}", f"outb{index}")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -88,25 +75,18 @@ def ideal_deck(case, cell_text, centre):
     """Trip of the comparator alone, INN on an ideal source at the tap's voltage."""
     point = case[0]
     lines = [f"* comparator on ideal sources at {point.label}, {centre:.4f} V"] + trim.header(point, case[1]) + [
-        f".temp {point.temp}", f".param vdd={point.vdd:g}", cell_text, "VDD vdd 0 {vdd}", sampled.clock(),
+        f".temp {point.temp}", f".param vdd={point.vdd:g}", cell_text, "VDD vdd 0 {vdd}", decision.clock(1),
         f"VINN inn 0 {centre:.6f}", f"VIN vin 0 {centre:.6f}",
         f"XDUT vin inn clk out outb vdd 0 {CELL}", f"COUT out 0 {decision.LOAD}", f"COUTB outb 0 {decision.LOAD}",
-        ".control", f"set low = -{BRACKET}", f"set high = {BRACKET}"]
-
-    def trial(value):
-        return [f"let vp = {centre:.6f} + {value}", "alter vin dc = $&vp", f"tran 20p {stop():g}n",
-                "let q = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]",
-                f"echo \"trial {value} $&q\""]
-
-    lines += decision.search(trial, sampled.SHIFT_STEPS)
+        ".control"] + sampled.steady_search("vin", f"{centre:.6f}", "20p")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
 def left_deck(case, cell_text, vin):
     """Each tap and node B just before the rising edge that follows the read cycle, against the operating point."""
-    edge = 1 + (CYCLES + 1) * decision.PERIOD
+    edge = 1 + (sampled.CYCLES + 1) * decision.PERIOD
     lines = [f"* taps and node B at {case[0].label}, VIN {vin} V"] + ladder(case) + [
-        cell_text, "VDD vdd 0 {vdd}", sampled.clock(), f"VIN vin 0 {vin}"] + bank()
+        cell_text, "VDD vdd 0 {vdd}", decision.clock(1), f"VIN vin 0 {vin}"] + bank()
     lines += [".control", "op"]
 
     # Vectors live in the plot of the run that made them, so the operating
